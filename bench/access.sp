@@ -1,0 +1,19 @@
+* towerwordram access bench
+*----------------------------------------------------------------------
+* access.sp  Access time, pulse width and restarts of the whole macro
+*----------------------------------------------------------------------
+
+.include ../spice/twr_core.sp
+.include ../spice/towerwordram.sp
+.include macro_harness.inc
+.include ../build/stimulus/access.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save a0 a1 a2 a3 a4 q0 q1 q2 q3 q4 q5 q6 q7 ready xdut.act
+tran 50p 360n
+wrdata waves.txt a0 a1 a2 a3 a4 q0 q1 q2 q3 q4 q5 q6 q7 ready xdut.act
+.endc
+
+.end

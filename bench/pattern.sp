@@ -1,0 +1,19 @@
+* towerwordram pattern bench
+*----------------------------------------------------------------------
+* pattern.sp  Checkerboard write and read-back of the whole macro
+*----------------------------------------------------------------------
+
+.include ../spice/twr_core.sp
+.include ../spice/towerwordram.sp
+.include macro_harness.inc
+.include ../build/stimulus/pattern.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save q0 q1 q2 q3 q4 q5 q6 q7 ready
+tran 50p 560n
+wrdata waves.txt q0 q1 q2 q3 q4 q5 q6 q7 ready
+.endc
+
+.end

@@ -1,0 +1,19 @@
+* towerwordram read_power bench
+*----------------------------------------------------------------------
+* read_power.sp  Read energy and idle current of the whole macro
+*----------------------------------------------------------------------
+
+.include ../spice/twr_core.sp
+.include ../spice/towerwordram.sp
+.include macro_harness.inc
+.include ../build/stimulus/read_power.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vddm) a0 a4 ready xdut.act
+tran 50p 210n
+wrdata waves.txt i(vddm) a0 a4 ready xdut.act
+.endc
+
+.end

@@ -1,0 +1,76 @@
+//----------------------------------------------------------------------
+// twr_wake.sv  Wake-up sequencer with a static clock gate
+//----------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module twr_wake #(
+    parameter int WAKE_EDGES = 3
+) (
+    input  logic CLK,
+    input  logic SLEEP,
+    output logic READY,
+    output logic HOLD
+);
+
+    localparam int COUNT_LAST = WAKE_EDGES - 3;
+    localparam int COUNT_BITS = (COUNT_LAST > 0) ? $clog2(COUNT_LAST + 1) : 1;
+
+    logic                  gate_enable;
+    logic                  gated_clock_b;
+    logic                  stop;
+    logic [1:0]            sync;
+    logic [COUNT_BITS-1:0] count;
+
+    // ------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------
+
+    // CLK must stay on pin B, the NMOS next to VSS. With A low the output
+    // is held by the A-side PMOS and the inner node by the B-side NMOS, so
+    // a running CLK moves neither.
+    assign gate_enable = ~(SLEEP | stop);
+
+    sg13g2_nand2_1 clock_gate (
+        .Y (gated_clock_b),
+        .A (gate_enable),
+        .B (CLK)
+    );
+
+    // ------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------
+
+    // The enable rises as SLEEP falls, so a gated edge can be a runt that
+    // coincides with the reset release. Only sync[0] has a D input that
+    // differs from its reset value at that edge.
+    always_ff @(negedge gated_clock_b or posedge SLEEP)
+        if (SLEEP) sync <= '0;
+        else       sync <= {sync[0], 1'b1};
+
+    // ------------------------------------------------------------------
+    // Wake-up count
+    // ------------------------------------------------------------------
+
+    always_ff @(negedge gated_clock_b or posedge SLEEP)
+        if (SLEEP) begin
+            count <= '0;
+            READY <= 1'b0;
+        end else if (sync[1] && !READY) begin
+            if (count == COUNT_LAST[COUNT_BITS-1:0]) READY <= 1'b1;
+            else                                     count <= count + 1'b1;
+        end
+
+    assign HOLD = ~READY;
+
+    // ------------------------------------------------------------------
+    // Gate shut-off
+    // ------------------------------------------------------------------
+
+    // READY is taken on the falling CLK edge so that the enable drops while
+    // CLK is low and the last gated pulse keeps its full width.
+    always_ff @(posedge gated_clock_b or posedge SLEEP)
+        if (SLEEP) stop <= 1'b0;
+        else       stop <= READY;
+
+endmodule

@@ -1,0 +1,70 @@
+*----------------------------------------------------------------------
+* towerwordram.sp  32 x 8 asynchronous SRAM macro, top level
+*----------------------------------------------------------------------
+
+.subckt towerwordram A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE SLEEP CLK Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VSS
+
+*----------------------------------------------------------------------
+* power
+*----------------------------------------------------------------------
+XHEADER SLEEP VDDP VDD VSS twr_header
+XWAKE CLK SLEEP READY HOLD VDD VSS twr_wake
+
+*----------------------------------------------------------------------
+* address path and timing
+*----------------------------------------------------------------------
+XATD A0 A1 A2 A3 A4 WE HOLD ATD WED VDDP VSS twr_atd
+XTIMING ATD WED HOLD WLOFF EQ ACT WLEN SAE LE VDDP VSS twr_timing
+XADDRESS A0 A1 A2 A3 A4 EQ WLOFF AL0 AL1 AL2 AL3 AL4 ALB0 ALB1 ALB2 ALB3 ALB4 VDDP VSS twr_address_latch
+XROW AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 MWL_B0 MWL_B1 MWL_B2 MWL_B3 MWL_B4 MWL_B5 MWL_B6 MWL_B7 MWL_B8 MWL_B9 MWL_B10 MWL_B11 MWL_B12 MWL_B13 MWL_B14 MWL_B15 VDDP VSS twr_row_decoder
+XSECTION AL4 ALB4 WLEN WED EQ SEC_B0 SEC_B1 PRE_B0 PRE_B1 RSEL_B0 RSEL_B1 WSEL0 WSEL1 WLOFF VDDP VSS twr_section_select
+
+*----------------------------------------------------------------------
+* array
+*----------------------------------------------------------------------
+XCORE MWL_B0 MWL_B1 MWL_B2 MWL_B3 MWL_B4 MWL_B5 MWL_B6 MWL_B7 MWL_B8 MWL_B9 MWL_B10 MWL_B11 MWL_B12 MWL_B13 MWL_B14 MWL_B15 SEC_B0 SEC_B1 PRE_B0 PRE_B1 HOLD BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VDDP VSS twr_core
+
+*----------------------------------------------------------------------
+* one read and write path a bit
+*----------------------------------------------------------------------
+XCOLUMN0 BL0 BLB0 BL8 BLB8 D0 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL0 SLB0 VDDP VSS twr_column
+XSENSE0 SL0 SLB0 SAE EQ SENSE0 VDDP VSS twr_sense_amp
+XLATCH0 SENSE0 LE LATCH0 VDDP VSS twr_data_latch
+XOUT0 LATCH0 READY Q0 VDD VSS twr_output_driver
+
+XCOLUMN1 BL1 BLB1 BL9 BLB9 D1 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL1 SLB1 VDDP VSS twr_column
+XSENSE1 SL1 SLB1 SAE EQ SENSE1 VDDP VSS twr_sense_amp
+XLATCH1 SENSE1 LE LATCH1 VDDP VSS twr_data_latch
+XOUT1 LATCH1 READY Q1 VDD VSS twr_output_driver
+
+XCOLUMN2 BL2 BLB2 BL10 BLB10 D2 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL2 SLB2 VDDP VSS twr_column
+XSENSE2 SL2 SLB2 SAE EQ SENSE2 VDDP VSS twr_sense_amp
+XLATCH2 SENSE2 LE LATCH2 VDDP VSS twr_data_latch
+XOUT2 LATCH2 READY Q2 VDD VSS twr_output_driver
+
+XCOLUMN3 BL3 BLB3 BL11 BLB11 D3 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL3 SLB3 VDDP VSS twr_column
+XSENSE3 SL3 SLB3 SAE EQ SENSE3 VDDP VSS twr_sense_amp
+XLATCH3 SENSE3 LE LATCH3 VDDP VSS twr_data_latch
+XOUT3 LATCH3 READY Q3 VDD VSS twr_output_driver
+
+XCOLUMN4 BL4 BLB4 BL12 BLB12 D4 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL4 SLB4 VDDP VSS twr_column
+XSENSE4 SL4 SLB4 SAE EQ SENSE4 VDDP VSS twr_sense_amp
+XLATCH4 SENSE4 LE LATCH4 VDDP VSS twr_data_latch
+XOUT4 LATCH4 READY Q4 VDD VSS twr_output_driver
+
+XCOLUMN5 BL5 BLB5 BL13 BLB13 D5 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL5 SLB5 VDDP VSS twr_column
+XSENSE5 SL5 SLB5 SAE EQ SENSE5 VDDP VSS twr_sense_amp
+XLATCH5 SENSE5 LE LATCH5 VDDP VSS twr_data_latch
+XOUT5 LATCH5 READY Q5 VDD VSS twr_output_driver
+
+XCOLUMN6 BL6 BLB6 BL14 BLB14 D6 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL6 SLB6 VDDP VSS twr_column
+XSENSE6 SL6 SLB6 SAE EQ SENSE6 VDDP VSS twr_sense_amp
+XLATCH6 SENSE6 LE LATCH6 VDDP VSS twr_data_latch
+XOUT6 LATCH6 READY Q6 VDD VSS twr_output_driver
+
+XCOLUMN7 BL7 BLB7 BL15 BLB15 D7 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL7 SLB7 VDDP VSS twr_column
+XSENSE7 SL7 SLB7 SAE EQ SENSE7 VDDP VSS twr_sense_amp
+XLATCH7 SENSE7 LE LATCH7 VDDP VSS twr_data_latch
+XOUT7 LATCH7 READY Q7 VDD VSS twr_output_driver
+
+.ends towerwordram

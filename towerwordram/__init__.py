@@ -1,0 +1,1 @@
+"""Towerwordram design scripts: measurements, netlisting and layout."""

@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------
+# figures.py  Figures of the whole-macro benches from their waves
+# ----------------------------------------------------------------------
+"""Run as a bench's post script: python3 -m towerwordram.figures BENCH.
+
+Reads waves.txt in $SIGNOFF_DIR, rebuilds the bench's sequence from
+towerwordram.stimulus and prints each figure as "name = value".
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from towerwordram import stimulus
+from towerwordram.waves import WaveError, Waves
+
+Q_PINS = [f"q{bit}" for bit in range(8)]
+HIGH_SHARE = 0.7               # a 1 must be above this share of VDD
+LOW_SHARE = 0.3                # a 0 must be below it
+PS = 1e-12
+
+
+def wrong_bits(waves, time, word, vdd):
+    """Bits of Q that are not clearly at the level of word at time."""
+    wrong = 0
+    for bit, pin in enumerate(Q_PINS):
+        value = waves.at(pin, time)
+        if (word >> bit) & 1:
+            wrong += value < HIGH_SHARE * vdd
+        else:
+            wrong += value > LOW_SHARE * vdd
+    return wrong
+
+
+def check_errors(waves, sequence, vdd, labels):
+    return sum(
+        wrong_bits(waves, check.time_ps * PS, check.word, vdd)
+        for check in sequence.checks
+        if check.label in labels
+    )
+
+
+# ---------------------------------------------------------------- pattern
+def pattern_figures(waves, sequence, vdd):
+    labels = {"read", "after_write"}
+    checked = [check for check in sequence.checks if check.label in labels]
+    if not checked:
+        raise WaveError("the pattern has no read to check")
+    return {"errors": check_errors(waves, sequence, vdd, labels), "reads": len(checked)}
+
+
+# ---------------------------------------------------------------- access
+def address_edge(waves, start, vdd, window=1e-9):
+    """First address pin crossing mid-supply in [start, start + window]."""
+    times = []
+    for pin in stimulus.ADDRESS_PINS:
+        times += waves.crossings(pin, vdd / 2, start, start + window)
+    if not times:
+        raise WaveError(f"no address edge after {start:.4g} s")
+    return min(times)
+
+
+def settle_time(waves, start, stop, word, vdd):
+    """Last mid-supply crossing of Q in [start, stop], or None if Q is wrong at stop."""
+    if wrong_bits(waves, stop, word, vdd):
+        return None
+    last = start
+    for pin in Q_PINS:
+        crossings = waves.crossings(pin, vdd / 2, start, stop)
+        if crossings:
+            last = max(last, crossings[-1])
+    return last
+
+
+def pulse_width(waves, name, start, stop, vdd):
+    """Width of the first high pulse of name that starts in [start, stop]."""
+    rises = waves.crossings(name, vdd / 2, start, stop, direction=1)
+    if not rises:
+        raise WaveError(f"{name}: no rising edge after {start:.4g} s")
+    falls = waves.crossings(name, vdd / 2, rises[0], stop, direction=-1)
+    if not falls:
+        raise WaveError(f"{name}: no falling edge after {rises[0]:.4g} s")
+    return falls[0] - rises[0], falls[0]
+
+
+def access_figures(waves, sequence, vdd):
+    period = stimulus.SLOW_PERIOD_PS * PS
+    normal = sequence.marks["normal"]
+    checks = {check.time_ps: check for check in sequence.checks}
+    accesses, ratios, missing = [], [], 0
+    # the first normal read follows a write, so not every output toggles
+    for start_ps in normal[1:]:
+        start = start_ps * PS
+        edge = address_edge(waves, start - 0.5e-9, vdd)
+        check = checks[start_ps + stimulus.SLOW_PERIOD_PS - stimulus.CHECK_LEAD_PS]
+        settled = settle_time(waves, edge, check.time_ps * PS, check.word, vdd)
+        if settled is None:
+            missing += 1
+            settled = edge + period
+        access = settled - edge
+        width, _ = pulse_width(waves, "xdut.act", start - 0.5e-9, start + period, vdd)
+        accesses.append(access)
+        ratios.append(width / access)
+
+    glitches = 0
+    fractions = []
+    nominal_width = sum(ratio * access for ratio, access in zip(ratios, accesses)) / len(ratios)
+    for first_ps, restart_ps in zip(sequence.marks["restart_first"], sequence.marks["restart"]):
+        fractions.append((restart_ps - first_ps) * PS / nominal_width)
+        start, stop = restart_ps * PS, (restart_ps + stimulus.SLOW_PERIOD_PS) * PS
+        for pin in Q_PINS:
+            glitches += max(0, len(waves.crossings(pin, vdd / 2, start, stop)) - 1)
+
+    return {
+        "t_access_ns": max(accesses) * 1e9,
+        "pulse_ratio": ratios,
+        "access_missing": missing,
+        "restart_errors": check_errors(waves, sequence, vdd, {"restart", "readback"}),
+        "read_errors": check_errors(waves, sequence, vdd, {"normal", "restart_setup"}),
+        "q_glitches": glitches,
+        "restart_fraction": fractions,
+    }
+
+
+# ---------------------------------------------------------------- read power
+IDLE_DELAY = 10e-9             # after ACT falls
+IDLE_WINDOW = 5e-9             # one CLK period, so clock coupling averages out
+ENERGY_READS = 4               # the last reads, after the first have settled
+
+
+def supply_current(waves):
+    """Current drawn from the macro's own VDD source (ngspice counts it negative)."""
+    return -waves.column("i(vddm)")
+
+
+def read_power_figures(waves, sequence, vdd):
+    period = stimulus.POWER_PERIOD_PS * PS
+    starts = [start_ps * PS for start_ps in sequence.marks["power"]]
+    if len(starts) < ENERGY_READS:
+        raise WaveError("too few power reads")
+    current = supply_current(waves)
+    first = starts[-ENERGY_READS]
+    energy = vdd * waves.integral(current, first, starts[-1] + period) / ENERGY_READS
+
+    idle = []
+    for start in starts:
+        _, fall = pulse_width(waves, "xdut.act", start - 0.5e-9, start + period, vdd)
+        begin = fall + IDLE_DELAY
+        if begin + IDLE_WINDOW > start + period:
+            raise WaveError(f"ACT ends too late after {start:.4g} s for the idle window")
+        idle.append(waves.integral(current, begin, begin + IDLE_WINDOW) / IDLE_WINDOW)
+    return {"energy_pj": energy * 1e12, "idle_ua": max(idle) * 1e6}
+
+
+# ---------------------------------------------------------------- sleep
+PIN_CURRENTS = [f"i(vpin_{pin})" for pin in stimulus.DRIVEN_PINS + ["clk"]]
+
+
+def sleep_figures(waves, sequence, vdd):
+    total = supply_current(waves) + sum(waves.column(name) for name in PIN_CURRENTS)
+    sleep_currents = []
+    for start_ps in sequence.marks["sleep"]:
+        begin = (start_ps + stimulus.SLEEP_SETTLE_PS) * PS
+        window = stimulus.CLOCK_PERIOD_PS * PS
+        sleep_currents.append(waves.integral(total, begin, begin + window) / window)
+
+    wakes = []
+    wake_checks = [check for check in sequence.checks if check.label == "wake"]
+    if not wake_checks:
+        raise WaveError("the sleep sequence has no wake check")
+    for check in wake_checks:
+        stop = check.time_ps * PS
+        mark = (check.time_ps - stimulus.WAKE_WINDOW_PS) * PS
+        falls = waves.crossings("sleep", vdd / 2, mark - 0.5e-9, mark + 1e-9, direction=-1)
+        if not falls:
+            raise WaveError(f"SLEEP does not fall near {mark:.4g} s")
+        settled = settle_time(waves, falls[0], stop, check.word, vdd)
+        wakes.append((settled if settled is not None else stop) - falls[0])
+
+    return {
+        "sleep_ua": max(sleep_currents) * 1e6,
+        "wake_ns": max(wakes) * 1e9,
+        "retention_errors": check_errors(waves, sequence, vdd, {"wake", "after_wake"}),
+    }
+
+
+FIGURES = {
+    "pattern": pattern_figures,
+    "access": access_figures,
+    "read_power": read_power_figures,
+    "sleep": sleep_figures,
+}
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            lines.append(f"{name} = {item:.6g}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        print(f"usage: python3 -m towerwordram.figures {{{','.join(FIGURES)}}}", file=sys.stderr)
+        return 2
+    name = argv[0]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"figures: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        return 2
+    try:
+        waves = Waves.load(folder / "waves.txt")
+        figures = FIGURES[name](waves, stimulus.SEQUENCES[name](), vdd)
+    except WaveError as error:
+        print(f"figures: {name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(format_figures(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
