@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module twr_wake #(
-    parameter int WAKE_EDGES = 3
+    parameter int WAKE_EDGES = 3    // gated CLK edges to READY, at least 3
 ) (
     input  logic CLK,
     input  logic SLEEP,
@@ -26,15 +26,16 @@ module twr_wake #(
     // Clock gate
     // ------------------------------------------------------------------
 
-    // CLK must stay on pin B, the NMOS next to VSS. With A low the output
-    // is held by the A-side PMOS and the inner node by the B-side NMOS, so
-    // a running CLK moves neither.
+    // CLK must stay on pin A, the NMOS next to the output. With the enable
+    // low on pin B the output is held high by its PMOS. With CLK on pin B
+    // instead, the inner node is switched every cycle and the sleep current
+    // at ff was about 20 nA higher in simulation.
     assign gate_enable = ~(SLEEP | stop);
 
     sg13g2_nand2_1 clock_gate (
         .Y (gated_clock_b),
-        .A (gate_enable),
-        .B (CLK)
+        .A (CLK),
+        .B (gate_enable)
     );
 
     // ------------------------------------------------------------------
@@ -52,6 +53,8 @@ module twr_wake #(
     // Wake-up count
     // ------------------------------------------------------------------
 
+    // With three edges the count holds no state of its own and synthesis
+    // folds it into READY.
     always_ff @(negedge gated_clock_b or posedge SLEEP)
         if (SLEEP) begin
             count <= '0;

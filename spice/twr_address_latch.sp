@@ -8,12 +8,12 @@
 *----------------------------------------------------------------------
 * Latch enable
 *----------------------------------------------------------------------
-XMPE1 OPEN_B EQ     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; five clocked inverters
-XMPE2 OPEN_B WLOFF  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNE1 OPEN_B EQ     NE1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
-XMNE2 NE1    WLOFF  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
-XMPE3 OPEN   OPEN_B VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; ten clocked-inverter gates
-XMNE3 OPEN   OPEN_B VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPE1 OPEN_B EQ     VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; five clocked inverters
+XMPE2 OPEN_B WLOFF  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
+XMNE1 OPEN_B EQ     NE1  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
+XMNE2 NE1    WLOFF  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
+XMPE3 OPEN   OPEN_B VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; ten clocked-inverter gates
+XMNE3 OPEN   OPEN_B VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 *----------------------------------------------------------------------
 * Address bits
@@ -25,12 +25,12 @@ XMNE3 OPEN   OPEN_B VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 * bit 0
 XMPI0  A_B0     A0       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI0  A_B0     A0       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPC0A PC0      A_B0     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two, overpowers the keeper
-XMPC0B STORE0   OPEN_B   PC0  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNC0B STORE0   OPEN     NC0  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMNC0A NC0      A_B0     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMPK0  STORE_B0 STORE0   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; keeper and true output stage
-XMNK0  STORE_B0 STORE0   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; as above
+XMPC0A PC0      A_B0     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
+XMPC0B STORE0   OPEN_B   PC0  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
+XMNC0B STORE0   OPEN     NC0  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNC0A NC0      A_B0     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPK0  STORE_B0 STORE0   VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; keeper and true output stage
+XMNK0  STORE_B0 STORE0   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 ; as above
 XMPF0A PF0      STORE_B0 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMPF0B STORE0   OPEN     PF0  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMNF0B STORE0   OPEN_B   NF0  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak feedback
@@ -43,12 +43,12 @@ XMNB0  ALB0     STORE0   VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1 ; as above
 * bit 1
 XMPI1  A_B1     A1       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI1  A_B1     A1       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPC1A PC1      A_B1     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two, overpowers the keeper
-XMPC1B STORE1   OPEN_B   PC1  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNC1B STORE1   OPEN     NC1  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMNC1A NC1      A_B1     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMPK1  STORE_B1 STORE1   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; keeper and true output stage
-XMNK1  STORE_B1 STORE1   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; as above
+XMPC1A PC1      A_B1     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
+XMPC1B STORE1   OPEN_B   PC1  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
+XMNC1B STORE1   OPEN     NC1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNC1A NC1      A_B1     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPK1  STORE_B1 STORE1   VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; keeper and true output stage
+XMNK1  STORE_B1 STORE1   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 ; as above
 XMPF1A PF1      STORE_B1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMPF1B STORE1   OPEN     PF1  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMNF1B STORE1   OPEN_B   NF1  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak feedback
@@ -61,12 +61,12 @@ XMNB1  ALB1     STORE1   VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1 ; as above
 * bit 2
 XMPI2  A_B2     A2       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI2  A_B2     A2       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPC2A PC2      A_B2     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two, overpowers the keeper
-XMPC2B STORE2   OPEN_B   PC2  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNC2B STORE2   OPEN     NC2  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMNC2A NC2      A_B2     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMPK2  STORE_B2 STORE2   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; keeper and true output stage
-XMNK2  STORE_B2 STORE2   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; as above
+XMPC2A PC2      A_B2     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
+XMPC2B STORE2   OPEN_B   PC2  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
+XMNC2B STORE2   OPEN     NC2  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNC2A NC2      A_B2     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPK2  STORE_B2 STORE2   VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; keeper and true output stage
+XMNK2  STORE_B2 STORE2   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 ; as above
 XMPF2A PF2      STORE_B2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMPF2B STORE2   OPEN     PF2  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMNF2B STORE2   OPEN_B   NF2  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak feedback
@@ -79,12 +79,12 @@ XMNB2  ALB2     STORE2   VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1 ; as above
 * bit 3
 XMPI3  A_B3     A3       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI3  A_B3     A3       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPC3A PC3      A_B3     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two, overpowers the keeper
-XMPC3B STORE3   OPEN_B   PC3  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNC3B STORE3   OPEN     NC3  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMNC3A NC3      A_B3     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMPK3  STORE_B3 STORE3   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; keeper and true output stage
-XMNK3  STORE_B3 STORE3   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; as above
+XMPC3A PC3      A_B3     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
+XMPC3B STORE3   OPEN_B   PC3  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
+XMNC3B STORE3   OPEN     NC3  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNC3A NC3      A_B3     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPK3  STORE_B3 STORE3   VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; keeper and true output stage
+XMNK3  STORE_B3 STORE3   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 ; as above
 XMPF3A PF3      STORE_B3 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMPF3B STORE3   OPEN     PF3  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMNF3B STORE3   OPEN_B   NF3  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak feedback
@@ -97,12 +97,12 @@ XMNB3  ALB3     STORE3   VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1 ; as above
 * bit 4
 XMPI4  A_B4     A4       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI4  A_B4     A4       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPC4A PC4      A_B4     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two, overpowers the keeper
-XMPC4B STORE4   OPEN_B   PC4  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNC4B STORE4   OPEN     NC4  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMNC4A NC4      A_B4     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
-XMPK4  STORE_B4 STORE4   VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; keeper and true output stage
-XMNK4  STORE_B4 STORE4   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; as above
+XMPC4A PC4      A_B4     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
+XMPC4B STORE4   OPEN_B   PC4  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
+XMNC4B STORE4   OPEN     NC4  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNC4A NC4      A_B4     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPK4  STORE_B4 STORE4   VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; keeper and true output stage
+XMNK4  STORE_B4 STORE4   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 ; as above
 XMPF4A PF4      STORE_B4 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMPF4B STORE4   OPEN     PF4  VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; weak feedback
 XMNF4B STORE4   OPEN_B   NF4  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak feedback

@@ -20,10 +20,12 @@ XMNQ EQ_B EQ VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 * never meets a word line that is still on.
 
 * section 0
-XMPR0A REQ_B0 WLEN VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; PRE_B gate and RSEL inverter
-XMPR0B REQ_B0 ALB4 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNR0A REQ_B0 WLEN NR0  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
-XMNR0B NR0    ALB4 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
+XMPR0A REQ_B0 WLEN   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; PRE_B gate and REQ inverter
+XMPR0B REQ_B0 ALB4   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNR0A REQ_B0 WLEN   NR0  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; stack of two
+XMNR0B NR0    ALB4   VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; stack of two
+XMPQ0  REQ0   REQ_B0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; SEC_B gate and RSEL_B driver
+XMNQ0  REQ0   REQ_B0 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 * replica section gate
 XMPG0A PG0   VSS    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; selected MWL_B input, same size as the section gate
@@ -32,32 +34,26 @@ XMNG0A SWLR0 SEC_B0 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; pull-down that
 XMNG0B SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off MWL_B input, junction only
 XMNG0C SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off clamp, junction only
 CSWLR0 SWLR0 VSS 6f ; estimate: eight cells' access gates and 20 um of SWL
-XMPH0 SWLR_B0 SWLR0 VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; large PRE_B NAND2 input
-XMNH0 SWLR_B0 SWLR0 VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPH0 SWLR_B0 SWLR0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; large PRE_B NAND2 input
+XMNH0 SWLR_B0 SWLR0 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 * precharge control
-XMPP0A PRE_B0 REQ_B0  VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 24 precharge PMOS gates plus wire
-XMPP0B PRE_B0 SWLR_B0 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; as above
+XMPP0A PRE_B0 REQ_B0  VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3 ; 24 precharge PMOS gates plus wire
+XMPP0B PRE_B0 SWLR_B0 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3 ; as above
 XMNP0A PRE_B0 REQ_B0  NP0  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; stack of two
 XMNP0B NP0    SWLR_B0 VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; stack of two
 
 * section enable
-XMPS0A SEC_N0  WLEN    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
-XMPS0B SEC_N0  ALB4    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMPS0C SEC_N0  PRE_B0  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNS0A SEC_N0  WLEN    NS0A VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNS0B NS0A    ALB4    NS0B VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNS0C NS0B    PRE_B0  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMPO0  SEC_ON0 SEC_N0  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; SEC_B driver and WSEL gate
-XMNO0  SEC_ON0 SEC_N0  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-XMPE0  SEC_B0  SEC_ON0 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3 ; 16 NOR inputs plus wire, ends the SWLs
-XMNE0  SEC_B0  SEC_ON0 VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; 16 NOR inputs plus wire, starts the SWL
+XMPE0A SEC_B0  REQ0   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; 16 NOR inputs plus wire, ends the SWLs
+XMPE0B SEC_B0  PRE_B0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; as above
+XMNE0A SEC_B0  REQ0   NE0  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two, starts the SWLs
+XMNE0B NE0     PRE_B0 VSS  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two
+XMPO0  SEC_ON0 SEC_B0 VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; WSEL gate only
+XMNO0  SEC_ON0 SEC_B0 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 * read select
-XMPT0 RSEL_ON0 REQ_B0   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
-XMNT0 RSEL_ON0 REQ_B0   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPU0 RSEL_B0  RSEL_ON0 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 mux PMOS gates plus wire
-XMNU0 RSEL_B0  RSEL_ON0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
+XMPU0 RSEL_B0 REQ0 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 mux PMOS gates plus wire
+XMNU0 RSEL_B0 REQ0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * write select
 XMPW0A WSEL_N0 WED     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
@@ -70,10 +66,12 @@ XMPV0  WSEL0   WSEL_N0 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 write pa
 XMNV0  WSEL0   WSEL_N0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * section 1
-XMPR1A REQ_B1 WLEN VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; PRE_B gate and RSEL inverter
-XMPR1B REQ_B1 AL4  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNR1A REQ_B1 WLEN NR1  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
-XMNR1B NR1    AL4  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
+XMPR1A REQ_B1 WLEN   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; PRE_B gate and REQ inverter
+XMPR1B REQ_B1 AL4    VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNR1A REQ_B1 WLEN   NR1  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; stack of two
+XMNR1B NR1    AL4    VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; stack of two
+XMPQ1  REQ1   REQ_B1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; SEC_B gate and RSEL_B driver
+XMNQ1  REQ1   REQ_B1 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 * replica section gate
 XMPG1A PG1   VSS    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; selected MWL_B input, same size as the section gate
@@ -82,32 +80,26 @@ XMNG1A SWLR1 SEC_B1 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; pull-down that
 XMNG1B SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off MWL_B input, junction only
 XMNG1C SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off clamp, junction only
 CSWLR1 SWLR1 VSS 6f ; estimate: eight cells' access gates and 20 um of SWL
-XMPH1 SWLR_B1 SWLR1 VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; large PRE_B NAND2 input
-XMNH1 SWLR_B1 SWLR1 VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPH1 SWLR_B1 SWLR1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; large PRE_B NAND2 input
+XMNH1 SWLR_B1 SWLR1 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 * precharge control
-XMPP1A PRE_B1 REQ_B1  VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 24 precharge PMOS gates plus wire
-XMPP1B PRE_B1 SWLR_B1 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; as above
+XMPP1A PRE_B1 REQ_B1  VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3 ; 24 precharge PMOS gates plus wire
+XMPP1B PRE_B1 SWLR_B1 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3 ; as above
 XMNP1A PRE_B1 REQ_B1  NP1  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; stack of two
 XMNP1B NP1    SWLR_B1 VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; stack of two
 
 * section enable
-XMPS1A SEC_N1  WLEN    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
-XMPS1B SEC_N1  AL4     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMPS1C SEC_N1  PRE_B1  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNS1A SEC_N1  WLEN    NS1A VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNS1B NS1A    AL4     NS1B VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNS1C NS1B    PRE_B1  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMPO1  SEC_ON1 SEC_N1  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; SEC_B driver and WSEL gate
-XMNO1  SEC_ON1 SEC_N1  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-XMPE1  SEC_B1  SEC_ON1 VDDP VDDP sg13_lv_pmos w=6.00u l=0.13u ng=3 ; 16 NOR inputs plus wire, ends the SWLs
-XMNE1  SEC_B1  SEC_ON1 VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; 16 NOR inputs plus wire, starts the SWL
+XMPE1A SEC_B1  REQ1   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; 16 NOR inputs plus wire, ends the SWLs
+XMPE1B SEC_B1  PRE_B1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; as above
+XMNE1A SEC_B1  REQ1   NE1  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two, starts the SWLs
+XMNE1B NE1     PRE_B1 VSS  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two
+XMPO1  SEC_ON1 SEC_B1 VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; WSEL gate only
+XMNO1  SEC_ON1 SEC_B1 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 * read select
-XMPT1 RSEL_ON1 REQ_B1   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
-XMNT1 RSEL_ON1 REQ_B1   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPU1 RSEL_B1  RSEL_ON1 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 mux PMOS gates plus wire
-XMNU1 RSEL_B1  RSEL_ON1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
+XMPU1 RSEL_B1 REQ1 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 mux PMOS gates plus wire
+XMNU1 RSEL_B1 REQ1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * write select
 XMPW1A WSEL_N1 WED     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter

@@ -20,14 +20,14 @@ XNA1  OA    SL    TA   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low o
 XNA2  MA    SLB   TA   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
 XPA1  OA    MA    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
 XPA2  MA    MA    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
-XNAT  TA    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.40u ng=1 ; tail sets about 12 uA
+XNAT  TA    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.70u ng=1 ; tail sets about 12 uA
 
 * amplifier B, output OB rises when SL is above SLB
 XNB1  MB    SL    TB   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
 XNB2  OB    SLB   TB   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
 XPB1  MB    MB    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
 XPB2  OB    MB    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
-XNBT  TB    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.40u ng=1 ; tail sets about 12 uA
+XNBT  TB    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.70u ng=1 ; tail sets about 12 uA
 
 *----------------------------------------------------------------------
 * Second stage, O2 falls when OB is above OA
@@ -36,7 +36,7 @@ XNC1  MC    OA    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; pair matched to 
 XNC2  O2    OB    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; pair matched to the first-stage swing
 XPC1  MC    MC    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; mirror load
 XPC2  O2    MC    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; mirror load
-XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.40u ng=1 ; tail sets about 12 uA
+XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.70u ng=1 ; tail sets about 12 uA
 
 * O2 is pulled to VDDP while SAE is low, so OUT rests at 0 and never floats.
 XPRST O2    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load O2 lightly

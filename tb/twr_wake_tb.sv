@@ -54,7 +54,7 @@ module twr_wake_tb;
 
         @(posedge CLK);
         #(offset);
-        expected      = CLK ? 2 : 3;
+        expected      = CLK ? dut.WAKE_EDGES - 1 : dut.WAKE_EDGES;
         edges_at_fall = clock_edges;
         sleep_fall    = $realtime;
         SLEEP         = 1'b0;
@@ -88,7 +88,7 @@ module twr_wake_tb;
     task automatic fall_asleep(input string name);
         #(1.3);
         SLEEP = 1'b1;
-        #0.001;
+        #(0.001);
         check(READY === 1'b0 && HOLD === 1'b1, {name, ": READY did not drop with SLEEP"});
         quiet_gate({name, " asleep"});
     endtask
@@ -126,7 +126,7 @@ module twr_wake_tb;
         @(posedge CLK);
         #(0.5);
         SLEEP = 1'b1;
-        #0.001;
+        #(0.001);
         check(READY === 1'b0, "READY rose during an aborted wake-up");
         quiet_gate("aborted");
 

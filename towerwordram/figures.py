@@ -105,11 +105,15 @@ def access_figures(waves, sequence, vdd):
     glitches = 0
     fractions = []
     nominal_width = sum(ratio * access for ratio, access in zip(ratios, accesses)) / len(ratios)
-    for first_ps, restart_ps in zip(sequence.marks["restart_first"], sequence.marks["restart"]):
-        fractions.append((restart_ps - first_ps) * PS / nominal_width)
+    interrupted = [check for check in sequence.checks if check.label == "restart_first"]
+    for first, restart_ps in zip(interrupted, sequence.marks["restart"]):
+        fractions.append((restart_ps - first.start_ps) * PS / nominal_width)
         start, stop = restart_ps * PS, (restart_ps + stimulus.SLOW_PERIOD_PS) * PS
-        for pin in Q_PINS:
-            glitches += max(0, len(waves.crossings(pin, vdd / 2, start, stop)) - 1)
+        for bit, pin in enumerate(Q_PINS):
+            # after the new edge a bit may still take the interrupted word, then the new one
+            shown = waves.at(pin, start) > vdd / 2
+            allowed = 1 if shown == bool((first.word >> bit) & 1) else 2
+            glitches += max(0, len(waves.crossings(pin, vdd / 2, start, stop)) - allowed)
 
     return {
         "t_access_ns": max(accesses) * 1e9,
@@ -200,8 +204,35 @@ def format_figures(figures):
     return lines
 
 
+def read_word(waves, time, vdd):
+    return sum((waves.at(pin, time) > vdd / 2) << bit for bit, pin in enumerate(Q_PINS))
+
+
+def readback_table(waves, sequence, vdd):
+    lines = [f"{'time/ns':>9} {'label':<12} {'address':>7} {'expected':>8} {'read':>5} {'wrong':>5}"]
+    for check in sequence.checks:
+        time = check.time_ps * PS
+        lines.append(
+            f"{time * 1e9:9.2f} {check.label:<12} {check.address:7d} "
+            f"{check.word:#8.2x} {read_word(waves, time, vdd):#5.2x} "
+            f"{wrong_bits(waves, time, check.word, vdd):5d}"
+        )
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[1] == "--table" and argv[0] in FIGURES:
+        folder = Path(argv[2])
+        try:
+            vdd = float((folder / "vdd").read_text()) if (folder / "vdd").is_file() else None
+            vdd = vdd or float(os.environ.get("SIGNOFF_VDD", "1.2"))
+            waves = Waves.load(folder / "waves.txt")
+        except (WaveError, ValueError) as error:
+            print(f"figures: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(readback_table(waves, stimulus.SEQUENCES[argv[0]](), vdd)))
+        return 0
     if len(argv) != 1 or argv[0] not in FIGURES:
         print(f"usage: python3 -m towerwordram.figures {{{','.join(FIGURES)}}}", file=sys.stderr)
         return 2

@@ -46,6 +46,7 @@ class Check:
     address: int
     word: int
     label: str
+    start_ps: int
 
 
 @dataclass
@@ -154,8 +155,13 @@ class Controller:
         self.time += duration_ps
 
     def write(self, address, word, period=WRITE_PERIOD_PS, address_skew=0):
-        """WE rises on this edge; A may lead (negative skew) or lag it."""
-        self.close_write()
+        """WE rises on this edge; A may lead (negative skew) or lag it.
+
+        Back-to-back writes get one cycle with WE low between them.
+        """
+        if self.write_open:
+            self.close_write()
+            self.time += period
         start = self.time
         self.drive("we", 1, start)
         self.put_address(address, start + address_skew)
@@ -176,7 +182,7 @@ class Controller:
         self.time = start + period
         if address in self.memory:
             self.checks.append(
-                Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label)
+                Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label, start)
             )
 
     def hold(self, duration_ps):
@@ -299,7 +305,7 @@ def sleep():
         edge = (controller.time - CLOCK_FIRST_RISE_PS) // CLOCK_PERIOD_PS + 1
         fall = controller.wake(edge)
         controller.checks.append(
-            Check(fall + WAKE_WINDOW_PS, held_address, controller.memory[held_address], "wake")
+            Check(fall + WAKE_WINDOW_PS, held_address, controller.memory[held_address], "wake", fall)
         )
         controller.time = fall + WAKE_WINDOW_PS
         controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="after_wake")

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------
+# test_stimulus.py  Controller sequences of the macro benches
+# ----------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from towerwordram import stimulus
+
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+
+
+def test_checkerboard_alternates_by_row_and_bit():
+    assert stimulus.checkerboard(0) == 0xAA
+    assert stimulus.checkerboard(1) == 0x55
+    assert stimulus.checkerboard(16) == 0xAA
+    assert stimulus.checkerboard(17) == 0x55
+
+
+def test_pattern_writes_every_word_and_reads_it_back():
+    sequence = stimulus.pattern()
+    reads = [check for check in sequence.checks if check.label == "read"]
+    assert sorted({check.address for check in reads}) == list(range(32))
+    inverse = {0, 9, 22, 31}
+    final = {check.address: check.word for check in reads}
+    for address in range(32):
+        expected = stimulus.checkerboard(address) ^ (0xFF if address in inverse else 0)
+        assert final[address] == expected
+
+
+def first_edge_after(edges, time_ps):
+    return min(t for t, _ in edges if t >= time_ps - 1000)
+
+
+def test_pattern_skews_address_both_ways_against_write_enable():
+    sequence = stimulus.pattern()
+    offsets = set()
+    for start in sequence.marks["write"]:
+        address_edges = [t for pin in stimulus.ADDRESS_PINS for t, _ in sequence.edges[pin][1:]
+                         if abs(t - start) <= stimulus.ADDRESS_SKEW_PS]
+        offsets.update(t - start for t in address_edges)
+    assert {-stimulus.ADDRESS_SKEW_PS, stimulus.ADDRESS_SKEW_PS} <= offsets
+
+
+def test_data_changes_around_write_enable_falling():
+    sequence = stimulus.pattern()
+    falls = [t for t, level in sequence.edges["we"] if level == 0 and t > 0]
+    offsets = set()
+    for fall in falls:
+        for pin in stimulus.DATA_PINS:
+            offsets.update(t - fall for t, _ in sequence.edges[pin][1:]
+                           if abs(t - fall) <= stimulus.DATA_SKEW_PS)
+    assert {-stimulus.DATA_SKEW_PS, 0, stimulus.DATA_SKEW_PS} <= offsets
+
+
+def test_edges_never_go_back_in_time():
+    controller = stimulus.Controller()
+    controller.drive("a0", 1, 1000)
+    with pytest.raises(ValueError):
+        controller.drive("a0", 0, 500)
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.SEQUENCES))
+def test_deck_runs_past_the_sequence(name):
+    deck = (BENCH / f"{name}.sp").read_text()
+    stop = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.MULTILINE)
+    assert stop, f"{name}.sp has no tran line"
+    assert float(stop.group(1)) * 1000 >= stimulus.SEQUENCES[name]().stop_ps
+
+
+def test_wake_falls_just_before_a_clock_edge():
+    sequence = stimulus.sleep()
+    for fall in sequence.marks["wake"]:
+        phase = (fall - stimulus.CLOCK_FIRST_RISE_PS) % stimulus.CLOCK_PERIOD_PS
+        assert phase == stimulus.CLOCK_PERIOD_PS - stimulus.WAKE_LEAD_PS

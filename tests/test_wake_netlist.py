@@ -1,0 +1,183 @@
+#----------------------------------------------------------------------
+# test_wake_netlist.py  Tests of the twr_wake netlist generator
+#----------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from towerwordram import wake_netlist
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TINY  = CASES / "wake_tiny.json"
+CELLS = CASES / "wake_cells.sp"
+
+
+def tiny():
+    return json.loads(TINY.read_text())
+
+
+def cell(netlist, name):
+    return netlist["modules"]["twr_wake"]["cells"][name]
+
+
+def convert(tmp_path, netlist, capsys=None):
+    source = tmp_path / "case.json"
+    source.write_text(json.dumps(netlist))
+    out = tmp_path / "case.sp"
+    status = wake_netlist.main(["--json", str(source), "--cells", str(CELLS), "--out", str(out)])
+    message = capsys.readouterr().err if capsys else ""
+    return status, out, message
+
+
+# ----------------------------------------------------------------------
+# Known answer
+# ----------------------------------------------------------------------
+
+def test_tiny_netlist_gives_known_text(tmp_path):
+    out = tmp_path / "wake_tiny.sp"
+    status = wake_netlist.main(["--json", str(TINY), "--cells", str(CELLS), "--out", str(out)])
+    assert status == 0
+    assert out.read_text() == (CASES / "wake_tiny.sp").read_text()
+
+
+def test_continuation_lines_are_joined():
+    ports = wake_netlist.read_cell_ports(CELLS)
+    assert ports["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    netlist = tiny()
+    cell(netlist, "$abc$14$inv")["type"] = "sg13g2_mystery_1"
+    status, out, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "unknown cell sg13g2_mystery_1" in message
+    assert not out.exists()
+
+
+def test_missing_json_fails(tmp_path, capsys):
+    out = tmp_path / "case.sp"
+    status = wake_netlist.main(["--json", str(tmp_path / "absent.json"), "--cells", str(CELLS),
+                                "--out", str(out)])
+    assert status != 0
+    assert "not found" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_cell_library_fails(tmp_path, capsys):
+    out = tmp_path / "case.sp"
+    status = wake_netlist.main(["--json", str(TINY), "--cells", str(tmp_path / "absent.sp"),
+                                "--out", str(out)])
+    assert status != 0
+    assert "cell library not found" in capsys.readouterr().err
+
+
+def test_missing_rtl_fails(tmp_path):
+    out = tmp_path / "case.sp"
+    status = wake_netlist.main(["--rtl", str(tmp_path / "absent.sv"), "--cells", str(CELLS),
+                                "--out", str(out)])
+    assert status != 0
+    assert not out.exists()
+
+
+def test_garbled_json_fails(tmp_path, capsys):
+    source = tmp_path / "case.json"
+    source.write_text(TINY.read_text()[:200])
+    status = wake_netlist.main(["--json", str(source), "--cells", str(CELLS),
+                                "--out", str(tmp_path / "case.sp")])
+    assert status != 0
+    assert "is not JSON" in capsys.readouterr().err
+
+
+def test_missing_yosys_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status = wake_netlist.main(["--cells", str(CELLS), "--out", str(tmp_path / "case.sp")])
+    assert status != 0
+    assert "yosys not found" in capsys.readouterr().err
+
+
+def test_missing_pin_fails(tmp_path, capsys):
+    netlist = tiny()
+    del cell(netlist, "$auto$13$dff")["connections"]["RESET_B"]
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "can't map port RESET_B" in message
+
+
+def test_pin_absent_from_cell_fails(tmp_path, capsys):
+    netlist = tiny()
+    cell(netlist, "$auto$13$dff")["connections"]["SET_B"] = [6]
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "no port SET_B" in message
+
+
+def test_undefined_constant_fails(tmp_path, capsys):
+    netlist = tiny()
+    cell(netlist, "$auto$13$dff")["connections"]["D"] = ["x"]
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "undefined constant" in message
+
+
+def test_wrong_ports_fail(tmp_path, capsys):
+    netlist = tiny()
+    ports = netlist["modules"]["twr_wake"]["ports"]
+    ports["WAKE"] = ports.pop("READY")
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "expected" in message
+
+
+def test_clock_on_inner_pin_fails(tmp_path, capsys):
+    netlist = tiny()
+    connections = cell(netlist, "clock_gate")["connections"]
+    connections["A"], connections["B"] = connections["B"], connections["A"]
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "expected a NAND2 pin A" in message
+
+
+def test_clock_with_two_loads_fails(tmp_path, capsys):
+    netlist = tiny()
+    cell(netlist, "$abc$11$inv")["connections"]["A"] = [2]
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "reaches 2 cell pins" in message
+
+
+def test_command_line_exit_status(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "towerwordram.wake_netlist", "--json", str(tmp_path / "absent.json"),
+         "--cells", str(CELLS), "--out", str(tmp_path / "case.sp")],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "wake_netlist: error" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Synthesis of the RTL
+# ----------------------------------------------------------------------
+
+def test_rtl_netlist_has_one_clock_gate(tmp_path):
+    out = tmp_path / "twr_wake.sp"
+    assert wake_netlist.main(["--out", str(out)]) == 0
+
+    lines = out.read_text().splitlines()
+    assert lines[1].startswith("* twr_wake.sp  Generated by towerwordram.wake_netlist")
+    assert ".subckt twr_wake CLK SLEEP READY HOLD VDD VSS" in lines
+
+    instances = [line.split() for line in lines if line.startswith("X")]
+    clocked = [words for words in instances if "CLK" in words[1:-1]]
+    assert len(clocked) == 1
+    assert clocked[0][-1] == "sg13g2_nand2_1"
+    assert clocked[0][2] == "CLK"
+    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in instances) >= 3
