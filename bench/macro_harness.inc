@@ -4,11 +4,12 @@
 
 * The macro has its own supply, so its currents exclude the drivers and loads.
 * Each pin is fed through a 0 V source, whose current counts as pin current.
+* The supply is up at the start, with SLEEP high and the array in a set state.
 
 *----------------------------------------------------------------------
 * supplies
 *----------------------------------------------------------------------
-VDDM   vddm   0 PWL(0 0 2n {vdd})
+VDDM   vddm   0 {vdd}
 VBENCH vbench 0 {vdd}
 
 *----------------------------------------------------------------------

@@ -16,12 +16,12 @@ XMPI0  A0_B  A0    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI0  A0_B  A0    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPX0  A0_X  A0_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
 XMNX0  A0_X  A0_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD0A A0_D1 A0_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMND0A A0_D1 A0_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD0B A0_D2 A0_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND0B A0_D2 A0_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD0C A0_D3 A0_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND0C A0_D3 A0_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPD0A A0_D1 A0_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMND0A A0_D1 A0_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD0B A0_D2 A0_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND0B A0_D2 A0_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD0C A0_D3 A0_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND0C A0_D3 A0_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPD0D A0_D4 A0_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMND0D A0_D4 A0_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPR0A A0_RB A0_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
@@ -42,12 +42,12 @@ XMPI1  A1_B  A1    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI1  A1_B  A1    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPX1  A1_X  A1_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
 XMNX1  A1_X  A1_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD1A A1_D1 A1_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMND1A A1_D1 A1_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD1B A1_D2 A1_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND1B A1_D2 A1_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD1C A1_D3 A1_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND1C A1_D3 A1_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPD1A A1_D1 A1_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMND1A A1_D1 A1_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD1B A1_D2 A1_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND1B A1_D2 A1_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD1C A1_D3 A1_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND1C A1_D3 A1_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPD1D A1_D4 A1_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMND1D A1_D4 A1_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPR1A A1_RB A1_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
@@ -68,12 +68,12 @@ XMPI2  A2_B  A2    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI2  A2_B  A2    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPX2  A2_X  A2_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
 XMNX2  A2_X  A2_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD2A A2_D1 A2_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMND2A A2_D1 A2_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD2B A2_D2 A2_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND2B A2_D2 A2_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD2C A2_D3 A2_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND2C A2_D3 A2_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPD2A A2_D1 A2_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMND2A A2_D1 A2_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD2B A2_D2 A2_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND2B A2_D2 A2_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD2C A2_D3 A2_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND2C A2_D3 A2_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPD2D A2_D4 A2_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMND2D A2_D4 A2_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPR2A A2_RB A2_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
@@ -94,12 +94,12 @@ XMPI3  A3_B  A3    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI3  A3_B  A3    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPX3  A3_X  A3_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
 XMNX3  A3_X  A3_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD3A A3_D1 A3_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMND3A A3_D1 A3_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD3B A3_D2 A3_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND3B A3_D2 A3_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD3C A3_D3 A3_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND3C A3_D3 A3_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPD3A A3_D1 A3_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMND3A A3_D1 A3_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD3B A3_D2 A3_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND3B A3_D2 A3_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD3C A3_D3 A3_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND3C A3_D3 A3_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPD3D A3_D4 A3_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMND3D A3_D4 A3_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPR3A A3_RB A3_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
@@ -120,12 +120,12 @@ XMPI4  A4_B  A4    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI4  A4_B  A4    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPX4  A4_X  A4_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
 XMNX4  A4_X  A4_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD4A A4_D1 A4_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMND4A A4_D1 A4_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD4B A4_D2 A4_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND4B A4_D2 A4_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD4C A4_D3 A4_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND4C A4_D3 A4_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPD4A A4_D1 A4_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMND4A A4_D1 A4_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD4B A4_D2 A4_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND4B A4_D2 A4_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD4C A4_D3 A4_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND4C A4_D3 A4_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPD4D A4_D4 A4_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMND4D A4_D4 A4_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPR4A A4_RB A4_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
@@ -146,12 +146,12 @@ XMPI5  WE_B  WE    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI5  WE_B  WE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPX5  WE_X  WE_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate and WED copy
 XMNX5  WE_X  WE_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD5A WE_D1 WE_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMND5A WE_D1 WE_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD5B WE_D2 WE_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND5B WE_D2 WE_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPD5C WE_D3 WE_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMND5C WE_D3 WE_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPD5A WE_D1 WE_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMND5A WE_D1 WE_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD5B WE_D2 WE_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND5B WE_D2 WE_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPD5C WE_D3 WE_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMND5C WE_D3 WE_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPD5D WE_D4 WE_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMND5D WE_D4 WE_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPR5A WE_RB WE_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
@@ -172,12 +172,12 @@ XMPIH  HOLD_B  HOLD    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small load 
 XMNIH  HOLD_B  HOLD    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPXH  HOLD_X  HOLD_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the delay line
 XMNXH  HOLD_X  HOLD_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPDHA HOLD_D1 HOLD_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; long channel sets the pulse width
-XMNDHA HOLD_D1 HOLD_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPDHB HOLD_D2 HOLD_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMNDHB HOLD_D2 HOLD_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
-XMPDHC HOLD_D3 HOLD_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.15u ng=1 ; as above
-XMNDHC HOLD_D3 HOLD_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.15u ng=1 ; as above
+XMPDHA HOLD_D1 HOLD_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
+XMNDHA HOLD_D1 HOLD_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPDHB HOLD_D2 HOLD_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMNDHB HOLD_D2 HOLD_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
+XMPDHC HOLD_D3 HOLD_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
+XMNDHC HOLD_D3 HOLD_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
 XMPDHD HOLD_D4 HOLD_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
 XMNDHD HOLD_D4 HOLD_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPFHA HOLD_FB HOLD_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; falling edge, drives one inverter
@@ -235,17 +235,15 @@ XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied of
 XMNW4A W4   W3   NW4  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 XMNW4B NW4  VDDP VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 CW4 W4 VSS 4f ; copy of the ATD wire and LE inverter load
-XMPW7A PW7 VSS  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the set NOR2, tied off
-XMPW7B W7  W4   PW7  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMNW7  W7  W4   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-XMPW8A W8  W7   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; EQ latch NAND2 at half scale
-XMPW8B W8  VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
-XMNW8A W8  W7   NW8  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above
-XMNW8B NW8 VDDP VSS  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above
-XMPW9  W9  W8   VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; EQ predriver at one quarter scale
-XMNW9  W9  W8   VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
-XMPW10 W10 W9   VDDP VDDP sg13_lv_pmos w=1.75u l=0.13u ng=1 ; EQ driver at one eighth scale
-XMNW10 W10 W9   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPW7A PW7 VSS VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the set NOR2, tied off
+XMPW7B W7  W4  PW7  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNW7  W7  W4  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPW8  W8  W7  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; EQ set stage at half scale
+XMNW8  W8  W7  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
+XMPW9  W9  W8  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; EQ predriver at one quarter scale
+XMNW9  W9  W8  VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
+XMPW10 W10 W9  VDDP VDDP sg13_lv_pmos w=1.75u l=0.13u ng=1 ; EQ driver at one eighth scale
+XMNW10 W10 W9  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 CW10 W10 VSS 8f ; one eighth of the EQ load, so the copy keeps its edge rate
 XMPM1 M1    W10   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; margin
 XMNM1 M1    W10   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------
 # twr_core_gen.py  Writes the twr_core array netlist
 # ----------------------------------------------------------------------
-"""Write spice/twr_core.sp: 16 x 16 cells, section gates, precharge, wire loads."""
 
 from pathlib import Path
 

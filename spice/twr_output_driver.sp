@@ -10,7 +10,7 @@ XPN0  NAND  IN    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 ; parallel pull-up
 XPN1  NAND  READY VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u ng=1 ; parallel pull-up
 
 * output inverter
-XNQ   Q     NAND  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; 20 fF plus a cell input in about 50 ps
-XPQ   Q     NAND  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=1 ; 20 fF plus a cell input in about 50 ps
+XNQ   Q     NAND  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; drives 20 fF plus a cell input
+XPQ   Q     NAND  VDD  VDD  sg13_lv_pmos w=2.00u l=0.13u ng=1 ; drives 20 fF plus a cell input
 
 .ends twr_output_driver

@@ -15,36 +15,68 @@ XPEQ  SL    EQ_B  SLB  VDDP sg13_lv_pmos w=0.40u l=0.13u ng=1 ; equalizer
 *----------------------------------------------------------------------
 * First stage, two mirror amplifiers in opposite sense
 *----------------------------------------------------------------------
-* amplifier A, output OA falls when SL is above SLB
-XNA1  OA    SL    TA   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
-XNA2  MA    SLB   TA   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
-XPA1  OA    MA    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
-XPA2  MA    MA    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
-XNAT  TA    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.70u ng=1 ; tail sets about 12 uA
+* The inputs rest at VDDP, which leaves little room between the mirror
+* node and the common source. A narrow pair under wide mirror devices
+* keeps the pair saturated at ss, 1.08 V, -40 C (stage gain about 3.9
+* there, against 0.7 with a wide pair).
 
-* amplifier B, output OB rises when SL is above SLB
-XNB1  MB    SL    TB   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
-XNB2  OB    SLB   TB   VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; wide pair, low overdrive keeps it saturated at VDDP inputs
-XPB1  MB    MB    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
-XPB2  OB    MB    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; wide mirror keeps the load node high
-XNBT  TB    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.70u ng=1 ; tail sets about 12 uA
+* amplifier A, OA falls when SL is above SLB
+XNA1  OA    SL    TA   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; narrow for overdrive, keeps 0.17 V across it at ss
+XNA2  MA    SLB   TA   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; narrow for overdrive, keeps 0.17 V across it at ss
+XPA1  OA    MA    VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; wide so its gate sits close to VDDP
+XPA2  MA    MA    VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; wide so its gate sits close to VDDP
+XNAT  TA    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=1.40u ng=1 ; long tail, 24 uA at tt, starves once B wins
 
-*----------------------------------------------------------------------
-* Second stage, O2 falls when OB is above OA
-*----------------------------------------------------------------------
-XNC1  MC    OA    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; pair matched to the first-stage swing
-XNC2  O2    OB    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; pair matched to the first-stage swing
-XPC1  MC    MC    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; mirror load
-XPC2  O2    MC    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; mirror load
-XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=0.70u ng=1 ; tail sets about 12 uA
-
-* O2 is pulled to VDDP while SAE is low, so OUT rests at 0 and never floats.
-XPRST O2    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load O2 lightly
+* amplifier B, OB rises when SL is above SLB
+XNB1  MB    SL    TB   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; narrow for overdrive, keeps 0.17 V across it at ss
+XNB2  OB    SLB   TB   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; narrow for overdrive, keeps 0.17 V across it at ss
+XPB1  MB    MB    VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; wide so its gate sits close to VDDP
+XPB2  OB    MB    VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; wide so its gate sits close to VDDP
+XNBT  TB    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=1.40u ng=1 ; long tail, 24 uA at tt, starves once A wins
 
 *----------------------------------------------------------------------
-* Output inverter
+* Second stage, two mirror amplifiers in opposite sense
 *----------------------------------------------------------------------
-XNO   OUT   O2    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; drives the data latch input
-XPO   OUT   O2    VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; drives the data latch input
+* amplifier C, O2 falls when SL is above SLB
+XNC1  MC    OA    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
+XNC2  O2    OB    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
+XPC1  MC    MC    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
+XPC2  O2    MC    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
+XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=2.00u ng=1 ; longer tail, drives only one gate
+
+* amplifier D, O2B falls when SLB is above SL
+XND1  MD    OB    TD   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
+XND2  O2B   OA    TD   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
+XPD1  MD    MD    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
+XPD2  O2B   MD    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
+XNDT  TD    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=2.00u ng=1 ; longer tail, drives only one gate
+
+* reset while SAE is low
+XPRC  O2    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load O2 lightly
+XPRD  O2B   SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load O2B lightly
+
+*----------------------------------------------------------------------
+* Output latch
+*----------------------------------------------------------------------
+* OUT holds the last read value while SAE is low, and it moves only when
+* O2 or O2B falls below the detector threshold (about 0.5 V), under the
+* 0.61 to 0.87 V that both sit at with equal inputs. A read that repeats
+* the data then gives no pulse on OUT, and OUT never floats.
+
+* low-threshold detectors
+XPSD  SET   O2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak against the pull-down for a low threshold
+XNSD  SET   O2    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; strong, holds SET low at the balanced level
+XPRS  RESET O2B   VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak against the pull-down for a low threshold
+XNRS  RESET O2B   VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; strong, holds RESET low at the balanced level
+
+* NOR set-reset latch, OUT_B = NOR(SET, OUT), OUT = NOR(RESET, OUT_B)
+XNL1  OUT_B SET   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; plain NOR2
+XNL2  OUT_B OUT   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; plain NOR2
+XPL1  NB    OUT   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; plain NOR2
+XPL2  OUT_B SET   NB   VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; plain NOR2
+XNL3  OUT   RESET VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XNL4  OUT   OUT_B VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XPL3  NO    OUT_B VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XPL4  OUT   RESET NO   VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; NOR2 that also drives the data latch
 
 .ends twr_sense_amp

@@ -11,8 +11,8 @@ XMPS1 PS1   HOLD VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
 XMPS2 SET_B ATD  PS1  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
 XMNS1 SET_B ATD  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; sets the EQ latch at once
 XMNS2 SET_B HOLD VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-XMPG1 ATD_B ATD  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; release and LE gates
-XMNG1 ATD_B ATD  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMPG1 ATD_B ATD  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; release and LE gates
+XMNG1 ATD_B ATD  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 
 * HOLD is stretched so that EQ survives the gap between HOLD falling
 * and the ATD pulse that the same edge starts in the detector.
@@ -53,27 +53,23 @@ XMNO9B OPEN_D  OPEN_L6 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; drives one 
 *----------------------------------------------------------------------
 * EQ latch and driver
 *----------------------------------------------------------------------
-XMPR1 RESET_B HOLD_DONE VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one latch gate
-XMPR2 RESET_B ATD_B     VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMPR3 RESET_B OPEN_D    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNR1 RESET_B HOLD_DONE NR1  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNR2 NR1     ATD_B     NR2  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNR3 NR2     OPEN_D    VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three, last to switch
+* EQ_I is set through SET_B and released by the stack below, which acts
+* on EQ_I directly so that the address latches close within three gate
+* delays of the release. The keeper is weak, and set and release never
+* overlap because ATD and HOLD each turn one device of the stack off.
+XMPL1 EQ_I SET_B     VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; set, overpowers the keeper and the stack
+XMNL1 EQ_I HOLD_DONE NL1  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; release stack of three
+XMNL2 NL1  ATD_B     NL2  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; as above
+XMNL3 NL2  OPEN_D    VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; as above, last to switch
+XMPK1 KEEP EQ_I      VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; keeper, feedback only
+XMNK1 KEEP EQ_I      VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPK2 EQ_I KEEP      VDDP VDDP sg13_lv_pmos w=0.15u l=0.30u ng=1 ; weak feedback
+XMNK2 EQ_I KEEP      VSS  VSS  sg13_lv_nmos w=0.15u l=0.30u ng=1 ; weak feedback
 
-* set-dominant NAND latch, EQ_I high while set
-XMPL1 EQ_I SET_B   VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=1 ; EQ predriver and feedback
-XMPL2 EQ_I KEEP    VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=1 ; as above
-XMNL1 EQ_I SET_B   NL1  VSS  sg13_lv_nmos w=5.00u l=0.13u ng=2 ; stack of two
-XMNL2 NL1  KEEP    VSS  VSS  sg13_lv_nmos w=5.00u l=0.13u ng=2 ; stack of two
-XMPL3 KEEP RESET_B VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; fast end of EQ
-XMPL4 KEEP EQ_I    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNL3 KEEP RESET_B NL3  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNL4 NL3  EQ_I    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-
-XMPE1 EQ_D EQ_I VDDP VDDP sg13_lv_pmos w=4.00u  l=0.13u ng=2 ; EQ driver only
-XMNE1 EQ_D EQ_I VSS  VSS  sg13_lv_nmos w=2.00u  l=0.13u ng=1 ; as above
+XMPE1 EQ_D EQ_I VDDP VDDP sg13_lv_pmos w=6.00u  l=0.13u ng=3 ; EQ driver only
+XMNE1 EQ_D EQ_I VSS  VSS  sg13_lv_nmos w=3.00u  l=0.13u ng=2 ; as above
 XMPE2 EQ   EQ_D VDDP VDDP sg13_lv_pmos w=14.00u l=0.13u ng=7 ; 24 sense-amplifier gates, latch enable and wire
-XMNE2 EQ   EQ_D VSS  VSS  sg13_lv_nmos w=5.00u  l=0.13u ng=3 ; as above
+XMNE2 EQ   EQ_D VSS  VSS  sg13_lv_nmos w=8.00u  l=0.13u ng=4 ; as above
 XMPE3 EQ_B EQ_I VDDP VDDP sg13_lv_pmos w=3.00u  l=0.13u ng=2 ; chain resets and output gates
 XMNE3 EQ_B EQ_I VSS  VSS  sg13_lv_nmos w=1.50u  l=0.13u ng=1 ; as above
 CEQ EQ VSS 10f ; estimate: 50 um Metal2 across the sense amplifiers
@@ -116,27 +112,27 @@ XMNC1B C1  EQ  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; reset
 * first three delay through NMOS and the last three through PMOS.
 XMPC2A  C2   C1   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; not on the timed edge
 XMPC2B  C2   EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset
-XMNC2A  C2   C1   NC2  VSS  sg13_lv_nmos w=0.15u l=1.10u ng=1 ; weak, sets the stage delay
+XMNC2A  C2   C1   NC2  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC2B  NC2  EQ_B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; stack of two
-XMKC2   VSS  C2   VSS  VSS  sg13_lv_nmos w=0.75u l=0.75u ng=1 ; gate capacitor, sets the stage delay
+XMKC2   VSS  C2   VSS  VSS  sg13_lv_nmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
 XMPC3A  PC3  EQ   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; stack of two
 XMPC3B  C3   C2   PC3  VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; sharp stage
 XMNC3A  C3   C2   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMNC3B  C3   EQ   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; reset
 XMPC4A  C4   C3   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; not on the timed edge
 XMPC4B  C4   EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset
-XMNC4A  C4   C3   NC4  VSS  sg13_lv_nmos w=0.15u l=1.10u ng=1 ; weak, sets the stage delay
+XMNC4A  C4   C3   NC4  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC4B  NC4  EQ_B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; stack of two
-XMKC4   VSS  C4   VSS  VSS  sg13_lv_nmos w=0.75u l=0.75u ng=1 ; gate capacitor, sets the stage delay
+XMKC4   VSS  C4   VSS  VSS  sg13_lv_nmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
 XMPC5A  PC5  EQ   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; stack of two
 XMPC5B  C5   C4   PC5  VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; sharp stage
 XMNC5A  C5   C4   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMNC5B  C5   EQ   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; reset
 XMPC6A  C6   C5   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; not on the timed edge
 XMPC6B  C6   EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset
-XMNC6A  C6   C5   NC6  VSS  sg13_lv_nmos w=0.15u l=1.10u ng=1 ; weak, sets the stage delay
+XMNC6A  C6   C5   NC6  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC6B  NC6  EQ_B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; stack of two
-XMKC6   VSS  C6   VSS  VSS  sg13_lv_nmos w=0.75u l=0.75u ng=1 ; gate capacitor, sets the stage delay
+XMKC6   VSS  C6   VSS  VSS  sg13_lv_nmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
 XMPC7A  PC7  EQ   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; stack of two
 XMPC7B  C7   C6   PC7  VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; sharp stage
 XMNC7A  C7   C6   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
@@ -146,28 +142,28 @@ XMPC8B  C8   EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC8A  C8   C7   NC8  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
 XMNC8B  NC8  EQ_B VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
 XMPC9A  PC9  EQ   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPC9B  C9   C8   PC9  VDDP sg13_lv_pmos w=0.45u l=1.10u ng=1 ; weak, sets the stage delay
+XMPC9B  C9   C8   PC9  VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC9A  C9   C8   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; not on the timed edge
 XMNC9B  C9   EQ   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; reset
-XMKC9   VDDP C9   VDDP VDDP sg13_lv_pmos w=0.75u l=0.75u ng=1 ; gate capacitor, sets the stage delay
+XMKC9   VDDP C9   VDDP VDDP sg13_lv_pmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
 XMPC10A C10  C9   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharp stage
 XMPC10B C10  EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC10A C10  C9   NC10 VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
 XMNC10B NC10 EQ_B VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
 XMPC11A PC11 EQ   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPC11B C11  C10  PC11 VDDP sg13_lv_pmos w=0.45u l=1.10u ng=1 ; weak, sets the stage delay
+XMPC11B C11  C10  PC11 VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC11A C11  C10  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; not on the timed edge
 XMNC11B C11  EQ   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; reset
-XMKC11  VDDP C11  VDDP VDDP sg13_lv_pmos w=0.75u l=0.75u ng=1 ; gate capacitor, sets the stage delay
+XMKC11  VDDP C11  VDDP VDDP sg13_lv_pmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
 XMPC12A C12  C11  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharp stage
 XMPC12B C12  EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC12A C12  C11  NC12 VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
 XMNC12B NC12 EQ_B VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
 XMPC13A PC13 EQ   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPC13B C13  C12  PC13 VDDP sg13_lv_pmos w=0.45u l=1.10u ng=1 ; weak, sets the stage delay
+XMPC13B C13  C12  PC13 VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC13A C13  C12  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; not on the timed edge
 XMNC13B C13  EQ   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; reset
-XMKC13  VDDP C13  VDDP VDDP sg13_lv_pmos w=0.75u l=0.75u ng=1 ; gate capacitor, sets the stage delay
+XMKC13  VDDP C13  VDDP VDDP sg13_lv_pmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
 XMPC14A C14  C13  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharp stage
 XMPC14B C14  EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC14A C14  C13  NC14 VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
@@ -207,12 +203,12 @@ XMND5B ND5  DD4  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
 * LE
 *----------------------------------------------------------------------
 * ATD enters LE directly, so a restart closes the data latch ahead of EQ.
-XMPG2A LE_N ACT_I VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the LE driver
-XMPG2B LE_N EQ_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMPG2C LE_N ATD_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNG2A LE_N ACT_I NG2A VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNG2B NG2A EQ_B  NG2B VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNG2C NG2B ATD_B VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
+XMPG2A LE_N ACT_I VDDP VDDP sg13_lv_pmos w=2.50u l=0.13u ng=1 ; drives the LE driver
+XMPG2B LE_N EQ_B  VDDP VDDP sg13_lv_pmos w=2.50u l=0.13u ng=1 ; as above
+XMPG2C LE_N ATD_B VDDP VDDP sg13_lv_pmos w=2.50u l=0.13u ng=1 ; as above
+XMNG2A LE_N ACT_I NG2A VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of three
+XMNG2B NG2A EQ_B  NG2B VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of three
+XMNG2C NG2B ATD_B VSS  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of three
 XMPG3  LE   LE_N  VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 latch gates plus wire
 XMNG3  LE   LE_N  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 CLE LE VSS 10f ; estimate: 50 um Metal2 across the data latches

@@ -18,12 +18,12 @@ ADDRESS_PINS = [f"a{bit}" for bit in range(5)]
 DATA_PINS = [f"d{bit}" for bit in range(8)]
 CONTROL_PINS = ["we", "sleep"]
 DRIVEN_PINS = ADDRESS_PINS + DATA_PINS + CONTROL_PINS
+ROWS, COLUMNS = 16, 16
 
 # ---------------------------------------------------------------- timing
 SOURCE_EDGE_PS = 50            # edge of the PWL into each bench buffer
 CLOCK_PERIOD_PS = 5000         # 200 MHz bench clock
 CLOCK_FIRST_RISE_PS = 2500
-SUPPLY_RAMP_PS = 2000          # VDD rises with SLEEP already high
 WAKE_LEAD_PS = 50              # SLEEP falls this long before a CLK edge
 WAKE_FIRST_ACCESS_PS = 20000   # first access after SLEEP falls
 CHECK_LEAD_PS = 250            # Q is checked this long before the next edge
@@ -77,6 +77,24 @@ class Stimulus:
             lines.append("+ )")
         return lines
 
+    def power_up_lines(self):
+        """Array state at power-up: the inverse of the checkerboard, so every first write flips.
+
+        A symmetric cell powered up in simulation sits at its metastable point,
+        and 256 cells leaving it at once stall the time step, so each is set.
+        """
+        lines = []
+        for row in range(ROWS):
+            values = []
+            for column in range(COLUMNS):
+                stored = 1 - (row + column) % 2
+                cell = f"xdut.xcore.xcell{row}_{column}"
+                values.append(f"v({cell}.q)={'{vdd}' if stored else '0'}")
+                values.append(f"v({cell}.qb)={'0' if stored else '{vdd}'}")
+            for first in range(0, len(values), 4):
+                lines.append(".ic " + " ".join(values[first:first + 4]))
+        return lines
+
     def include_text(self):
         head = [
             "*" + "-" * 70,
@@ -89,7 +107,7 @@ class Stimulus:
             f"{SOURCE_EDGE_PS}p {SOURCE_EDGE_PS}p {(CLOCK_PERIOD_PS / 2 - SOURCE_EDGE_PS) / 1000:.3f}n "
             f"{CLOCK_PERIOD_PS / 1000:.3f}n)",
         ]
-        return "\n".join(head + self.pwl_lines()) + "\n"
+        return "\n".join(head + self.pwl_lines() + self.power_up_lines()) + "\n"
 
 
 class Controller:

@@ -89,12 +89,17 @@ XOD   dl_out ready q vout 0 twr_output_driver
 XLOAD q_load q vbench 0 sg13g2_inv_1
 CQ    q      0 20f
 
+* start with a 0 in the sense amplifier and data latches
+.ic v(xsa.out)=0 v(xsa.out_b)={vdd} v(xdl.lb)={vdd}
+
 *----------------------------------------------------------------------
 * Analysis
 *----------------------------------------------------------------------
 .save v(vbench) v(sec_b0) v(sae) v(le) v(bl0) v(blb0) v(bl8) v(blb8)
 + v(xcore.swl3_0) v(xcore.swl3_1) v(sa_out) v(q)
 + i(varr) i(varrp) i(vbit) i(vsa) i(vout)
+* KLU avoids a sparse-solver stall on the cold corners.
+.option klu
 .tran 0.1n 40n
 
 .control
@@ -124,12 +129,15 @@ meas tran split4 find pair8 at=$&at4
 meas tran t_sec_swl  trig v(sec_b0) val=$&half fall=1 td=5n targ v(xcore.swl3_0) val=$&half rise=1 td=5n
 meas tran t_swl_rise trig v(xcore.swl3_0) val=$&low rise=1 td=5n targ v(xcore.swl3_0) val=$&high rise=1 td=5n
 
-* sense amplifier, latch and driver
-meas tran t_sae_out1 trig v(sae) val=$&half rise=1 td=5n targ v(sa_out) val=$&half rise=1 td=5n
-meas tran t_sae_out2 trig v(sae) val=$&half rise=1 td=13n targ v(sa_out) val=$&half rise=1 td=13n
-meas tran t_out_q    trig v(sa_out) val=$&half rise=1 td=5n targ v(q) val=$&half rise=1 td=5n
-meas tran t_le_q     trig v(le) val=$&half rise=1 td=21n targ v(q) val=$&half fall=1 td=21n
-meas tran out_peak0  max v(sa_out) from=21.8n to=24n
+* sense amplifier, latch and driver, read 1 rises and read 3 falls
+meas tran t_sae_out_r trig v(sae) val=$&half rise=1 td=5n targ v(sa_out) val=$&half rise=1 td=5n
+meas tran t_sae_out_f trig v(sae) val=$&half rise=1 td=21n targ v(sa_out) val=$&half fall=1 td=21n
+meas tran t_out_q_r   trig v(sa_out) val=$&half rise=1 td=5n targ v(q) val=$&half rise=1 td=5n
+meas tran t_out_q_f   trig v(sa_out) val=$&half fall=1 td=21n targ v(q) val=$&half fall=1 td=21n
+
+* Q must hold through reads 2 and 4, which repeat the data
+meas tran q_min2 min v(q) from=13.8n to=16.5n
+meas tran q_max4 max v(q) from=29.8n to=32.5n
 
 * read data at the end of each read
 meas tran q1 find v(q) at=8.5n
@@ -137,11 +145,14 @@ meas tran q2 find v(q) at=16.5n
 meas tran q3 find v(q) at=24.5n
 meas tran q4 find v(q) at=32.5n
 
-* read energy and sense amplifier current
-let idut = i(varr) + i(varrp) + i(vbit) + i(vsa) + i(vout)
-meas tran charge1 integ idut from=5n to=9n
-meas tran charge3 integ idut from=21n to=25n
-meas tran isa_on  avg i(vsa) from=7n to=8n
+* read energy, core and one bit, and sense amplifier current
+let icore = i(varr) + i(varrp)
+let ibit  = i(vbit) + i(vsa) + i(vout)
+meas tran core1  integ icore from=5n  to=9n
+meas tran core3  integ icore from=21n to=25n
+meas tran bit1   integ ibit  from=5n  to=9n
+meas tran bit3   integ ibit  from=21n to=25n
+meas tran isa_on avg i(vsa)  from=6n  to=8.2n
 
 * core leakage, every word line off
 meas tran ileak_arr avg i(varr)  from=36n to=40n
@@ -154,15 +165,15 @@ let split_r3_mv       = -1000 * split3
 let split_r4_mv       = -1000 * split4
 let swl_delay_ps      = 1e12 * t_sec_swl
 let swl_rise_ps       = 1e12 * t_swl_rise
-let sense_delay_ps    = 1e12 * (t_sae_out1 + t_sae_out2) / 2
-let latch_driver_ps   = 1e12 * t_out_q
-let le_to_q_ps        = 1e12 * t_le_q
-let out_glitch_mv     = 1000 * out_peak0
+let sense_delay_ps    = 1e12 * (t_sae_out_r + t_sae_out_f) / 2
+let latch_driver_ps   = 1e12 * (t_out_q_r + t_out_q_f) / 2
+let q_hold_error_mv   = 1000 * (supply - q_min2 + q_max4)
 let read1             = q1 gt half
 let read2             = q2 gt half
 let read3             = q3 gt half
 let read4             = q4 gt half
-let read_energy_fj    = -1e15 * supply * (charge1 + charge3) / 2
+let core_energy_fj    = -1e15 * supply * (core1 + core3) / 2
+let bit_energy_fj     = -1e15 * supply * (bit1 + bit3) / 2
 let sense_amp_ua      = -1e6 * isa_on
 let leak_array_na     = -1e9 * ileak_arr
 let leak_periphery_na = -1e9 * ileak_per
@@ -174,13 +185,13 @@ echo "swl_delay_ps = $&swl_delay_ps"
 echo "swl_rise_ps = $&swl_rise_ps"
 echo "sense_delay_ps = $&sense_delay_ps"
 echo "latch_driver_ps = $&latch_driver_ps"
-echo "le_to_q_ps = $&le_to_q_ps"
-echo "out_glitch_mv = $&out_glitch_mv"
+echo "q_hold_error_mv = $&q_hold_error_mv"
 echo "read1 = $&read1"
 echo "read2 = $&read2"
 echo "read3 = $&read3"
 echo "read4 = $&read4"
-echo "read_energy_fj = $&read_energy_fj"
+echo "core_energy_fj = $&core_energy_fj"
+echo "bit_energy_fj = $&bit_energy_fj"
 echo "sense_amp_ua = $&sense_amp_ua"
 echo "leak_array_na = $&leak_array_na"
 echo "leak_periphery_na = $&leak_periphery_na"
