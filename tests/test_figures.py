@@ -84,7 +84,7 @@ def test_access_takes_the_slowest_in_either_place(position):
     slow = {normal_indexes(sequence)[position]: 3e-9}
     result = figures.access_figures(Waves(*fake_macro(sequence, slow=slow)), sequence, VDD)
     assert result["t_access_ns"] == pytest.approx(3.0, abs=0.03)
-    assert min(result["pulse_ratio"]) == pytest.approx(4 / 3, abs=0.05)
+    assert result["pulse_ratio"] == pytest.approx([4 / 3] * 6, abs=0.05)
 
 
 def test_access_without_act_fails():

@@ -87,7 +87,7 @@ def access_figures(waves, sequence, vdd):
     period = stimulus.SLOW_PERIOD_PS * PS
     normal = sequence.marks["normal"]
     checks = {check.time_ps: check for check in sequence.checks}
-    accesses, ratios, missing = [], [], 0
+    accesses, widths, missing = [], [], 0
     # the first normal read follows a write, so not every output toggles
     for start_ps in normal[1:]:
         start = start_ps * PS
@@ -100,11 +100,13 @@ def access_figures(waves, sequence, vdd):
         access = settled - edge
         width, _ = pulse_width(waves, "xdut.act", start - 0.5e-9, start + period, vdd)
         accesses.append(access)
-        ratios.append(width / access)
+        widths.append(width)
 
+    # each ACT width against the access time of the macro, its slowest transition
+    ratios = [width / max(accesses) for width in widths]
     glitches = 0
     fractions = []
-    nominal_width = sum(ratio * access for ratio, access in zip(ratios, accesses)) / len(ratios)
+    nominal_width = sum(widths) / len(widths)
     interrupted = [check for check in sequence.checks if check.label == "restart_first"]
     for first, restart_ps in zip(interrupted, sequence.marks["restart"]):
         fractions.append((restart_ps - first.start_ps) * PS / nominal_width)
