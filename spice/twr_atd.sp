@@ -235,18 +235,18 @@ XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied of
 XMNW4A W4   W3   NW4  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 XMNW4B NW4  VDDP VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 CW4 W4 VSS 4f ; copy of the ATD wire and LE inverter load
-XMPW7A PW7 VSS VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the set NOR2, tied off
-XMPW7B W7  W4  PW7  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMNW7  W7  W4  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-XMPW8  W8  W7  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; EQ set stage at half scale
-XMNW8  W8  W7  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
-XMPW9  W9  W8  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; EQ predriver at one quarter scale
-XMNW9  W9  W8  VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
-XMPW10 W10 W9  VDDP VDDP sg13_lv_pmos w=1.75u l=0.13u ng=1 ; EQ driver at one eighth scale
-XMNW10 W10 W9  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-CW10 W10 VSS 8f ; one eighth of the EQ load, so the copy keeps its edge rate
-XMPM1 M1    W10   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; margin
-XMNM1 M1    W10   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPW5A PW5 VSS VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the set NOR2, tied off
+XMPW5B W5  W4  PW5  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNW5  W5  W4  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPW6  W6  W5  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; EQ set stage at half scale
+XMNW6  W6  W5  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
+XMPW7  W7  W6  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; EQ predriver at one quarter scale
+XMNW7  W7  W6  VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
+XMPW8  W8  W7  VDDP VDDP sg13_lv_pmos w=1.75u l=0.13u ng=1 ; EQ driver at one eighth scale
+XMNW8  W8  W7  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+CW8 W8 VSS 8f ; one eighth of the EQ load, so the copy keeps its edge rate
+XMPM1 M1    W8    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; margin
+XMNM1 M1    W8    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPM2 M2    M1    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
 XMNM2 M2    M1    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPM3 M3    M2    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above

@@ -28,12 +28,12 @@ XMPQ0  REQ0   REQ_B0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; SEC_B gate an
 XMNQ0  REQ0   REQ_B0 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 * replica section gate
-XMPG0A PG0   VSS    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; selected MWL_B input, same size as the section gate
-XMPG0B SWLR0 SEC_B0 PG0  VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; same size as the section gate
-XMNG0A SWLR0 SEC_B0 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; pull-down that ends the SWL
-XMNG0B SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off MWL_B input, junction only
-XMNG0C SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off clamp, junction only
-CSWLR0 SWLR0 VSS 6f ; estimate: eight cells' access gates and 20 um of SWL
+XMPG0A PG0   VSS    VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; selected MWL_B input, same size as the section gate
+XMPG0B SWLR0 SEC_B0 PG0  VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; same size as the section gate
+XMNG0A SWLR0 SEC_B0 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; pull-down that ends the SWL
+XMNG0B SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off MWL_B input, junction only
+XMNG0C SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off clamp, junction only
+CSWLR0 SWLR0 VSS 11f ; estimate: 16 access gates and 22 um of SWL
 XMPH0 SWLR_B0 SWLR0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; large PRE_B NAND2 input
 XMNH0 SWLR_B0 SWLR0 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
@@ -74,12 +74,12 @@ XMPQ1  REQ1   REQ_B1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; SEC_B gate an
 XMNQ1  REQ1   REQ_B1 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
 * replica section gate
-XMPG1A PG1   VSS    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; selected MWL_B input, same size as the section gate
-XMPG1B SWLR1 SEC_B1 PG1  VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; same size as the section gate
-XMNG1A SWLR1 SEC_B1 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; pull-down that ends the SWL
-XMNG1B SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off MWL_B input, junction only
-XMNG1C SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; off clamp, junction only
-CSWLR1 SWLR1 VSS 6f ; estimate: eight cells' access gates and 20 um of SWL
+XMPG1A PG1   VSS    VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; selected MWL_B input, same size as the section gate
+XMPG1B SWLR1 SEC_B1 PG1  VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; same size as the section gate
+XMNG1A SWLR1 SEC_B1 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; pull-down that ends the SWL
+XMNG1B SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off MWL_B input, junction only
+XMNG1C SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off clamp, junction only
+CSWLR1 SWLR1 VSS 11f ; estimate: 16 access gates and 22 um of SWL
 XMPH1 SWLR_B1 SWLR1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; large PRE_B NAND2 input
 XMNH1 SWLR_B1 SWLR1 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 

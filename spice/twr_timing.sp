@@ -82,25 +82,25 @@ CEQ EQ VSS 10f ; estimate: 50 um Metal2 across the sense amplifiers
 * first stage discharges a replica bit line through a cell-like stack,
 * so the cell current part of the read path is tracked.
 XMPB1  RBL EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; replica precharge, fast reset
-XMNB1  RBL EQ_B NB1  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; replica access device
-XMNB2  NB1 VDDP VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; replica pull-down device
-XMNJ0  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; off access device, bit-line junction
-XMNJ1  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ2  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ3  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ4  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ5  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ6  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ7  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ8  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ9  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ10 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ11 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ12 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ13 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ14 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-XMNJ15 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1 ; as above
-CRBL RBL VSS 8f ; estimate: 40 um Metal2 bit line
+XMNB1  RBL EQ_B NB1  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; same size as the cell access device
+XMNB2  NB1 VDDP VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; same size as the cell pull-down device
+XMNJ0  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; off access device, bit-line junction
+XMNJ1  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ2  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ3  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ4  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ5  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ6  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ7  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ8  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ9  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ10 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ11 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ12 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ13 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ14 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ15 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+CRBL RBL VSS 7f ; estimate: 36 um Metal2 bit line
 
 XMPC1A PC1 EQ  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
 XMPC1B C1  RBL PC1  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; senses the replica bit line
@@ -114,7 +114,7 @@ XMPC2A  C2   C1   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; not on the timed
 XMPC2B  C2   EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset
 XMNC2A  C2   C1   NC2  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC2B  NC2  EQ_B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; stack of two
-XMKC2   VSS  C2   VSS  VSS  sg13_lv_nmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
+XMKC2   VSS  C2   VSS  VSS  sg13_lv_nmos w=1.60u l=1.60u ng=1 ; gate capacitor, sets the stage delay
 XMPC3A  PC3  EQ   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; stack of two
 XMPC3B  C3   C2   PC3  VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; sharp stage
 XMNC3A  C3   C2   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
@@ -123,7 +123,7 @@ XMPC4A  C4   C3   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; not on the timed
 XMPC4B  C4   EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset
 XMNC4A  C4   C3   NC4  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC4B  NC4  EQ_B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; stack of two
-XMKC4   VSS  C4   VSS  VSS  sg13_lv_nmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
+XMKC4   VSS  C4   VSS  VSS  sg13_lv_nmos w=1.60u l=1.60u ng=1 ; gate capacitor, sets the stage delay
 XMPC5A  PC5  EQ   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; stack of two
 XMPC5B  C5   C4   PC5  VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; sharp stage
 XMNC5A  C5   C4   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
@@ -132,7 +132,7 @@ XMPC6A  C6   C5   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; not on the timed
 XMPC6B  C6   EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset
 XMNC6A  C6   C5   NC6  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC6B  NC6  EQ_B VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; stack of two
-XMKC6   VSS  C6   VSS  VSS  sg13_lv_nmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
+XMKC6   VSS  C6   VSS  VSS  sg13_lv_nmos w=1.60u l=1.60u ng=1 ; gate capacitor, sets the stage delay
 XMPC7A  PC7  EQ   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; stack of two
 XMPC7B  C7   C6   PC7  VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; sharp stage
 XMNC7A  C7   C6   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
@@ -145,7 +145,7 @@ XMPC9A  PC9  EQ   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; stack of two
 XMPC9B  C9   C8   PC9  VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC9A  C9   C8   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; not on the timed edge
 XMNC9B  C9   EQ   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; reset
-XMKC9   VDDP C9   VDDP VDDP sg13_lv_pmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
+XMKC9   VDDP C9   VDDP VDDP sg13_lv_pmos w=1.60u l=1.60u ng=1 ; gate capacitor, sets the stage delay
 XMPC10A C10  C9   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharp stage
 XMPC10B C10  EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC10A C10  C9   NC10 VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
@@ -154,7 +154,7 @@ XMPC11A PC11 EQ   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; stack of two
 XMPC11B C11  C10  PC11 VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC11A C11  C10  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; not on the timed edge
 XMNC11B C11  EQ   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; reset
-XMKC11  VDDP C11  VDDP VDDP sg13_lv_pmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
+XMKC11  VDDP C11  VDDP VDDP sg13_lv_pmos w=1.60u l=1.60u ng=1 ; gate capacitor, sets the stage delay
 XMPC12A C12  C11  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharp stage
 XMPC12B C12  EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC12A C12  C11  NC12 VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
@@ -163,7 +163,7 @@ XMPC13A PC13 EQ   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; stack of two
 XMPC13B C13  C12  PC13 VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak, sets the stage delay
 XMNC13A C13  C12  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; not on the timed edge
 XMNC13B C13  EQ   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; reset
-XMKC13  VDDP C13  VDDP VDDP sg13_lv_pmos w=1.50u l=1.50u ng=1 ; gate capacitor, sets the stage delay
+XMKC13  VDDP C13  VDDP VDDP sg13_lv_pmos w=1.60u l=1.60u ng=1 ; gate capacitor, sets the stage delay
 XMPC14A C14  C13  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharp stage
 XMPC14B C14  EQ_B VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMNC14A C14  C13  NC14 VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
@@ -216,12 +216,12 @@ CLE LE VSS 10f ; estimate: 50 um Metal2 across the data latches
 *----------------------------------------------------------------------
 * SAE
 *----------------------------------------------------------------------
-XMPH1A SAE_N ACTD  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the SAE driver
-XMPH1B SAE_N EQ_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNH1A SAE_N ACTD  NH1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
-XMNH1B NH1   EQ_B  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
-XMPH2  SAE   SAE_N VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; eight tail devices plus wire
-XMNH2  SAE   SAE_N VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
+XMPH1A SAE_N ACTD  VDDP VDDP sg13_lv_pmos w=2.00u  l=0.13u ng=1 ; drives the SAE driver
+XMPH1B SAE_N EQ_B  VDDP VDDP sg13_lv_pmos w=2.00u  l=0.13u ng=1 ; as above
+XMNH1A SAE_N ACTD  NH1  VSS  sg13_lv_nmos w=3.00u  l=0.13u ng=1 ; stack of two
+XMNH1B NH1   EQ_B  VSS  VSS  sg13_lv_nmos w=3.00u  l=0.13u ng=1 ; stack of two
+XMPH2  SAE   SAE_N VDDP VDDP sg13_lv_pmos w=12.00u l=0.13u ng=6 ; 16 long tail gates plus wire
+XMNH2  SAE   SAE_N VSS  VSS  sg13_lv_nmos w=6.00u  l=0.13u ng=3 ; as above
 CSAE SAE VSS 10f ; estimate: 50 um Metal2 across the sense amplifiers
 
 *----------------------------------------------------------------------
@@ -241,7 +241,7 @@ XMPW4C WLEN_N EQ_B   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
 XMNW4A WLEN_N RUN    NW4A VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
 XMNW4B NW4A   HOLD_B NW4B VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
 XMNW4C NW4B   EQ_B   VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of three
-XMPW5  WLEN   WLEN_N VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; six section-select gates plus wire
+XMPW5  WLEN   WLEN_N VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; two section-select NAND2 gates plus wire
 XMNW5  WLEN   WLEN_N VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 CWLEN WLEN VSS 3f ; estimate: 15 um Metal2 to the section select
 

@@ -1,0 +1,45 @@
+<!-- ---------------------------------------------------------------------
+     design_notes.md  Design failures met, with cause and fix
+     --------------------------------------------------------------------- -->
+
+# Towerwordram design notes
+
+Each entry is a failure seen in simulation or in a bench, its cause, and the
+fix that the sources now carry.
+
+## 1. Array stalls the time step after power-up
+
+The first whole-macro runs stopped with "timestep too small" about 1 ns
+after VDD had ramped up. All 256 cells had risen symmetrically to their
+metastable point (about 0.54 V on both nodes at tt) and left it together.
+The benches now start with VDD up, SLEEP high and every cell set by `.ic` to
+the inverse of the checkerboard, so that every first write of the pattern
+flips its cell. The supply ramp under SLEEP is not simulated.
+
+## 2. Default matrix solver slow on the macro
+
+With ngspice's default sparse solver a 60 ns stretch of the pattern took
+273 s of CPU at tt, and a read-path bench at ss -40 C spent most of its time
+factoring the matrix. KLU took 135 s on the same stretch, so the sign-off
+configuration sets `klu` for every simulation.
+
+## 3. Back-to-back writes had no WE low time
+
+The controller model let one write follow another on the next edge, which
+gave WE a falling and a rising edge at the same instant and a PWL source
+with time points going back. A write that follows a write now gets one cycle
+with WE low, as a synchronous controller must give it.
+
+## 4. Q dropped to 0 on a read of a 1 after a 1
+
+The sense amplifier's output rested at 0 while SAE was low, and LE opens
+with SAE, so the data latch passed the resting 0 before the amplifier had
+resolved. The amplifier now ends in a set-reset latch that holds the last
+result while SAE is low.
+
+## 5. Clock gate drew current in sleep
+
+With CLK on the NAND2 input next to VSS, the gate's inner node was switched
+every cycle and the sleep current at ff rose by about 20 nA. CLK is now on
+the input whose NMOS is next to the output, so with the enable low neither
+the output nor the inner node moves.
