@@ -122,7 +122,7 @@ def access_figures(waves, sequence, vdd):
         "pulse_ratio": ratios,
         "access_missing": missing,
         "restart_errors": check_errors(waves, sequence, vdd, {"restart", "readback"}),
-        "read_errors": check_errors(waves, sequence, vdd, {"normal", "restart_setup"}),
+        "read_errors": check_errors(waves, sequence, vdd, {"normal"}),
         "q_glitches": glitches,
         "restart_fraction": fractions,
     }

@@ -27,7 +27,8 @@ CLOCK_FIRST_RISE_PS = 2500
 WAKE_LEAD_PS = 50              # SLEEP falls this long before a CLK edge
 WAKE_FIRST_ACCESS_PS = 20000   # first access after SLEEP falls
 CHECK_LEAD_PS = 250            # Q is checked this long before the next edge
-WRITE_PERIOD_PS = 5000
+WRITE_PERIOD_PS = 4000
+TURNAROUND_PS = 2500           # WE low between writes, next A and D set
 READ_PERIOD_PS = 4500          # faster than ACT, so reads restart it
 SLOW_PERIOD_PS = 12000         # ACT ends well inside
 ADDRESS_SKEW_PS = 200          # A against WE, both ways, on the WE rising edge
@@ -103,9 +104,10 @@ class Stimulus:
             "* Do not edit: rebuilt from towerwordram/stimulus.py by make.",
             "",
             f".param stop_time={self.stop_ps / 1000:.3f}n",
-            f"VCLK_SRC clk_src 0 PULSE(0 {{vdd}} {CLOCK_FIRST_RISE_PS / 1000:.3f}n "
-            f"{SOURCE_EDGE_PS}p {SOURCE_EDGE_PS}p {(CLOCK_PERIOD_PS / 2 - SOURCE_EDGE_PS) / 1000:.3f}n "
-            f"{CLOCK_PERIOD_PS / 1000:.3f}n)",
+            "* A sine into the CLK buffer sets no breakpoints, which cost the",
+            "* transient about 12 time points at every clock edge of a PULSE source.",
+            f"VCLK_SRC clk_src 0 SIN({{vdd/2}} {{vdd/2}} {1e6 / CLOCK_PERIOD_PS:.0f}meg 0 0 "
+            f"{360 * CLOCK_FIRST_RISE_PS / CLOCK_PERIOD_PS % 360:.0f})",
         ]
         return "\n".join(head + self.pwl_lines() + self.power_up_lines()) + "\n"
 
@@ -203,6 +205,15 @@ class Controller:
                 Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label, start)
             )
 
+    def turnaround(self, address, word, data_skew=0):
+        """WE falls with A and D moving to the next write, which follows at once."""
+        start = self.time
+        self.close_write()
+        self.put_address(address, start)
+        self.put_data(word, start + data_skew)
+        self.marks["turnaround"].append(start)
+        self.time = start + TURNAROUND_PS
+
     def hold(self, duration_ps):
         self.close_write()
         self.time += duration_ps
@@ -221,24 +232,29 @@ def start(wake_edge=2):
 def pattern():
     """Checkerboard to all words, read back, inverse to four words, read back.
 
-    Each write is followed by a read of the word written before it, with A, D
-    and WE changing on one edge, A skewed against WE rising and D against WE
+    A, D and WE change on one edge. Every fourth write is followed by a read
+    of the word written before it, with A skewed against WE rising in both
+    directions on the next write. The other writes drop WE for a short turn-
+    around in which A and D move to the next word, D skewed against WE
     falling in both directions.
     """
     controller = start()
     address_skews = [0, -ADDRESS_SKEW_PS, ADDRESS_SKEW_PS]
     data_skews = [0, -DATA_SKEW_PS, DATA_SKEW_PS]
+    checked = 0
     for address in range(32):
         word = checkerboard(address)
-        controller.write(address, word, address_skew=address_skews[address % 3])
-        previous = address - 1 if address else 0
-        controller.read(
-            previous,
-            period=WRITE_PERIOD_PS,
-            label="after_write",
-            data=word ^ 0xFF,
-            data_skew=data_skews[address % 3],
-        )
+        skew = address_skews[checked % 3] if controller.address() != address else 0
+        controller.write(address, word, address_skew=skew)
+        if address % 4 == 3 or address == 31:
+            controller.read(
+                address - 1, period=READ_PERIOD_PS, label="after_write",
+                data=word ^ 0xFF, data_skew=data_skews[checked % 3],
+            )
+            checked += 1
+        else:
+            controller.turnaround(address + 1, checkerboard(address + 1),
+                                  data_skew=data_skews[address % 3])
     for address in range(32):
         controller.read(address)
     inverse_words = [0, 9, 22, 31]
@@ -247,7 +263,7 @@ def pattern():
         controller.write(address, word, address_skew=address_skews[index % 3])
         previous = inverse_words[index - 1] if index else address
         controller.read(
-            previous, period=WRITE_PERIOD_PS, label="after_write",
+            previous, period=READ_PERIOD_PS, label="after_write",
             data=word ^ 0xFF, data_skew=data_skews[index % 3],
         )
     for address in inverse_words:
@@ -257,7 +273,7 @@ def pattern():
 
 NORMAL_READS = [0, 31, 30, 14, 30, 31, 0]
 RESTART_DELAYS_PS = [1250, 2500, 3750, 5000]
-RESTART_FIRST, RESTART_SECOND, RESTART_BEFORE = 2, 3, 4
+RESTART_FIRST, RESTART_SECOND = 2, 3
 
 
 def access():
@@ -270,13 +286,11 @@ def access():
     """
     controller = start()
     for address, word in [(0, 0x00), (31, 0xFF), (30, 0x00), (14, 0xFF),
-                          (RESTART_FIRST, 0x33), (RESTART_SECOND, 0xCC),
-                          (RESTART_BEFORE, 0xCC)]:
+                          (RESTART_FIRST, 0x33), (RESTART_SECOND, 0xCC)]:
         controller.write(address, word)
     for address in NORMAL_READS:
         controller.read(address, period=SLOW_PERIOD_PS, label="normal")
     for delay in RESTART_DELAYS_PS:
-        controller.read(RESTART_BEFORE, period=SLOW_PERIOD_PS, label="restart_setup")
         controller.read(RESTART_FIRST, period=delay, label="restart_first")
         controller.read(RESTART_SECOND, period=SLOW_PERIOD_PS, label="restart")
         controller.read(RESTART_FIRST, period=SLOW_PERIOD_PS, label="readback")

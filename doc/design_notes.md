@@ -43,3 +43,19 @@ With CLK on the NAND2 input next to VSS, the gate's inner node was switched
 every cycle and the sleep current at ff rose by about 20 nA. CLK is now on
 the input whose NMOS is next to the output, so with the enable low neither
 the output nor the inner node moves.
+
+## 6. Late address edge passed through an open latch
+
+In the control block bench at ss, an address change near the end of EQ
+reached the decoders through the still-open address latch before its own ATD
+pulse could hold EQ high, so a row could change as WLEN rose. Each latch
+input now has a delay of eight minimum inverters with gate loads, which
+exceeds the path from the pin through the ATD to the latch closing by
+0.15 ns at tt and 0.2 ns at ss.
+
+## 7. Pulse ratio taken against each transition's own access
+
+The first access bench divided each ACT width by the access time of the
+same transition, so the fast transitions gave ratios up to 3.7 at tt while
+the slowest gave 2.2. The ratio is the ACT width against the access time
+of the macro, its slowest transition, and each read's ACT width is judged.
