@@ -4,12 +4,13 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CORNER   ?= tt
+VDD      ?= 1.20
 BUILD    := build
 
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 
-.PHONY: all test rtl-test pattern signoff clean
+.PHONY: all test rtl-test pattern plots signoff clean
 
 all: $(STIMULUS) $(WAKE)
 
@@ -38,7 +39,11 @@ $(BUILD)/twr_wake_tb.vvp: tb/twr_wake_tb.sv rtl/twr_wake.sv
 # whole macro at one corner, with the read-back of every checked read
 pattern: all
 	$(SIGNOFF) sim signoff/towerwordram.toml pattern --corner $(CORNER)
-	$(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
+	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
+
+# datasheet plots, after the access and sleep benches have run at tt
+plots:
+	$(PYTHON) -m towerwordram.plots $(BUILD)/signoff doc
 
 signoff: all
 	$(SIGNOFF) run signoff/towerwordram.toml

@@ -12,7 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 save i(vddm) a0 a4 ready xdut.act
-tran 200p 210n
+tran 50p 210n
 wrdata waves.txt i(vddm) a0 a4 ready xdut.act
 .endc
 

@@ -227,8 +227,7 @@ def main(argv=None):
     if len(argv) == 3 and argv[1] == "--table" and argv[0] in FIGURES:
         folder = Path(argv[2])
         try:
-            vdd = float((folder / "vdd").read_text()) if (folder / "vdd").is_file() else None
-            vdd = vdd or float(os.environ.get("SIGNOFF_VDD", "1.2"))
+            vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
             waves = Waves.load(folder / "waves.txt")
         except (WaveError, ValueError) as error:
             print(f"figures: {error}", file=sys.stderr)
