@@ -40,9 +40,9 @@ of the sign-off configuration.
      - Both edges of WE start an ATD pulse, and WED is delayed through a copy
        of the ATD input path and the pulse generator, so WED rises only after
        EQ.
-     - pattern bench: every write has A 200 ps before, with, or 200 ps after
-       WE rising, and the old word is read directly after. The variants at 50
-       and 100 ps were not run.
+     - pattern bench: the writes that follow a read have A 200 ps before,
+       with, or 200 ps after WE rising, and the word before is read right
+       after them. The variants at 50 and 100 ps were not run.
    * - R3
      - A and D changing on the edge that drops WE write the wrong word or data.
      - Serious
@@ -50,7 +50,7 @@ of the sign-off configuration.
        falling, with D delayed into it past the WE closing path.
      - pattern bench: A and D change on every WE falling edge, D 100 ps
        before, with, or 100 ps after it. The sweep from -0.3 to +0.5 ns is not
-       built (pending).
+       built (pending, r3_edge_sweep).
    * - R4
      - After wake-up with the address held, Q never shows a valid read.
      - Serious
@@ -79,9 +79,11 @@ of the sign-off configuration.
      - Precharge on one NOR delay before SWL falls shorts a written bit-line
        pair into a connected cell.
      - Minor
-     - PRE_B goes low only after SEC_B has been high for a replica NOR delay.
-     - Block bench of the section select. The pattern-bench probe at sf and fs
-       is not built (pending).
+     - PRE_B is held high until the SWL of a replica section gate has
+       fallen, and SEC_B falls only once PRE_B is high.
+     - The control block bench at tt, ss, ff, sf and fs (run while
+       designing). The pattern-bench probe at sf and fs is not built
+       (pending, m1_precharge_probe).
    * - M2
      - On a restart Q can show a half-equalized value.
      - Minor
@@ -96,14 +98,15 @@ of the sign-off configuration.
      - A sense margin taken at latch close does not guard the access time.
      - Minor
      - The split is taken 0.4 ns after SWL crosses VDD/2, less the offset.
-     - The sense bench is not built (pending).
+     - The sense bench is not built (pending, sense_bench).
    * - S1
      - WE rising with A lagging by output skew writes the new data into the
        old word, since a rising WE started no ATD pulse.
      - Serious
      - Both edges of WE start an ATD pulse, and WED rises only after EQ.
        Skew covered: A up to 200 ps after WE rising.
-     - pattern bench, A 200 ps after WE rising on every third write.
+     - pattern bench: A 200 ps after WE rising on a third of the writes
+       that follow a read.
    * - S2
      - Address latches reopened while the old word line was on, so a write
        could spill into the next word.
@@ -111,15 +114,15 @@ of the sign-off configuration.
      - The latches open only while EQ is high and both sections' word lines
        are off (WLOFF), and EQ ends only after the latches have been open for
        a decode time.
-     - pattern bench: after each write the word written before it is read at
-       once.
+     - pattern bench: after every fourth write, and after each inverse
+       write, the word written before it is read at once.
    * - S3
      - D changing with WE falling replaces the data being written.
      - Serious
      - D reaches its latch through a delay longer than the WE closing path
        plus 100 ps.
-     - pattern bench: D changes to its inverse 100 ps before, with, or 100 ps
-       after WE falling.
+     - pattern bench: at each WE falling edge D moves to the next word's
+       data or to the inverse, 100 ps before, with, or 100 ps after the edge.
    * - S4
      - Sleep current drawn through input pins was not measured.
      - Serious

@@ -108,9 +108,11 @@ def access_figures(waves, sequence, vdd):
     fractions = []
     nominal_width = sum(widths) / len(widths)
     interrupted = [check for check in sequence.checks if check.label == "restart_first"]
-    for first, restart_ps in zip(interrupted, sequence.marks["restart"]):
-        fractions.append((restart_ps - first.start_ps) * PS / nominal_width)
-        start, stop = restart_ps * PS, (restart_ps + stimulus.SLOW_PERIOD_PS) * PS
+    restarted = [check for check in sequence.checks if check.label == "restart"]
+    for first, restart in zip(interrupted, restarted):
+        fractions.append((restart.start_ps - first.start_ps) * PS / nominal_width)
+        start = restart.start_ps * PS
+        stop = (restart.time_ps + stimulus.CHECK_LEAD_PS) * PS
         for bit, pin in enumerate(Q_PINS):
             # after the new edge a bit may still take the interrupted word, then the new one
             shown = waves.at(pin, start) > vdd / 2

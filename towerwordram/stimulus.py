@@ -273,6 +273,7 @@ def pattern():
 
 NORMAL_READS = [0, 31, 30, 14, 30, 31, 0]
 RESTART_DELAYS_PS = [1250, 2500, 3750, 5000]
+RESTART_PERIOD_PS = 8000       # the restarted read, long enough to settle at ss
 RESTART_FIRST, RESTART_SECOND = 2, 3
 
 
@@ -292,9 +293,9 @@ def access():
         controller.read(address, period=SLOW_PERIOD_PS, label="normal")
     for delay in RESTART_DELAYS_PS:
         controller.read(RESTART_FIRST, period=delay, label="restart_first")
-        controller.read(RESTART_SECOND, period=SLOW_PERIOD_PS, label="restart")
-        controller.read(RESTART_FIRST, period=SLOW_PERIOD_PS, label="readback")
-        controller.read(RESTART_SECOND, period=SLOW_PERIOD_PS, label="readback")
+        controller.read(RESTART_SECOND, period=RESTART_PERIOD_PS, label="restart")
+        controller.read(RESTART_FIRST, label="readback")
+        controller.read(RESTART_SECOND, label="readback")
     return controller.stimulus("access")
 
 

@@ -59,3 +59,23 @@ The first access bench divided each ACT width by the access time of the
 same transition, so the fast transitions gave ratios up to 3.7 at tt while
 the slowest gave 2.2. The ratio is the ACT width against the access time
 of the macro, its slowest transition, and each read's ACT width is judged.
+
+## 8. Time step collapsed during reads
+
+With trapezoidal integration and steps up to 200 ps, the access bench
+stopped with "timestep too small" at tt -40 C (39 ns, the first read after a
+write) and the pattern bench at tt (24 ns). Gear integration with the same
+step stopped the same way in the sleep bench at ff 105 C (24 ns, the read
+that HOLD starts). Gear with steps under 50 ps, and Gear with a reltol of
+1e-4, both ran through it. Gear with 50 ps steps is the cheaper of the two
+and is used by every whole-macro bench. A 1 TOhm shunt on every node did
+not help, and the run outside the sign-off command, with other thread
+settings, did not fail at all, so the collapse is marginal rather than a
+fault of one node.
+
+## 9. Clock edges dominated the time points
+
+A PULSE source on the CLK buffer made ngspice restart its step at both
+corners of every edge, about 12 time points per edge, which was a quarter
+of the pattern run's points. The CLK buffer is now driven from a sine,
+which sets no breakpoints, and the buffer still gives the pin real edges.
