@@ -41,9 +41,10 @@ pattern: all
 	$(SIGNOFF) sim signoff/towerwordram.toml pattern --corner $(CORNER)
 	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
 
-# datasheet plots, after the access and sleep benches have run at tt
+# datasheet plots, after a sign-off run
+RUNS := $(BUILD)/signoff/towerwordram/spec
 plots:
-	$(PYTHON) -m towerwordram.plots $(BUILD)/signoff doc
+	$(PYTHON) -m towerwordram.plots $(RUNS)/access/tt $(RUNS)/sleep/tt doc
 
 signoff: all
 	$(SIGNOFF) run signoff/towerwordram.toml

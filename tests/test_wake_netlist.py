@@ -104,28 +104,29 @@ def test_missing_yosys_fails(tmp_path, capsys, monkeypatch):
     assert "yosys not found" in capsys.readouterr().err
 
 
-def test_missing_pin_fails(tmp_path, capsys):
-    netlist = tiny()
+def drop_reset(netlist):
     del cell(netlist, "$auto$13$dff")["connections"]["RESET_B"]
-    status, _, message = convert(tmp_path, netlist, capsys)
-    assert status != 0
-    assert "can't map port RESET_B" in message
 
 
-def test_pin_absent_from_cell_fails(tmp_path, capsys):
-    netlist = tiny()
+def add_set(netlist):
     cell(netlist, "$auto$13$dff")["connections"]["SET_B"] = [6]
-    status, _, message = convert(tmp_path, netlist, capsys)
-    assert status != 0
-    assert "no port SET_B" in message
 
 
-def test_undefined_constant_fails(tmp_path, capsys):
-    netlist = tiny()
+def undefined_data(netlist):
     cell(netlist, "$auto$13$dff")["connections"]["D"] = ["x"]
+
+
+@pytest.mark.parametrize("damage, says", [
+    (drop_reset, "can't map port RESET_B"),
+    (add_set, "no port SET_B"),
+    (undefined_data, "undefined constant"),
+])
+def test_bad_flop_connection_fails(tmp_path, capsys, damage, says):
+    netlist = tiny()
+    damage(netlist)
     status, _, message = convert(tmp_path, netlist, capsys)
     assert status != 0
-    assert "undefined constant" in message
+    assert says in message
 
 
 def test_wrong_ports_fail(tmp_path, capsys):

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------
 # plots.py  Datasheet plots from the typical-corner bench runs
 # ----------------------------------------------------------------------
-"""python3 -m towerwordram.plots RUNS DOC
+"""python3 -m towerwordram.plots ACCESS_RUN SLEEP_RUN DOC
 
-RUNS is the folder that `signoff sim` leaves (build/signoff), DOC the folder
-that receives the PNG files.
+ACCESS_RUN and SLEEP_RUN are the typical-corner run folders of the access
+and sleep benches, DOC the folder that receives the PNG files.
 """
 
 import sys
@@ -33,8 +33,8 @@ def stacked(axes, waves, names, start, stop, labels=None):
     axes.set_xlabel("time (ns)")
 
 
-def access_plot(runs, doc):
-    waves = Waves.load(runs / "towerwordram.sim.access/spec/access/tt/waves.txt")
+def access_plot(run, doc):
+    waves = Waves.load(run / "waves.txt")
     sequence = stimulus.access()
     start = sequence.marks["normal"][1] * 1e-12 - 1e-9
     figure, axes = plt.subplots(figsize=(7, 4.5))
@@ -45,8 +45,8 @@ def access_plot(runs, doc):
     figure.savefig(doc / "access_tt.png", dpi=90)
 
 
-def wake_plot(runs, doc):
-    waves = Waves.load(runs / "towerwordram.sim.sleep/spec/sleep/tt/waves.txt")
+def wake_plot(run, doc):
+    waves = Waves.load(run / "waves.txt")
     sequence = stimulus.sleep()
     fall = sequence.marks["wake"][1] * 1e-12
     figure, axes = plt.subplots(figsize=(7, 4))
@@ -59,12 +59,12 @@ def wake_plot(runs, doc):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    runs, doc = Path(argv[0]), Path(argv[1])
-    access_plot(runs, doc)
-    wake_plot(runs, doc)
+    access_run, sleep_run, doc = (Path(argument) for argument in argv)
+    access_plot(access_run, doc)
+    wake_plot(sleep_run, doc)
     return 0
 
 
