@@ -79,3 +79,13 @@ A PULSE source on the CLK buffer made ngspice restart its step at both
 corners of every edge, about 12 time points per edge, which was a quarter
 of the pattern run's points. The CLK buffer is now driven from a sine,
 which sets no breakpoints, and the buffer still gives the pin real edges.
+
+## 10. Reads cycled too fast for a restart at ss
+
+The first sign-off run cycled reads every 4.5 ns. A normal access at ss
+took 3.71 ns at -40 C and 3.87 ns at 105 C, but a read that restarts an
+active one waits for the word line to turn off before its latches open, and
+every read-back cycled in that way at ss returned the wrong word (64 wrong
+bits over eight read-backs in the access bench). The benches now cycle
+reads every 5 ns, the 200 MHz controller clock, which still restarts ACT at
+tt and at the slow corners.
