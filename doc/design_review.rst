@@ -33,7 +33,7 @@ of the sign-off configuration.
        section word line is on.
      - access bench: four restarts in the same section with inverse data, both
        words read back (rows restart_readback, restart_output); pattern bench
-       reads cycled at 4.5 ns, faster than ACT.
+       reads cycled at 5 ns, faster than ACT at tt and the slow corners.
    * - R2
      - A and WE rising on one edge write the old word.
      - Serious

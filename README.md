@@ -96,7 +96,73 @@ HOLD starts a read of the address at the pins.
 
 ## 4. Results
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run (`signoff run
+signoff/towerwordram.toml`, the run of `.ci/run`) on the schematic, with
+estimated wire loads and the PDK's junction areas. No figure is from an
+extracted layout, since the core is not drawn yet. The table gives each row
+of the specification, its limit, the corners it is judged at and the
+figures of that run.
+
+| Row | Limit | Corners | Figure (bench, corner) | Status |
+|---|---|---|---|---|
+| function_typical | 0 wrong bits | tt | 0 (pattern, tt) | met |
+| function | 0 wrong bits | every corner | 0 at tt, ff, sf, fs; 360 of 384 at ss (pattern) | pending |
+| access_time | at most 5 ns | ss, -40 and 105 C | 3.71 ns at -40 C, 3.87 ns at 105 C (access, ss) | met |
+| pulse_ratio | 1.5 to 2.5 | every corner | 2.09 to 2.26 (access, all corners) | met |
+| access_typical (stretch) | at most 3 ns | tt | 2.37 ns (access, tt) | met |
+| read_energy | at most 12 pJ | tt | 5.24 pJ (read_power, tt) | met |
+| idle_current | at most 5 uA | ff | 0.60 uA (read_power, ff) | met |
+| sleep_current | at most 1 uA | ff | 0.099 uA (sleep, ff), pin currents included | met |
+| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.35 uA (sleep, ff 105 C) | met |
+| wake_time | at most 25 ns | every corner | 10.6 to 11.5 ns, all corners and ff 105 C (sleep) | met |
+| retention | 0 wrong bits | every corner | 0 at every corner (sleep) | met |
+| read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | met |
+| sense_margin | at least 0 mV | ss, 40 samples | not built | pending |
+| model_agreement | at most 10 % | every corner | not built | pending |
+| logic_bench, logic_reset | 0 | tt | not built | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | tt | not built | pending |
+
+The project adds rows of its own for the restart cases of the access
+bench.
+
+| Row | Limit | Figure (access bench) | Status |
+|---|---|---|---|
+| restart_readback | 0 wrong bits | 0 at tt, ff, sf, fs; 64 at ss, -40 and 105 C | pending |
+| restart_output | 0 extra output changes | 0 at every corner | met |
+| normal_reads | 0 wrong bits | 0 at every corner | met |
+
+The slow corner fails where reads are cycled every 5 ns. A read that
+restarts an active one there reaches Q about 5.5 ns after its address edge,
+against 3.71 ns for a read from idle, so the check before the next edge
+still sees the word before. The cause is not analysed yet, and both rows
+stay in `signoff/pending`.
+
+The plots below come from the same run at tt. The first shows a read of
+word 31 after word 0, the second the wake-up with the address held at word 9.
+They are drawn by `make plots` after a sign-off run.
+
+![Read access at tt](doc/access_tt.png)
+
+![Wake-up at tt](doc/wake_tt.png)
+
+### 4.1 Simulation time
+
+The table gives the time of each bench run in the same sign-off run, taken
+from its files' times with eight runs sharing eight cores, so it is close
+to the CPU time of one core. The pattern run is over the plan's 15 minutes
+at every corner (`pattern_cpu_time` in `signoff/pending`). About 3,300 PSP
+devices are evaluated at each of some 10,000 time points, and the benches
+need Gear integration with steps under 50 ps to run through without a
+"timestep too small" stop (design notes, section 8). The whole sign-off run
+took about 52 minutes on eight cores, against the aim of 30.
+
+| Bench | Simulated | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| pattern | 480 ns | 34 min | 28 min | 38 min | 32 min | 28 min |
+| access | 248 ns | 14 min | 12 min (also at -40 and 105 C: 12, 11) | 15 min | 13 min | 11 min |
+| read_power | 210 ns | 9 min | | 9 min | | |
+| sleep | 338 ns | 11 min | 11 min | 12 min (and 12 at 105 C) | 11 min | 11 min |
+| snm | DC, 40 samples | | under 1 s a sample at 105 C | | | |
 
 ## 5. Sign-off
 

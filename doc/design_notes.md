@@ -89,3 +89,15 @@ every read-back cycled in that way at ss returned the wrong word (64 wrong
 bits over eight read-backs in the access bench). The benches now cycle
 reads every 5 ns, the 200 MHz controller clock, which still restarts ACT at
 tt and at the slow corners.
+
+## 11. Restarted reads late at ss (open)
+
+With reads cycled every 5 ns, the sign-off run found 360 of 384 read bits
+wrong in the pattern bench at ss (1.08 V, -40 C) and 64 wrong bits in the
+access bench's read-backs at ss, -40 and 105 C. ACT stays high through the
+whole train of reads, and each word reaches Q about 5.5 ns after its own
+address edge, one read late, while a read from idle takes 3.71 ns there.
+Every other corner reads without error. The restart path (EQ held for the
+word lines to go off, the latch opening, decoding, SAE and LE after EQ) has
+not been traced at ss yet, so no fix is in the circuit. The rows function
+and restart_readback stay in the pending list with these figures.
