@@ -97,7 +97,9 @@ HOLD starts a read of the address at the pins.
 ## 4. Results
 
 Every figure below comes from one sign-off run (`signoff run
-signoff/towerwordram.toml`, the run of `.ci/run`) on the schematic, with
+signoff/towerwordram.toml`, called by `.ci/run` in a fresh clone of the
+sources as committed with "Cycle reads at 5 ns, the controller clock") on
+the schematic, with
 estimated wire loads and the PDK's junction areas. No figure is from an
 extracted layout, since the core is not drawn yet. The table gives each row
 of the specification, its limit, the corners it is judged at and the
@@ -153,8 +155,9 @@ to the CPU time of one core. The pattern run is over the plan's 15 minutes
 at every corner (`pattern_cpu_time` in `signoff/pending`). About 3,300 PSP
 devices are evaluated at each of some 10,000 time points, and the benches
 need Gear integration with steps under 50 ps to run through without a
-"timestep too small" stop (design notes, section 8). The whole sign-off run
-took about 52 minutes on eight cores, against the aim of 30.
+"timestep too small" stop (design notes, section 8). The whole of `.ci/run`
+took 47.5 minutes on eight cores (340 minutes of CPU), against the aim of
+30.
 
 | Bench | Simulated | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -168,9 +171,11 @@ took about 52 minutes on eight cores, against the aim of 30.
 
 `signoff` is the project's sign-off tool, and the project needs it: CI runs
 `signoff run` on each configuration in `signoff/`. Only a run whose last
-line is SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN,
-because the rows and parts listed in `signoff/pending` are not met or not
-built yet.
+line is SIGNOFF PASS is signed off. The recorded run ended SIGNOFF FAIL,
+because the two rows that fail at ss (function and restart_readback) were
+not yet on the pending list. They are listed now, so every item that failed
+in that run stands in `signoff/pending`, and the run gives SIGNOFF OPEN
+until those rows are met and the parts listed there are built.
 
 ## 6. Use
 
