@@ -134,10 +134,12 @@ bench.
 | normal_reads | 0 wrong bits | 0 at every corner | met |
 
 The slow corner fails where reads are cycled every 5 ns. A read that
-restarts an active one there reaches Q about 5.5 ns after its address edge,
-against 3.71 ns for a read from idle, so the check before the next edge
-still sees the word before. The cause is not analysed yet, and both rows
-stay in `signoff/pending`.
+restarts an active one there must first turn the word line off and see
+WLOFF before its address latches open, which adds about 1.3 ns, so it
+reaches Q about 5.0 ns after its address edge against 3.71 ns for a read
+from idle, and the check 0.25 ns before the next edge still sees the word
+before. Both rows stay in `signoff/pending` until the shut-off handshake is
+made shorter (design notes, section 11).
 
 The plots below come from the same run at tt. The first shows a read of
 word 31 after word 0, the second the wake-up with the address held at word 9.

@@ -94,10 +94,30 @@ tt and at the slow corners.
 
 With reads cycled every 5 ns, the sign-off run found 360 of 384 read bits
 wrong in the pattern bench at ss (1.08 V, -40 C) and 64 wrong bits in the
-access bench's read-backs at ss, -40 and 105 C. ACT stays high through the
-whole train of reads, and each word reaches Q about 5.5 ns after its own
-address edge, one read late, while a read from idle takes 3.71 ns there.
-Every other corner reads without error. The restart path (EQ held for the
-word lines to go off, the latch opening, decoding, SAE and LE after EQ) has
-not been traced at ss yet, so no fix is in the circuit. The rows function
-and restart_readback stay in the pending list with these figures.
+access bench's read-backs at ss, -40 and 105 C. Every other corner reads
+without error. A run of the access bench at ss with the control signals
+saved (a copy of the deck outside the sign-off configuration) traced one
+read-back from its address edge:
+
+| Step | Time after A (ns) |
+|---|---|
+| ATD rises | 0.47 |
+| EQ rises | 0.76 |
+| WLEN falls | 1.00 |
+| SEC_B0 rises | 1.35 |
+| PRE_B0 falls (replica SWL low) | 1.86 |
+| WLOFF rises, latches open | 2.09 |
+| MWL_B of the new row falls | 2.69 |
+| EQ falls | 2.94 |
+| SAE and LE rise | 3.14 |
+| SEC_B0 falls | 3.42 |
+| SENSE0 switches | 4.57 |
+| Q0 switches | 4.99 |
+
+A read from idle finds WLOFF already high, so it skips the shut-off
+handshake from WLEN to WLOFF, 1.09 ns here, and takes 3.71 ns. A restarted
+read at ss takes about 5.0 ns, which the check 0.25 ns before the next
+5 ns edge misses. The fix has to shorten that handshake (PRE_B follows
+SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns), and it
+is not in the circuit yet. The rows function and restart_readback stay in
+the pending list with these figures.
