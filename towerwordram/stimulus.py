@@ -146,9 +146,6 @@ class Controller:
     def address(self):
         return sum(self.level(pin) << bit for bit, pin in enumerate(ADDRESS_PINS))
 
-    def data(self):
-        return sum(self.level(pin) << bit for bit, pin in enumerate(DATA_PINS))
-
     def close_write(self):
         if self.write_open:
             self.drive("we", 0, self.time)
@@ -213,10 +210,6 @@ class Controller:
         self.put_data(word, start + data_skew)
         self.marks["turnaround"].append(start)
         self.time = start + TURNAROUND_PS
-
-    def hold(self, duration_ps):
-        self.close_write()
-        self.time += duration_ps
 
     def stimulus(self, name, tail_ps=2000):
         return Stimulus(name, self.time + tail_ps, self.edges, self.checks, dict(self.marks))
