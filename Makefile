@@ -10,9 +10,21 @@ BUILD    := build
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 
-.PHONY: all test rtl-test pattern plots signoff clean
+.PHONY: all deps test rtl-test pattern plots signoff clean
 
 all: $(STIMULUS) $(WAKE)
+
+# ---------------------------------------------------------------- Python packages
+# pip takes the packages that the tests and post scripts import, so the two
+# usual commands also run on a fresh machine
+PACKAGES := numpy pytest
+DEPS     := $(BUILD)/python-packages.stamp
+
+deps: $(DEPS)
+
+$(DEPS):
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	mkdir -p $(BUILD) && touch $@
 
 # ---------------------------------------------------------------- generated views
 $(STIMULUS): towerwordram/stimulus.py
@@ -22,7 +34,7 @@ $(WAKE): rtl/twr_wake.sv towerwordram/wake_netlist.py
 	$(PYTHON) -m towerwordram.wake_netlist --out $@
 
 # ---------------------------------------------------------------- tests
-test: all rtl-test
+test: $(DEPS) all rtl-test
 	$(PYTHON) -m pytest -q tests
 
 rtl-test: $(BUILD)/twr_wake_tb.vvp
@@ -37,7 +49,7 @@ $(BUILD)/twr_wake_tb.vvp: tb/twr_wake_tb.sv rtl/twr_wake.sv
 
 # ---------------------------------------------------------------- simulation
 # whole macro at one corner, with the read-back of every checked read
-pattern: all
+pattern: $(DEPS) all
 	$(SIGNOFF) sim signoff/towerwordram.toml pattern --corner $(CORNER)
 	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
 

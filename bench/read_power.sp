@@ -14,6 +14,7 @@ set wr_vecnames
 save i(vddm) a0 a4 ready xdut.act
 tran 50p 210n
 wrdata waves.txt i(vddm) a0 a4 ready xdut.act
+rusage time totiter traniter accept rejected
 .endc
 
 .end

@@ -25,6 +25,7 @@ alter rq  = 1e12
 alter rqb = 1m
 dc vsweep 0 1 0.002
 wrdata butterfly_qb.txt v(xcell.q) v(xcell.qb)
+rusage time totiter
 .endc
 
 .end

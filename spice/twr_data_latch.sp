@@ -1,7 +1,7 @@
 *----------------------------------------------------------------------
 * twr_data_latch.sp  Transparent read data latch
 *----------------------------------------------------------------------
-.subckt twr_data_latch IN LE OUT VDDP VSS
+.subckt twr_data_latch IN LE READY OUT VDDP VSS
 
 * enable inverter
 XNLE  LE_B  LE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; local inverter for active-high LE
@@ -16,6 +16,12 @@ XPI1  LB    LE_B  IN_P VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; overrides the ke
 * output inverter
 XNO   OUT   LB    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; drives the output driver and the keeper
 XPO   OUT   LB    VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; drives the output driver and the keeper
+
+* clear while READY is low
+* The latch powers up in any state when VDDP returns, and a few tens of
+* millivolts left on its nodes through sleep can restore the old word. It
+* is cleared until READY, so Q shows 0 until the first read lands.
+XPCL  LB    READY VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; overrides the weak keeper
 
 * keeper clocked inverter
 XNK0  K_N   OUT   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak keeper

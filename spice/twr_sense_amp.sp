@@ -1,7 +1,7 @@
 *----------------------------------------------------------------------
 * twr_sense_amp.sp  Two-stage current-mirror sense amplifier
 *----------------------------------------------------------------------
-.subckt twr_sense_amp SL SLB SAE EQ OUT VDDP VSS
+.subckt twr_sense_amp SL SLB SAE EQ HOLD OUT VDDP VSS
 
 *----------------------------------------------------------------------
 * Sense-line precharge and equalizer
@@ -78,5 +78,12 @@ XNL3  OUT   RESET VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; NOR2 that also d
 XNL4  OUT   OUT_B VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; NOR2 that also drives the data latch
 XPL3  NO    OUT_B VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; NOR2 that also drives the data latch
 XPL4  OUT   RESET NO   VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; NOR2 that also drives the data latch
+
+* clear under HOLD
+* The latch powers up in either state, and the first read after wake-up
+* would pass that state to Q until the amplifier resolves. HOLD pulls OUT
+* low, and the latch then rests cleared, so the first read moves Q only
+* from 0 to the read word.
+XNCL  OUT   HOLD  VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; beats the series pull-up for the few ps until OUT_B turns it off
 
 .ends twr_sense_amp

@@ -160,6 +160,22 @@ def test_sleep_current_counts_the_pins():
     assert result["sleep_ua"] == pytest.approx(0.7, rel=0.01)
     assert result["wake_ns"] == pytest.approx(18.0, abs=0.1)
     assert result["retention_errors"] == 0
+    assert result["wake_glitches"] == 0
+
+
+@pytest.mark.parametrize("round_index", [0, 1])
+def test_wake_counts_a_stale_word_before_the_read(round_index):
+    sequence = stimulus.sleep()
+    waves = sleep_waves(sequence, 0.5e-6, 0.0, 18e-9)
+    check = [c for c in sequence.checks if c.label == "wake"][round_index]
+    other = next(word for address, word in stimulus.SLEEP_WORDS if address != check.address)
+    stale = (waves.time >= check.start_ps * PS + 12e-9) & (waves.time < check.start_ps * PS + 14e-9)
+    for bit in range(8):
+        waves.columns[f"q{bit}"][stale] = ((other >> bit) & 1) * VDD
+    result = figures.sleep_figures(waves, sequence, VDD)
+    # the four bits that only the other word sets rise and fall
+    assert result["wake_glitches"] == 8
+    assert result["retention_errors"] == 0
 
 
 def test_lost_word_gives_the_whole_window():

@@ -172,7 +172,7 @@ def sleep_figures(waves, sequence, vdd):
         window = stimulus.CLOCK_PERIOD_PS * PS
         sleep_currents.append(waves.integral(total, begin, begin + window) / window)
 
-    wakes = []
+    wakes, glitches = [], 0
     wake_checks = [check for check in sequence.checks if check.label == "wake"]
     if not wake_checks:
         raise WaveError("the sleep sequence has no wake check")
@@ -184,12 +184,30 @@ def sleep_figures(waves, sequence, vdd):
             raise WaveError(f"SLEEP does not fall near {mark:.4g} s")
         settled = settle_time(waves, falls[0], stop, check.word, vdd)
         wakes.append((settled if settled is not None else stop) - falls[0])
+        glitches += wake_glitches(waves, falls[0], stop, check.word, vdd)
 
     return {
         "sleep_ua": max(sleep_currents) * 1e6,
         "wake_ns": max(wakes) * 1e9,
         "retention_errors": check_errors(waves, sequence, vdd, {"wake", "after_wake"}),
+        "wake_glitches": glitches,
     }
+
+
+def wake_glitches(waves, start, stop, word, vdd):
+    """Q edges after wake-up beyond one rise of each bit that the held word sets.
+
+    Q is low while READY is low, so from SLEEP falling to the check it may
+    show only 0 and then the held word: a bit of the word that is 1 rises
+    once, a bit that is 0 never moves.
+    """
+    extra = 0
+    for bit, pin in enumerate(Q_PINS):
+        if waves.at(pin, start) > vdd / 2:
+            extra += 1
+        allowed = (word >> bit) & 1
+        extra += max(0, len(waves.crossings(pin, vdd / 2, start, stop)) - allowed)
+    return extra
 
 
 FIGURES = {

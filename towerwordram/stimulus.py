@@ -162,13 +162,18 @@ class Controller:
         self.time = fall + WAKE_FIRST_ACCESS_PS
         return fall
 
-    def sleep(self, duration_ps, data=None):
-        """SLEEP rises with WE low; D may be set high to load the pins."""
+    def sleep(self, duration_ps, data=None, address=None):
+        """SLEEP rises with WE low; D may be set high to load the pins.
+
+        The address, if given, moves while VDDP is off.
+        """
         self.close_write()
         self.drive("sleep", 1, self.time)
         self.marks["sleep"].append(self.time)
         if data is not None:
             self.put_data(data, self.time)
+        if address is not None:
+            self.put_address(address, self.time + SLEEP_ADDRESS_PS)
         self.time += duration_ps
 
     def write(self, address, word, period=WRITE_PERIOD_PS, address_skew=0):
@@ -311,30 +316,33 @@ def read_power():
 
 SLEEP_WORDS = [(9, 0x55), (22, 0xAA)]
 SLEEP_DURATION_PS = 80000
+SLEEP_ADDRESS_PS = 20000       # A moves to the held word once VDDP is off
 SLEEP_SETTLE_PS = 60000        # current taken over one CLK period from here
 WAKE_WINDOW_PS = 40000         # Q must be right by then
 
 
 def sleep():
-    """Write, sleep with the address held and the data pins high, wake, read.
+    """Write, read another word, sleep, move A to the held word, wake, read.
 
-    Two rounds: the address held is 9 (0x55) and then 22 (0xAA). SLEEP falls
-    50 ps before a CLK edge and HOLD falling starts the first read.
+    Two rounds: the held word is 9 (0x55) and then 22 (0xAA). Before SLEEP
+    the other word is read, and A moves to the held word only while VDDP is
+    off, so nothing but the read that HOLD starts after READY can put the
+    held word on Q. SLEEP falls 50 ps before a CLK edge.
     """
     controller = start()
     for address, word in SLEEP_WORDS:
         controller.write(address, word)
     for held, other in [(0, 1), (1, 0)]:
         held_address = SLEEP_WORDS[held][0]
-        controller.read(held_address, period=SLOW_PERIOD_PS, label="before_sleep")
-        controller.sleep(SLEEP_DURATION_PS, data=0xFF)
+        controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="before_sleep")
+        controller.sleep(SLEEP_DURATION_PS, data=0xFF, address=held_address)
         edge = (controller.time - CLOCK_FIRST_RISE_PS) // CLOCK_PERIOD_PS + 1
         fall = controller.wake(edge)
         controller.checks.append(
             Check(fall + WAKE_WINDOW_PS, held_address, controller.memory[held_address], "wake", fall)
         )
         controller.time = fall + WAKE_WINDOW_PS
-        controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="after_wake")
+    controller.read(SLEEP_WORDS[0][0], period=SLOW_PERIOD_PS, label="after_wake")
     return controller.stimulus("sleep")
 
 

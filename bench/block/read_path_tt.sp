@@ -82,8 +82,8 @@ XCORE vbench vbench vbench mwl_b3 vbench vbench vbench vbench
 + varr varrp 0 twr_core
 
 XCOL  bl0 blb0 bl8 blb8 d we rsel_b0 rsel_b1 wsel0 wsel1 sl slb vbit 0 twr_column
-XSA   sl slb sae eq sa_out vsa 0 twr_sense_amp
-XDL   sa_out le dl_out vbit 0 twr_data_latch
+XSA   sl slb sae eq clamp sa_out vsa 0 twr_sense_amp
+XDL   sa_out le ready dl_out vbit 0 twr_data_latch
 XOD   dl_out ready q vout 0 twr_output_driver
 
 XLOAD q_load q vbench 0 sg13g2_inv_1
