@@ -10,7 +10,7 @@ BUILD    := build
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 
-.PHONY: all deps test rtl-test pattern plots signoff clean
+.PHONY: all deps test rtl-test pattern plots signoff r3-sweep m1-probe clean
 
 all: $(STIMULUS) $(WAKE)
 
@@ -60,6 +60,21 @@ plots:
 
 signoff: all
 	$(SIGNOFF) run signoff/towerwordram.toml
+
+# ---------------------------------------------------------------- probes outside CI
+# Each writes its table into doc/, failures too, and stops on a failed run.
+PROBES := $(BUILD)/stimulus/r3_sweep.inc
+
+$(PROBES): towerwordram/probes.py towerwordram/stimulus.py
+	$(PYTHON) -m towerwordram.probes write $(BUILD)/stimulus
+
+r3-sweep: $(DEPS) all $(PROBES)
+	$(SIGNOFF) sim bench/probes.toml r3_sweep --corner ff,ss -j 2 --out $(BUILD)/probes/r3_sweep
+	$(PYTHON) -m towerwordram.probes report r3_sweep $(BUILD)/probes/r3_sweep doc/r3_sweep.md
+
+m1-probe: $(DEPS) all
+	$(SIGNOFF) sim bench/probes.toml m1_probe --corner sf,fs -j 2 --out $(BUILD)/probes/m1_probe
+	$(PYTHON) -m towerwordram.probes report m1_probe $(BUILD)/probes/m1_probe doc/m1_probe.md
 
 clean:
 	rm -rf $(BUILD)

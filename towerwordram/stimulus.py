@@ -315,10 +315,10 @@ def read_power():
 
 
 SLEEP_WORDS = [(9, 0x55), (22, 0xAA)]
-SLEEP_DURATION_PS = 80000
+SLEEP_DURATION_PS = 55000
 SLEEP_ADDRESS_PS = 20000       # A moves to the held word once VDDP is off
-SLEEP_SETTLE_PS = 60000        # current taken over one CLK period from here
-WAKE_WINDOW_PS = 40000         # Q must be right by then
+SLEEP_SETTLE_PS = 40000        # current taken over one CLK period from here
+WAKE_WINDOW_PS = 28000         # Q must be right by then, past the 25 ns limit
 
 
 def sleep():
