@@ -12,7 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 save i(vddm) a0 a4 ready xdut.act
-tran 50p 210n
+tran 50p 210n 0 100p
 wrdata waves.txt i(vddm) a0 a4 ready xdut.act
 rusage time totiter traniter accept rejected
 .endc
