@@ -121,3 +121,18 @@ read at ss takes about 5.0 ns, which the check 0.25 ns before the next
 SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns), and it
 is not in the circuit yet. The rows function and restart_readback stay in
 the pending list with these figures.
+
+## 12. Wake-up read passed on residual charge
+
+The sleep bench read the held word just before SLEEP and kept A on it. The
+data-latch nodes kept a few tens of millivolts of that word through the
+sleep and powered up into it, so Q showed the held word at READY whether
+or not the read that HOLD starts worked. With another word read before
+SLEEP and A moved to the held word while VDDP is off, the wake-up took
+12.99 ns at tt instead of 10.6 ns, and Q showed the latch's power-up state
+(bit 1 high) for about 2 ns after READY. The data latch is now cleared
+until READY and the sense amplifier's output latch under HOLD, so the
+first read moves Q only from 0 to the read word. The sleep bench reads the
+other word before SLEEP and moves A during sleep in both rounds, and the
+row wake_output counts every Q edge after SLEEP falls beyond one rise of
+each bit of the held word.
