@@ -28,8 +28,8 @@ def test_one_log_gives_its_figures():
 def test_samples_add_up_and_points_stay_apart(tmp_path):
     write_log(tmp_path / "access" / "tt", LOG)
     write_log(tmp_path / "access" / "ss", LOG.replace("120.5", "60"))
-    write_log(tmp_path / "snm" / "ss_temp_105" / "sample_1", "Total analysis time (seconds) = 1\nTotal iterations = 10\n")
-    write_log(tmp_path / "snm" / "ss_temp_105" / "sample_2", "Total analysis time (seconds) = 3\nTotal iterations = 30\n")
+    write_log(tmp_path / "snm" / "ss_temp_105_sample_1", "Total analysis time (seconds) = 1\nTotal iterations = 10\n")
+    write_log(tmp_path / "snm" / "ss_temp_105_sample_2", "Total analysis time (seconds) = 3\nTotal iterations = 30\n")
     totals = runtimes.collect(tmp_path)
     assert totals[("access", "tt")]["seconds"] == 120.5
     assert totals[("access", "ss")]["seconds"] == 60

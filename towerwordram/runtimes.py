@@ -19,6 +19,7 @@ FIELDS = {
     "accepted": re.compile(r"^Accepted timepoints = ([0-9]+)\s*$", re.MULTILINE),
 }
 REQUIRED = ("seconds", "iterations")
+SAMPLE = re.compile(r"_sample_[0-9]+$")  # mismatch samples add up under their corner
 
 
 class LogError(Exception):
@@ -40,12 +41,12 @@ def parse_log(text):
 def collect(spec_folder):
     """Sum of each bench and point over its runs: {(bench, point): figures}."""
     totals = defaultdict(lambda: {"seconds": 0.0, "iterations": 0.0, "accepted": 0.0, "runs": 0})
-    logs = sorted(Path(spec_folder).glob("*/*/run.log")) + sorted(Path(spec_folder).glob("*/*/*/run.log"))
+    logs = sorted(Path(spec_folder).glob("*/*/run.log"))
     if not logs:
         raise LogError(f"no run.log under {spec_folder}")
     for log in logs:
         relative = log.relative_to(spec_folder).parts
-        bench, point = relative[0], relative[1]
+        bench, point = relative[0], SAMPLE.sub("", relative[1])
         try:
             figures = parse_log(log.read_text(errors="replace"))
         except LogError as error:
