@@ -9,10 +9,13 @@ BUILD    := build
 
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
+GDS      := $(BUILD)/gds/twr_core.gds
 
-.PHONY: all test rtl-test pattern plots signoff clean
+.PHONY: all gds test rtl-test pattern plots signoff clean
 
-all: $(STIMULUS) $(WAKE)
+all: $(STIMULUS) $(WAKE) $(GDS)
+
+gds: $(GDS)
 
 # ---------------------------------------------------------------- generated views
 $(STIMULUS): towerwordram/stimulus.py
@@ -20,6 +23,10 @@ $(STIMULUS): towerwordram/stimulus.py
 
 $(WAKE): rtl/twr_wake.sv towerwordram/wake_netlist.py
 	$(PYTHON) -m towerwordram.wake_netlist --out $@
+
+$(GDS): layout/twr_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/twr_core.py $@
 
 # ---------------------------------------------------------------- tests
 test: all rtl-test
