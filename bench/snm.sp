@@ -7,6 +7,8 @@
 * Each storage node is forced in turn through a 1 mOhm resistor while the
 * other resistor is opened to 1 TOhm, so one sample gives both curves.
 
+.include ../spice/twr_bitcell.sp
+
 VDD    vdd    0 {vdd}
 XCELL  vdd vdd vdd vdd 0 twr_bitcell
 
