@@ -11,7 +11,7 @@ STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 GDS      := $(BUILD)/gds/twr_core.gds
 
-.PHONY: all gds test rtl-test pattern plots signoff clean
+.PHONY: all gds layout-png test rtl-test pattern plots signoff clean
 
 all: $(STIMULUS) $(WAKE) $(GDS)
 
@@ -48,12 +48,17 @@ pattern: all
 	$(SIGNOFF) sim signoff/towerwordram.toml pattern --corner $(CORNER)
 	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
 
+# picture of the drawn core for the datasheet
+layout-png: $(GDS)
+	klayout -zz -r layout/core_png.py -rd gds=$(GDS) -rd png=doc/core_layout.png
+
 # datasheet plots, after a sign-off run
 RUNS := $(BUILD)/signoff/towerwordram/spec
 plots:
 	$(PYTHON) -m towerwordram.plots $(RUNS)/access/tt $(RUNS)/sleep/tt doc
 
 signoff: all
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/towerwordram.toml
 
 clean:
