@@ -17,3 +17,9 @@ def test_every_word_has_eight_cells_on_its_section_word_line():
     for row, column, bit_line, bit_line_bar, word_row, section in cells:
         assert row == word_row and column == bit_line == bit_line_bar
         assert int(section) == int(column) // 8
+
+
+def test_drawn_core_has_no_wire_estimates():
+    elements = [line.split()[0] for line in core_netlist.netlist().splitlines()
+                if line and line[0] not in "*+."]
+    assert elements and all(name.startswith("X") for name in elements)
