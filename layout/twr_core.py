@@ -25,6 +25,12 @@ SECTION1_X     = 36.20
 RIGHT_TAP_VDD  = 62.06
 RIGHT_TAP_VSS  = 62.76
 
+# Bit lines in Metal2, with a VSS shield on every column edge
+BL_X     = 0.55
+BLB_X    = 2.45
+SHIELD_X = 3.105
+VDD_LINES = (27.45, 35.55)
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -127,7 +133,7 @@ def draw_cell(pen):
     pen.box("Metal1", 0.0, 0.285, CELL_WIDTH, 0.445)
 
     # bit lines and VSS
-    for x in (0.15, 1.50, 2.85):
+    for x in (BL_X, 1.50, BLB_X):
         pen.box("Metal2", x - 0.10, 0.0, x + 0.10, CELL_HEIGHT)
 
 
@@ -140,10 +146,11 @@ def draw_array_edges(pen):
             for x in (0.15, 1.50, 2.85):
                 pen.box("Activ", x0 + x - 0.15, y - 0.15, x0 + x + 0.15, y + 0.15)
                 pen.cut("Cont", x0 + x, y)
+            for x in (BL_X, 1.50, BLB_X):
                 pen.cut("Via1", x0 + x, y)
-            pen.box("Metal1", x0 + 0.005, y - 0.105, x0 + 0.445, y + 0.105)
+            pen.box("Metal1", x0 + 0.005, y - 0.105, x0 + 0.695, y + 0.105)
             pen.box("Metal1", x0 + 1.28, y - 0.105, x0 + 1.72, y + 0.105)
-            pen.box("Metal1", x0 + 2.555, y - 0.105, x0 + 2.995, y + 0.105)
+            pen.box("Metal1", x0 + 2.305, y - 0.105, x0 + 2.995, y + 0.105)
 
     for pair in range(ROWS // 2):
         bottom, middle = 2 * pair * CELL_HEIGHT, (2 * pair + 1) * CELL_HEIGHT
@@ -175,12 +182,13 @@ def draw_taps(pen):
         for x in (LEFT_TAP_VDD, INNER_VDD_LEFT, INNER_VDD_RIGHT, RIGHT_TAP_VDD):
             pen.box("Activ", x - 0.18, y - 0.18, x + 0.18, y + 0.18)
             pen.cut("Cont", x, y)
+        for x in VDD_LINES:
             pen.cut("Via1", x, y)
 
     # tap lines
     for x in (LEFT_TAP_VSS, INNER_VSS_LEFT, INNER_VSS_RIGHT, RIGHT_TAP_VSS):
         pen.box("Metal2", x - 0.10, -0.25, x + 0.10, TOP + 0.58)
-    for x in (LEFT_TAP_VDD, INNER_VDD_LEFT, INNER_VDD_RIGHT, RIGHT_TAP_VDD):
+    for x in VDD_LINES:
         pen.box("Metal2", x - 0.10, CELL_HEIGHT - 0.25, x + 0.10, TOP + 1.06)
 
 
@@ -304,10 +312,11 @@ def draw_precharge(pen):
     pen.box("GatPoly", 1.435, -1.14, 1.565, -0.59)
     for x in (0.15, 2.85):
         pen.cut("Cont", x, -0.92)
+    for x in (BL_X, BLB_X):
         pen.cut("Via1", x, -0.92)
         pen.box("Metal2", x - 0.10, -1.07, x + 0.10, 0.0)
-    pen.box("Metal1", 0.005, -1.025, 0.445, -0.815)
-    pen.box("Metal1", 2.555, -1.025, 2.995, -0.815)
+    pen.box("Metal1", 0.005, -1.025, 0.695, -0.815)
+    pen.box("Metal1", 2.305, -1.025, 2.995, -0.815)
     for x in (0.25, 2.75):
         pen.cut("Cont", x, -1.68)
 
@@ -351,25 +360,35 @@ def draw_supply_buses(pen):
     pen.label("Metal1", "VSS", 0.20, vss_y)
     pen.label("Metal1", "VDD", 0.70, vdd_y)
     for column in range(2 * COLUMNS_PER_SECTION):
-        for x in (0.15, 2.85):
+        for x in (BL_X, BLB_X):
             x0 = column_x(column) + x
             pen.box("Metal2", x0 - 0.10, TOP, x0 + 0.10, TOP + 0.145)
     vss_lines = [LEFT_TAP_VSS, INNER_VSS_LEFT, INNER_VSS_RIGHT, RIGHT_TAP_VSS]
     vss_lines += [column_x(column) + 1.50 for column in range(2 * COLUMNS_PER_SECTION)]
+    vss_lines += shield_lines()
     for x in vss_lines:
         pen.cut("Via1", x, vss_y)
     for column in range(2 * COLUMNS_PER_SECTION):
         x = column_x(column) + 1.50
         pen.box("Metal2", x - 0.10, -0.145, x + 0.10, vss_y + 0.145)
-    for x in (LEFT_TAP_VDD, INNER_VDD_LEFT, INNER_VDD_RIGHT, RIGHT_TAP_VDD):
+    for x in shield_lines():
+        pen.box("Metal2", x - 0.10, -1.07, x + 0.10, vss_y + 0.145)
+    for x in VDD_LINES:
         pen.cut("Via1", x, vdd_y)
 
 
 def draw_bit_line_labels(pen):
     for column in range(2 * COLUMNS_PER_SECTION):
         x0 = column_x(column)
-        pen.label("Metal2", f"BL{column}", x0 + 0.15, -0.5)
-        pen.label("Metal2", f"BLB{column}", x0 + 2.85, -0.5)
+        pen.label("Metal2", f"BL{column}", x0 + BL_X, -0.5)
+        pen.label("Metal2", f"BLB{column}", x0 + BLB_X, -0.5)
+
+
+def shield_lines():
+    lines = []
+    for x0 in (SECTION0_X, SECTION1_X):
+        lines += [x0 + SHIELD_X - CELL_WIDTH + index * CELL_WIDTH for index in range(COLUMNS_PER_SECTION + 1)]
+    return lines
 
 
 # ---------------------------------------------------------------- top
