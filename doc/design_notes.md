@@ -121,3 +121,24 @@ read at ss takes about 5.0 ns, which the check 0.25 ns before the next
 SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns), and it
 is not in the circuit yet. The rows function and restart_readback stay in
 the pending list with these figures.
+
+## 12. Short drain beside the storage-node contact
+
+The first drawing of the cell failed the PDK's Act.c rule (0.23 um of
+source or drain beyond a gate) at both pull-down devices of every cell,
+512 places in all. The pull-down diffusion is 0.40 um wide, but the contact
+region of Q and QB next to it is only 0.30 um wide, and the full width began
+0.185 um from the gate. The full-width diffusion now starts 0.235 um from
+each pull-down gate.
+
+## 13. Bit lines coupled to the next column
+
+The first extraction of the core put 6.6 fF between BLB of one column and
+BL of the next, whose Metal2 lines ran 0.31 um apart over the whole array.
+That was 56 % of the 11.9 fF bit line, so a neighbouring bit line falling
+during a read took about half of its swing off the quiet line of the pair.
+It also made the pairs at the section edges unequal by 1.4 fF, since their
+outer line had no such neighbour. BL and BLB are now drawn 0.75 um from the
+cell's VSS line, with a VSS shield on every column edge. The coupling to the
+next column fell to 0.36 fF and the edge pairs differ by 0.3 fF, 2.5 % of
+the bit line.
