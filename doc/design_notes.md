@@ -135,8 +135,9 @@ each pull-down gate.
 
 The first extraction of the core put 6.6 fF between BLB of one column and
 BL of the next, whose Metal2 lines ran 0.31 um apart over the whole array.
-That was 56 % of the 11.9 fF bit line, so a neighbouring bit line falling
-during a read took about half of its swing off the quiet line of the pair.
+That was 56 % of the 11.9 fF bit line, so by the ratio of the capacitances
+a neighbouring bit line falling during a read could pull the quiet line of
+the pair by about half of its own swing (estimated, not simulated).
 It also made the pairs at the section edges unequal by 1.4 fF, since their
 outer line had no such neighbour. BL and BLB are now drawn 0.75 um from the
 cell's VSS line, with a VSS shield on every column edge. The coupling to the
