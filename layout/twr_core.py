@@ -5,30 +5,30 @@ import sys
 
 import klayout.db as db
 
-ROWS = 16
+ROWS                = 16
 COLUMNS_PER_SECTION = 8
 
-# Pitch of the cell; every row is mirrored onto the one below it
-CELL_WIDTH = 3.21
+# Cell pitch, rows mirrored in pairs
+CELL_WIDTH  = 3.21
 CELL_HEIGHT = 2.60
 
-# Columns of the floorplan (um, left to right)
-LEFT_TAP_VSS   = 0.25
-LEFT_TAP_VDD   = 0.95
-SECTION0_X     = 1.35
-INNER_VDD_LEFT = 27.23
-INNER_VSS_LEFT = 28.50
-GATE_X         = 31.50
+# Floorplan columns (um, left to right)
+LEFT_TAP_VSS    = 0.25
+LEFT_TAP_VDD    = 0.95
+SECTION0_X      = 1.35
+INNER_VDD_LEFT  = 27.23
+INNER_VSS_LEFT  = 28.50
+GATE_X          = 31.50
 INNER_VSS_RIGHT = 34.50
 INNER_VDD_RIGHT = 35.77
-SECTION1_X     = 36.20
-RIGHT_TAP_VDD  = 62.06
-RIGHT_TAP_VSS  = 62.76
+SECTION1_X      = 36.20
+RIGHT_TAP_VDD   = 62.06
+RIGHT_TAP_VSS   = 62.76
 
-# Bit lines in Metal2, with a VSS shield on every column edge
-BL_X     = 0.55
-BLB_X    = 2.45
-SHIELD_X = 3.105
+# Metal2 tracks, cell-relative but for the VDD lines
+BL_X      = 0.55
+BLB_X     = 2.45
+SHIELD_X  = 3.105
 VDD_LINES = (27.45, 35.55)
 
 LAYERS = {
@@ -83,8 +83,8 @@ def column_x(column):
 def draw_cell(pen):
     """Six transistors in one diffusion row each for NMOS and PMOS.
 
-    The row edge at y = 0 holds the shared bit-line and VSS contacts, the edge
-    at y = CELL_HEIGHT the shared VDD contact; both are drawn by the array.
+    The contacts shared with the mirrored neighbours (bit lines and VSS at
+    y = 0, VDD at y = CELL_HEIGHT) are drawn by the array.
     """
     # NMOS row: BL | AX0 | Q | PD0 | VSS | PD1 | QB | AX1 | BLB
     pen.box("Activ", 0.00, 0.585, 0.62, 0.785)
@@ -126,6 +126,8 @@ def draw_cell(pen):
         pen.box("Metal1", x - 0.13, 0.655, x + 0.13, 0.815)
         pen.box("Metal1", x - 0.08, 0.655, x + 0.08, 1.995)
         pen.box("Metal1", x - 0.13, 1.835, x + 0.13, 1.995)
+
+    # cross-coupling
     pen.box("Metal1", 0.69, 1.125, 1.96, 1.285)
     pen.box("Metal1", 1.04, 1.465, 2.31, 1.625)
 
