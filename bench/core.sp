@@ -48,6 +48,7 @@ XSENSE  sl slb 0 eq sense vdd 0 twr_sense_amp
 *----------------------------------------------------------------------
 * array state
 *----------------------------------------------------------------------
+* The extracted core is flat, so a cell's Q is the node xcell<r>_<c>_q.
 .ic v(xcore.xcell0_0_q)=0 v(xcore.xcell0_0_qb)={vdd} v(xcore.xcell0_1_q)={vdd} v(xcore.xcell0_1_qb)=0
 .ic v(xcore.xcell0_2_q)=0 v(xcore.xcell0_2_qb)={vdd} v(xcore.xcell0_3_q)={vdd} v(xcore.xcell0_3_qb)=0
 .ic v(xcore.xcell0_4_q)=0 v(xcore.xcell0_4_qb)={vdd} v(xcore.xcell0_5_q)={vdd} v(xcore.xcell0_5_qb)=0
