@@ -9,15 +9,18 @@ BUILD    := build
 
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
+GDS      := $(BUILD)/gds/twr_core.gds
 
-.PHONY: all deps test rtl-test pattern plots signoff r3-sweep m1-probe clean
+.PHONY: all deps gds layout-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
 
-all: $(STIMULUS) $(WAKE)
+all: $(STIMULUS) $(WAKE) $(GDS)
+
+gds: $(GDS)
 
 # ---------------------------------------------------------------- Python packages
 # pip takes the packages that the tests and post scripts import, so the two
 # usual commands also run on a fresh machine
-PACKAGES := numpy pytest
+PACKAGES := numpy pytest klayout
 DEPS     := $(BUILD)/python-packages.stamp
 
 deps: $(DEPS)
@@ -32,6 +35,10 @@ $(STIMULUS): towerwordram/stimulus.py
 
 $(WAKE): rtl/twr_wake.sv towerwordram/wake_netlist.py
 	$(PYTHON) -m towerwordram.wake_netlist --out $@
+
+$(GDS): layout/twr_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/twr_core.py $@
 
 # ---------------------------------------------------------------- tests
 test: $(DEPS) all rtl-test
@@ -53,12 +60,17 @@ pattern: $(DEPS) all
 	$(SIGNOFF) sim signoff/towerwordram.toml pattern --corner $(CORNER)
 	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
 
+# picture of the drawn core for the datasheet
+layout-png: $(GDS)
+	klayout -zz -r layout/core_png.py -rd gds=$(GDS) -rd png=doc/core_layout.png
+
 # datasheet plots, after a sign-off run
 RUNS := $(BUILD)/signoff/towerwordram/spec
 plots:
 	$(PYTHON) -m towerwordram.plots $(RUNS)/access/tt $(RUNS)/sleep/tt doc
 
 signoff: all
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/towerwordram.toml
 
 # ---------------------------------------------------------------- probes outside CI

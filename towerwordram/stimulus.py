@@ -83,6 +83,7 @@ class Stimulus:
 
         A symmetric cell powered up in simulation sits at its metastable point,
         and 256 cells leaving it at once stall the time step, so each is set.
+        The names are those of the extracted core, which is flat.
         """
         lines = []
         for row in range(ROWS):
@@ -90,8 +91,8 @@ class Stimulus:
             for column in range(COLUMNS):
                 stored = 1 - (row + column) % 2
                 cell = f"xdut.xcore.xcell{row}_{column}"
-                values.append(f"v({cell}.q)={'{vdd}' if stored else '0'}")
-                values.append(f"v({cell}.qb)={'0' if stored else '{vdd}'}")
+                values.append(f"v({cell}_q)={'{vdd}' if stored else '0'}")
+                values.append(f"v({cell}_qb)={'0' if stored else '{vdd}'}")
             for first in range(0, len(values), 4):
                 lines.append(".ic " + " ".join(values[first:first + 4]))
         return lines
