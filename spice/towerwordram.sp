@@ -13,11 +13,11 @@ XWAKE CLK SLEEP READY HOLD VDD VSS twr_wake
 *----------------------------------------------------------------------
 * address path and timing
 *----------------------------------------------------------------------
-XATD A0 A1 A2 A3 A4 WE HOLD ATD WED VDDP VSS twr_atd
-XTIMING ATD WED HOLD WLOFF EQ ACT WLEN SAE LE VDDP VSS twr_timing
-XADDRESS A0 A1 A2 A3 A4 EQ WLOFF AL0 AL1 AL2 AL3 AL4 ALB0 ALB1 ALB2 ALB3 ALB4 VDDP VSS twr_address_latch
+XATD A0 A1 A2 A3 A4 A_D0 A_D1 A_D2 A_D3 A_D4 WE HOLD ATD WED VDDP VSS twr_atd
+XTIMING ATD WED HOLD WLOFF PREOFF EQ EQ_D ACT WLEN SAE LE VDDP VSS twr_timing
+XADDRESS A0 A1 A2 A3 A4 EQ WLOFF AL0 AL1 AL2 AL3 AL4 ALB0 ALB1 ALB2 ALB3 ALB4 A_D0 A_D1 A_D2 A_D3 A_D4 VDDP VSS twr_address_latch
 XROW AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3 MWL_B0 MWL_B1 MWL_B2 MWL_B3 MWL_B4 MWL_B5 MWL_B6 MWL_B7 MWL_B8 MWL_B9 MWL_B10 MWL_B11 MWL_B12 MWL_B13 MWL_B14 MWL_B15 VDDP VSS twr_row_decoder
-XSECTION AL4 ALB4 WLEN WED EQ SEC_B0 SEC_B1 PRE_B0 PRE_B1 RSEL_B0 RSEL_B1 WSEL0 WSEL1 WLOFF VDDP VSS twr_section_select
+XSECTION AL4 ALB4 WLEN WED EQ EQ_D SEC_B0 SEC_B1 PRE_B0 PRE_B1 RSEL_B0 RSEL_B1 WSEL0 WSEL1 WLOFF PREOFF VDDP VSS twr_section_select
 
 *----------------------------------------------------------------------
 * array

@@ -3,7 +3,7 @@
 *----------------------------------------------------------------------
 
 .subckt twr_address_latch A0 A1 A2 A3 A4 EQ WLOFF AL0 AL1 AL2 AL3 AL4
-+ ALB0 ALB1 ALB2 ALB3 ALB4 VDDP VSS
++ ALB0 ALB1 ALB2 ALB3 ALB4 A_D0 A_D1 A_D2 A_D3 A_D4 VDDP VSS
 
 *----------------------------------------------------------------------
 * Latch enable
@@ -23,44 +23,30 @@ XMNE3 OPEN   OPEN_B VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 * while OPEN is high and is held by a clocked keeper otherwise.
 *
 * An address that changes as EQ ends must either hold EQ through its
-* ATD pulse or find the latch closed. The eight-stage input delay is
-* therefore longer than the path from a pin through the ATD to the latch
-* closing. Its stages are minimum-length inverters with gate loads, so
-* it tracks the logic it races at every corner.
+* ATD pulse or find the latch closed. The input delay is therefore longer
+* than the path from a pin through the ATD to the latch closing. Its
+* stages are minimum-length inverters with gate loads, so it tracks the
+* logic it races at every corner. A_D, the delayed copy at the latch
+* input, goes back to the ATD, which holds ATD high while any A_D differs
+* from its pin.
 
 * bit 0
 XMPI0  A_B0     A0       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI0  A_B0     A0       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPD01 AD0_1    A_B0     VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; input delay
 XMND01 AD0_1    A_B0     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN01 VSS      AD0_1    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP01 VDDP     AD0_1    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN01 VSS      AD0_1    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP01 VDDP     AD0_1    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD02 AD0_2    AD0_1    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND02 AD0_2    AD0_1    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN02 VSS      AD0_2    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP02 VDDP     AD0_2    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN02 VSS      AD0_2    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP02 VDDP     AD0_2    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD03 AD0_3    AD0_2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND03 AD0_3    AD0_2    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN03 VSS      AD0_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP03 VDDP     AD0_3    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD04 AD0_4    AD0_3    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND04 AD0_4    AD0_3    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN04 VSS      AD0_4    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP04 VDDP     AD0_4    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD05 AD0_5    AD0_4    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND05 AD0_5    AD0_4    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN05 VSS      AD0_5    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP05 VDDP     AD0_5    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD06 AD0_6    AD0_5    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND06 AD0_6    AD0_5    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN06 VSS      AD0_6    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP06 VDDP     AD0_6    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD07 AD0_7    AD0_6    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND07 AD0_7    AD0_6    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN07 VSS      AD0_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP07 VDDP     AD0_7    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD08 A_D0     AD0_7    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the clocked inverter
-XMND08 A_D0     AD0_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMCN03 VSS      AD0_3    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP03 VDDP     AD0_3    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
+XMPD04 A_D0     AD0_3    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; clocked inverter and ATD compare gates
+XMND04 A_D0     AD0_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPC0A PC0      A_D0     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
 XMPC0B STORE0   OPEN_B   PC0  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
 XMNC0B STORE0   OPEN     NC0  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
@@ -81,34 +67,18 @@ XMPI1  A_B1     A1       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin
 XMNI1  A_B1     A1       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPD11 AD1_1    A_B1     VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; input delay
 XMND11 AD1_1    A_B1     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN11 VSS      AD1_1    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP11 VDDP     AD1_1    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN11 VSS      AD1_1    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP11 VDDP     AD1_1    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD12 AD1_2    AD1_1    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND12 AD1_2    AD1_1    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN12 VSS      AD1_2    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP12 VDDP     AD1_2    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN12 VSS      AD1_2    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP12 VDDP     AD1_2    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD13 AD1_3    AD1_2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND13 AD1_3    AD1_2    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN13 VSS      AD1_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP13 VDDP     AD1_3    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD14 AD1_4    AD1_3    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND14 AD1_4    AD1_3    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN14 VSS      AD1_4    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP14 VDDP     AD1_4    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD15 AD1_5    AD1_4    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND15 AD1_5    AD1_4    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN15 VSS      AD1_5    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP15 VDDP     AD1_5    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD16 AD1_6    AD1_5    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND16 AD1_6    AD1_5    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN16 VSS      AD1_6    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP16 VDDP     AD1_6    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD17 AD1_7    AD1_6    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND17 AD1_7    AD1_6    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN17 VSS      AD1_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP17 VDDP     AD1_7    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD18 A_D1     AD1_7    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the clocked inverter
-XMND18 A_D1     AD1_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMCN13 VSS      AD1_3    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP13 VDDP     AD1_3    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
+XMPD14 A_D1     AD1_3    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; clocked inverter and ATD compare gates
+XMND14 A_D1     AD1_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPC1A PC1      A_D1     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
 XMPC1B STORE1   OPEN_B   PC1  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
 XMNC1B STORE1   OPEN     NC1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
@@ -129,34 +99,18 @@ XMPI2  A_B2     A2       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin
 XMNI2  A_B2     A2       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPD21 AD2_1    A_B2     VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; input delay
 XMND21 AD2_1    A_B2     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN21 VSS      AD2_1    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP21 VDDP     AD2_1    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN21 VSS      AD2_1    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP21 VDDP     AD2_1    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD22 AD2_2    AD2_1    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND22 AD2_2    AD2_1    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN22 VSS      AD2_2    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP22 VDDP     AD2_2    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN22 VSS      AD2_2    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP22 VDDP     AD2_2    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD23 AD2_3    AD2_2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND23 AD2_3    AD2_2    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN23 VSS      AD2_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP23 VDDP     AD2_3    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD24 AD2_4    AD2_3    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND24 AD2_4    AD2_3    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN24 VSS      AD2_4    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP24 VDDP     AD2_4    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD25 AD2_5    AD2_4    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND25 AD2_5    AD2_4    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN25 VSS      AD2_5    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP25 VDDP     AD2_5    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD26 AD2_6    AD2_5    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND26 AD2_6    AD2_5    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN26 VSS      AD2_6    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP26 VDDP     AD2_6    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD27 AD2_7    AD2_6    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND27 AD2_7    AD2_6    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN27 VSS      AD2_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP27 VDDP     AD2_7    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD28 A_D2     AD2_7    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the clocked inverter
-XMND28 A_D2     AD2_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMCN23 VSS      AD2_3    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP23 VDDP     AD2_3    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
+XMPD24 A_D2     AD2_3    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; clocked inverter and ATD compare gates
+XMND24 A_D2     AD2_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPC2A PC2      A_D2     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
 XMPC2B STORE2   OPEN_B   PC2  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
 XMNC2B STORE2   OPEN     NC2  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
@@ -177,34 +131,18 @@ XMPI3  A_B3     A3       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin
 XMNI3  A_B3     A3       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPD31 AD3_1    A_B3     VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; input delay
 XMND31 AD3_1    A_B3     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN31 VSS      AD3_1    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP31 VDDP     AD3_1    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN31 VSS      AD3_1    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP31 VDDP     AD3_1    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD32 AD3_2    AD3_1    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND32 AD3_2    AD3_1    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN32 VSS      AD3_2    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP32 VDDP     AD3_2    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN32 VSS      AD3_2    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP32 VDDP     AD3_2    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD33 AD3_3    AD3_2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND33 AD3_3    AD3_2    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN33 VSS      AD3_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP33 VDDP     AD3_3    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD34 AD3_4    AD3_3    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND34 AD3_4    AD3_3    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN34 VSS      AD3_4    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP34 VDDP     AD3_4    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD35 AD3_5    AD3_4    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND35 AD3_5    AD3_4    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN35 VSS      AD3_5    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP35 VDDP     AD3_5    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD36 AD3_6    AD3_5    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND36 AD3_6    AD3_5    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN36 VSS      AD3_6    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP36 VDDP     AD3_6    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD37 AD3_7    AD3_6    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND37 AD3_7    AD3_6    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN37 VSS      AD3_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP37 VDDP     AD3_7    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD38 A_D3     AD3_7    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the clocked inverter
-XMND38 A_D3     AD3_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMCN33 VSS      AD3_3    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP33 VDDP     AD3_3    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
+XMPD34 A_D3     AD3_3    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; clocked inverter and ATD compare gates
+XMND34 A_D3     AD3_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPC3A PC3      A_D3     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
 XMPC3B STORE3   OPEN_B   PC3  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
 XMNC3B STORE3   OPEN     NC3  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
@@ -225,34 +163,18 @@ XMPI4  A_B4     A4       VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin
 XMNI4  A_B4     A4       VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
 XMPD41 AD4_1    A_B4     VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; input delay
 XMND41 AD4_1    A_B4     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN41 VSS      AD4_1    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP41 VDDP     AD4_1    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN41 VSS      AD4_1    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP41 VDDP     AD4_1    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD42 AD4_2    AD4_1    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND42 AD4_2    AD4_1    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN42 VSS      AD4_2    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP42 VDDP     AD4_2    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
+XMCN42 VSS      AD4_2    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP42 VDDP     AD4_2    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
 XMPD43 AD4_3    AD4_2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
 XMND43 AD4_3    AD4_2    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN43 VSS      AD4_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP43 VDDP     AD4_3    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD44 AD4_4    AD4_3    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND44 AD4_4    AD4_3    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN44 VSS      AD4_4    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP44 VDDP     AD4_4    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD45 AD4_5    AD4_4    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND45 AD4_5    AD4_4    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN45 VSS      AD4_5    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP45 VDDP     AD4_5    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD46 AD4_6    AD4_5    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND46 AD4_6    AD4_5    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN46 VSS      AD4_6    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP46 VDDP     AD4_6    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD47 AD4_7    AD4_6    VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
-XMND47 AD4_7    AD4_6    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
-XMCN47 VSS      AD4_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.35u ng=1 ; gate load, sets the stage delay
-XMCP47 VDDP     AD4_7    VDDP VDDP sg13_lv_pmos w=0.50u l=0.35u ng=1 ; as above
-XMPD48 A_D4     AD4_7    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the clocked inverter
-XMND48 A_D4     AD4_7    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMCN43 VSS      AD4_3    VSS  VSS  sg13_lv_nmos w=1.40u l=0.35u ng=1 ; gate load, sets the stage delay
+XMCP43 VDDP     AD4_3    VDDP VDDP sg13_lv_pmos w=1.40u l=0.35u ng=1 ; as above
+XMPD44 A_D4     AD4_3    VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; clocked inverter and ATD compare gates
+XMND44 A_D4     AD4_3    VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPC4A PC4      A_D4     VDDP VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; stack of two, overpowers the keeper
 XMPC4B STORE4   OPEN_B   PC4  VDDP sg13_lv_pmos w=1.60u l=0.13u ng=1 ; as above
 XMNC4B STORE4   OPEN     NC4  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above

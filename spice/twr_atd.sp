@@ -2,144 +2,112 @@
 * twr_atd.sp  Address and WE transition detector, delayed WE
 *----------------------------------------------------------------------
 
-.subckt twr_atd A0 A1 A2 A3 A4 WE HOLD ATD WED VDDP VSS
+.subckt twr_atd A0 A1 A2 A3 A4 A_D0 A_D1 A_D2 A_D3 A_D4 WE HOLD ATD WED VDDP VSS
 
 *----------------------------------------------------------------------
-* Edge detectors
+* Address compare
 *----------------------------------------------------------------------
-* Each pin drives only the gates of one small inverter. A four-stage
-* delay line sets the pulse width, and two NAND2 gates catch the rising
-* and the falling edge.
+* Each bit compares its pin with A_D, the inverted copy that reaches its
+* address latch through the latch's input delay, and requests ATD for as
+* long as the two differ. A glitch of any width therefore holds ATD until
+* the restored level has reached the latch.
 
 * A0
 XMPI0  A0_B  A0    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI0  A0_B  A0    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX0  A0_X  A0_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
-XMNX0  A0_X  A0_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD0A A0_D1 A0_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
-XMND0A A0_D1 A0_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD0B A0_D2 A0_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND0B A0_D2 A0_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD0C A0_D3 A0_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND0C A0_D3 A0_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD0D A0_D4 A0_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
-XMND0D A0_D4 A0_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
-XMPR0A A0_RB A0_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
-XMPR0B A0_RB A0_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNR0A A0_RB A0_X  NR0  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNR0B NR0   A0_D3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPF0A A0_FB A0_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; falling edge, drives one NAND2
-XMPF0B A0_FB A0_D4 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNF0A A0_FB A0_B  NF0  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNF0B NF0   A0_D4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPP0A A0_P  A0_RB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
-XMPP0B A0_P  A0_FB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNP0A A0_P  A0_RB NP0  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNP0B NP0   A0_FB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPX0  A0_X  A0_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNX0  A0_X  A0_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPN0  A0_DN A_D0  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNN0  A0_DN A_D0  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC0A PC0   A0_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
+XMPC0B PC0   A_D0  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC0C A0_S  A0_B  PC0   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC0D A0_S  A0_DN PC0   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMNC0A A0_S  A0_X  NC0A  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC0B NC0A  A_D0  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC0C A0_S  A0_B  NC0C  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC0D NC0C  A0_DN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPP0  A0_P  A0_S  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
+XMNP0  A0_P  A0_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 * A1
 XMPI1  A1_B  A1    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI1  A1_B  A1    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX1  A1_X  A1_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
-XMNX1  A1_X  A1_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD1A A1_D1 A1_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
-XMND1A A1_D1 A1_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD1B A1_D2 A1_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND1B A1_D2 A1_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD1C A1_D3 A1_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND1C A1_D3 A1_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD1D A1_D4 A1_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
-XMND1D A1_D4 A1_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
-XMPR1A A1_RB A1_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
-XMPR1B A1_RB A1_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNR1A A1_RB A1_X  NR1  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNR1B NR1   A1_D3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPF1A A1_FB A1_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; falling edge, drives one NAND2
-XMPF1B A1_FB A1_D4 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNF1A A1_FB A1_B  NF1  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNF1B NF1   A1_D4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPP1A A1_P  A1_RB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
-XMPP1B A1_P  A1_FB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNP1A A1_P  A1_RB NP1  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNP1B NP1   A1_FB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPX1  A1_X  A1_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNX1  A1_X  A1_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPN1  A1_DN A_D1  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNN1  A1_DN A_D1  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC1A PC1   A1_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
+XMPC1B PC1   A_D1  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC1C A1_S  A1_B  PC1   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC1D A1_S  A1_DN PC1   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMNC1A A1_S  A1_X  NC1A  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC1B NC1A  A_D1  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC1C A1_S  A1_B  NC1C  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC1D NC1C  A1_DN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPP1  A1_P  A1_S  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
+XMNP1  A1_P  A1_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 * A2
 XMPI2  A2_B  A2    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI2  A2_B  A2    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX2  A2_X  A2_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
-XMNX2  A2_X  A2_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD2A A2_D1 A2_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
-XMND2A A2_D1 A2_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD2B A2_D2 A2_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND2B A2_D2 A2_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD2C A2_D3 A2_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND2C A2_D3 A2_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD2D A2_D4 A2_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
-XMND2D A2_D4 A2_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
-XMPR2A A2_RB A2_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
-XMPR2B A2_RB A2_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNR2A A2_RB A2_X  NR2  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNR2B NR2   A2_D3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPF2A A2_FB A2_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; falling edge, drives one NAND2
-XMPF2B A2_FB A2_D4 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNF2A A2_FB A2_B  NF2  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNF2B NF2   A2_D4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPP2A A2_P  A2_RB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
-XMPP2B A2_P  A2_FB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNP2A A2_P  A2_RB NP2  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNP2B NP2   A2_FB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPX2  A2_X  A2_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNX2  A2_X  A2_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPN2  A2_DN A_D2  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNN2  A2_DN A_D2  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC2A PC2   A2_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
+XMPC2B PC2   A_D2  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC2C A2_S  A2_B  PC2   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC2D A2_S  A2_DN PC2   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMNC2A A2_S  A2_X  NC2A  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC2B NC2A  A_D2  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC2C A2_S  A2_B  NC2C  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC2D NC2C  A2_DN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPP2  A2_P  A2_S  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
+XMNP2  A2_P  A2_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 * A3
 XMPI3  A3_B  A3    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI3  A3_B  A3    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX3  A3_X  A3_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
-XMNX3  A3_X  A3_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD3A A3_D1 A3_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
-XMND3A A3_D1 A3_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD3B A3_D2 A3_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND3B A3_D2 A3_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD3C A3_D3 A3_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND3C A3_D3 A3_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD3D A3_D4 A3_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
-XMND3D A3_D4 A3_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
-XMPR3A A3_RB A3_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
-XMPR3B A3_RB A3_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNR3A A3_RB A3_X  NR3  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNR3B NR3   A3_D3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPF3A A3_FB A3_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; falling edge, drives one NAND2
-XMPF3B A3_FB A3_D4 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNF3A A3_FB A3_B  NF3  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNF3B NF3   A3_D4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPP3A A3_P  A3_RB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
-XMPP3B A3_P  A3_FB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNP3A A3_P  A3_RB NP3  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNP3B NP3   A3_FB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPX3  A3_X  A3_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNX3  A3_X  A3_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPN3  A3_DN A_D3  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNN3  A3_DN A_D3  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC3A PC3   A3_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
+XMPC3B PC3   A_D3  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC3C A3_S  A3_B  PC3   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC3D A3_S  A3_DN PC3   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMNC3A A3_S  A3_X  NC3A  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC3B NC3A  A_D3  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC3C A3_S  A3_B  NC3C  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC3D NC3C  A3_DN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPP3  A3_P  A3_S  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
+XMNP3  A3_P  A3_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 * A4
 XMPI4  A4_B  A4    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI4  A4_B  A4    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX4  A4_X  A4_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and edge gate
-XMNX4  A4_X  A4_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPD4A A4_D1 A4_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; long channel sets the pulse width
-XMND4A A4_D1 A4_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD4B A4_D2 A4_D1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND4B A4_D2 A4_D1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD4C A4_D3 A4_D2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.35u ng=1 ; as above
-XMND4C A4_D3 A4_D2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.35u ng=1 ; as above
-XMPD4D A4_D4 A4_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; sharpens the delayed edge
-XMND4D A4_D4 A4_D3 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
-XMPR4A A4_RB A4_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; rising edge, drives one NAND2
-XMPR4B A4_RB A4_D3 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNR4A A4_RB A4_X  NR4  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNR4B NR4   A4_D3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPF4A A4_FB A4_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; falling edge, drives one NAND2
-XMPF4B A4_FB A4_D4 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNF4A A4_FB A4_B  NF4  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNF4B NF4   A4_D4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMPP4A A4_P  A4_RB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
-XMPP4B A4_P  A4_FB VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
-XMNP4A A4_P  A4_RB NP4  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
-XMNP4B NP4   A4_FB VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPX4  A4_X  A4_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNX4  A4_X  A4_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPN4  A4_DN A_D4  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
+XMNN4  A4_DN A_D4  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC4A PC4   A4_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
+XMPC4B PC4   A_D4  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC4C A4_S  A4_B  PC4   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMPC4D A4_S  A4_DN PC4   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; as above
+XMNC4A A4_S  A4_X  NC4A  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC4B NC4A  A_D4  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC4C A4_S  A4_B  NC4C  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMNC4D NC4C  A4_DN VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; stack of two
+XMPP4  A4_P  A4_S  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR input
+XMNP4  A4_P  A4_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+
+*----------------------------------------------------------------------
+* Edge detectors
+*----------------------------------------------------------------------
+* WE and HOLD drive only the gates of one small inverter each. A
+* four-stage delay line sets the pulse width, and two NAND2 gates catch
+* the rising and the falling edge.
 
 * WE
 XMPI5  WE_B  WE    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
@@ -190,24 +158,28 @@ XMNPH  HOLD_P  HOLD_FB VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 *----------------------------------------------------------------------
 * Pulse OR
 *----------------------------------------------------------------------
-XMPO1A OR1A  A0_P   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of four
-XMPO1B OR1B  A1_P   OR1A VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of four
-XMPO1C OR1C  A2_P   OR1B VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of four
-XMPO1D OR1_N A3_P   OR1C VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of four
-XMNO1A OR1_N A0_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
-XMNO1B OR1_N A1_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMNO1C OR1_N A2_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMNO1D OR1_N A3_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+* The address half is split in pairs, so ATD falls through short stacks
+* once the last latch input has arrived.
+XMPO0A OR0A  A0_P   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
+XMPO0B OR0_N A1_P   OR0A VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
+XMNO0A OR0_N A0_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
+XMNO0B OR0_N A1_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMPO1A OR1A  A2_P   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
+XMPO1B OR1_N A3_P   OR1A VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
+XMNO1A OR1_N A2_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
+XMNO1B OR1_N A3_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPO2A OR2A  A4_P   VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
 XMPO2B OR2B  WE_P   OR2A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
 XMPO2C OR2_N HOLD_P OR2B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
 XMNO2A OR2_N A4_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
 XMNO2B OR2_N WE_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMNO2C OR2_N HOLD_P VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPO3A ATD   OR1_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; pulse generator set and LE gates plus wire
-XMPO3B ATD   OR2_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMNO3A ATD   OR1_N  NO3  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
-XMNO3B NO3   OR2_N  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; stack of two
+XMPO3A ATD   OR0_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; pulse generator set and LE gates plus wire
+XMPO3B ATD   OR1_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMPO3C ATD   OR2_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNO3A ATD   OR0_N  NO3A VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of three
+XMNO3B NO3A  OR1_N  NO3B VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of three
+XMNO3C NO3B  OR2_N  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of three
 CATD ATD VSS 3f ; estimate: 15 um Metal2 to the pulse generator
 
 *----------------------------------------------------------------------
@@ -230,11 +202,15 @@ XMPW3A PW3A VSS  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; copy of the NOR3,
 XMPW3B PW3B VSS  PW3A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above, tied off
 XMPW3C W3   W2   PW3B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
 XMNW3  W3   W2   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD NAND2
+XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD NAND3
 XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
-XMNW4A W4   W3   NW4  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
-XMNW4B NW4  VDDP VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
-CW4 W4 VSS 4f ; copy of the ATD wire and LE inverter load
+XMPW4C W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
+XMNW4A W4   VDDP NW4A VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above, tied on
+XMNW4B NW4A VDDP NW4B VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above, tied on
+XMNW4C NW4B W3   VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above, same place in the stack
+XMLW4P VDDP W4 VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD_B inverter gates
+XMLW4N VSS  W4 VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMLW4W VSS  W4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.30u ng=1 ; gate load for the 3 fF ATD wire estimate
 XMPW5A PW5 VSS VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the set NOR2, tied off
 XMPW5B W5  W4  PW5  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
 XMNW5  W5  W4  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
@@ -244,7 +220,13 @@ XMPW7  W7  W6  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; EQ predriver at one
 XMNW7  W7  W6  VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
 XMPW8  W8  W7  VDDP VDDP sg13_lv_pmos w=1.75u l=0.13u ng=1 ; EQ driver at one eighth scale
 XMNW8  W8  W7  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
-CW8 W8 VSS 8f ; one eighth of the EQ load, so the copy keeps its edge rate
+* W8 carries one eighth of the EQ load, so the copy keeps the edge rate
+* of EQ: one sense-amplifier EQ inverter, and gate loads for an eighth of
+* the latch-enable, decode-timer and section-select gates and of the wire.
+XMLW8P VDDP W8 VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; copy of a sense-amplifier EQ inverter
+XMLW8N VSS  W8 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMLW8G VDDP W8 VDDP VDDP sg13_lv_pmos w=0.70u l=0.13u ng=1 ; an eighth of the other EQ gates
+XMLW8W VSS  W8 VSS  VSS  sg13_lv_nmos w=0.30u l=0.30u ng=1 ; gate load for an eighth of the 10 fF EQ wire
 XMPM1 M1    W8    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; margin
 XMNM1 M1    W8    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPM2 M2    M1    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above

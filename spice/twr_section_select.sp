@@ -2,8 +2,8 @@
 * twr_section_select.sp  Section enables, precharge, read and write select
 *----------------------------------------------------------------------
 
-.subckt twr_section_select AL4 ALB4 WLEN WED EQ SEC_B0 SEC_B1 PRE_B0 PRE_B1
-+ RSEL_B0 RSEL_B1 WSEL0 WSEL1 WLOFF VDDP VSS
+.subckt twr_section_select AL4 ALB4 WLEN WED EQ EQ_D SEC_B0 SEC_B1 PRE_B0 PRE_B1
++ RSEL_B0 RSEL_B1 WSEL0 WSEL1 WLOFF PREOFF VDDP VSS
 
 *----------------------------------------------------------------------
 * Shared inputs
@@ -17,7 +17,8 @@ XMNQ EQ_B EQ VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 * PRE_B and SEC_B form a handshake. PRE_B rises on the request alone,
 * and SEC_B may fall only once PRE_B is high. PRE_B is held high by a
 * replica section gate until the replica SWL has fallen, so precharge
-* never meets a word line that is still on.
+* never meets a word line that is still on. EQ_D, the EQ latch output
+* ahead of the EQ driver, raises SEC_B at once, without waiting for WLEN.
 
 * section 0
 XMPR0A REQ_B0 WLEN   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; PRE_B gate and REQ inverter
@@ -46,8 +47,10 @@ XMNP0B NP0    SWLR_B0 VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; stack of two
 * section enable
 XMPE0A SEC_B0  REQ0   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; 16 NOR inputs plus wire, ends the SWLs
 XMPE0B SEC_B0  PRE_B0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; as above
-XMNE0A SEC_B0  REQ0   NE0  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two, starts the SWLs
-XMNE0B NE0     PRE_B0 VSS  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two
+XMPE0C SEC_B0  EQ_D   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; as above, two gates after the EQ latch
+XMNE0A SEC_B0  REQ0   NE0A VSS  sg13_lv_nmos w=7.50u l=0.13u ng=3 ; stack of three, starts the SWLs
+XMNE0B NE0A    PRE_B0 NE0B VSS  sg13_lv_nmos w=7.50u l=0.13u ng=3 ; stack of three
+XMNE0C NE0B    EQ_D   VSS  VSS  sg13_lv_nmos w=7.50u l=0.13u ng=3 ; stack of three, on well before REQ
 XMPO0  SEC_ON0 SEC_B0 VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; WSEL gate only
 XMNO0  SEC_ON0 SEC_B0 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
@@ -92,8 +95,10 @@ XMNP1B NP1    SWLR_B1 VSS  VSS  sg13_lv_nmos w=4.00u l=0.13u ng=2 ; stack of two
 * section enable
 XMPE1A SEC_B1  REQ1   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; 16 NOR inputs plus wire, ends the SWLs
 XMPE1B SEC_B1  PRE_B1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; as above
-XMNE1A SEC_B1  REQ1   NE1  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two, starts the SWLs
-XMNE1B NE1     PRE_B1 VSS  VSS  sg13_lv_nmos w=6.00u l=0.13u ng=3 ; stack of two
+XMPE1C SEC_B1  EQ_D   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=2 ; as above, two gates after the EQ latch
+XMNE1A SEC_B1  REQ1   NE1A VSS  sg13_lv_nmos w=7.50u l=0.13u ng=3 ; stack of three, starts the SWLs
+XMNE1B NE1A    PRE_B1 NE1B VSS  sg13_lv_nmos w=7.50u l=0.13u ng=3 ; stack of three
+XMNE1C NE1B    EQ_D   VSS  VSS  sg13_lv_nmos w=7.50u l=0.13u ng=3 ; stack of three, on well before REQ
 XMPO1  SEC_ON1 SEC_B1 VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; WSEL gate only
 XMNO1  SEC_ON1 SEC_B1 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
@@ -112,16 +117,25 @@ XMPV1  WSEL1   WSEL_N1 VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; 16 write pa
 XMNV1  WSEL1   WSEL_N1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 *----------------------------------------------------------------------
-* Word lines off
+* Word lines off and precharge on
 *----------------------------------------------------------------------
-XMPL1 PL1     PRE_B1  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
-XMPL2 WLOFF_I PRE_B0  PL1  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
-XMNL1 WLOFF_I PRE_B0  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; drives one inverter
-XMNL2 WLOFF_I PRE_B1  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPL3 WLOFF_B WLOFF_I VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
-XMNL3 WLOFF_B WLOFF_I VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPL4 WLOFF   WLOFF_B VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; latch enable and pulse generator plus wire
-XMNL4 WLOFF   WLOFF_B VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+* A section word line is the NOR of its MWL_B and SEC_B, so no row can
+* rise while both SEC_B are high. WLOFF opens the address latches then,
+* and the decode overlaps the precharge. PREOFF keeps EQ on until both
+* precharges have started.
+XMPL1 WLOFF_B SEC_B0  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one inverter
+XMPL2 WLOFF_B SEC_B1  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
+XMNL1 WLOFF_B SEC_B0  NL1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
+XMNL2 NL1     SEC_B1  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
+XMPL3 WLOFF   WLOFF_B VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; latch enable and decode timer plus wire
+XMNL3 WLOFF   WLOFF_B VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+
+XMPC1 PC1     PRE_B1  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
+XMPC2 PREON   PRE_B0  PC1  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
+XMNC1 PREON   PRE_B0  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; drives one inverter
+XMNC2 PREON   PRE_B1  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC3 PREOFF  PREON   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; one NOR3 input of the decode timer
+XMNC3 PREOFF  PREON   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 
 *----------------------------------------------------------------------
 * Output wires

@@ -2,7 +2,7 @@
 * twr_timing.sp  EQ and ACT pulse generator with replica delay
 *----------------------------------------------------------------------
 
-.subckt twr_timing ATD WED HOLD WLOFF EQ ACT WLEN SAE LE VDDP VSS
+.subckt twr_timing ATD WED HOLD WLOFF PREOFF EQ EQ_D ACT WLEN SAE LE VDDP VSS
 
 *----------------------------------------------------------------------
 * EQ set and release
@@ -27,8 +27,10 @@ XMNT3 HOLD_DONE ST2  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 * Decode time
 *----------------------------------------------------------------------
 * OPEN copies the address latch enable. OPEN_D is OPEN and OPEN
-* delayed by six inverters, so it rises a latch and predecode time late
-* and falls at once.
+* delayed by four inverters, so it rises about when the new MWL_B has
+* settled and falls at once. SEC_B follows EQ by five gates, which is the
+* margin of the decode. OPEN_D also waits for both precharges to have
+* started (PREOFF low).
 XMPO1  OPEN_B  EQ      VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; delay line and OPEN_D gate
 XMPO2  OPEN_B  WLOFF   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; as above
 XMNO1  OPEN_B  EQ      NO1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
@@ -41,14 +43,12 @@ XMPO5  OPEN_L3 OPEN_L2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; as above
 XMNO5  OPEN_L3 OPEN_L2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; as above
 XMPO6  OPEN_L4 OPEN_L3 VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; as above
 XMNO6  OPEN_L4 OPEN_L3 VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; as above
-XMPO7  OPEN_L5 OPEN_L4 VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; as above
-XMNO7  OPEN_L5 OPEN_L4 VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; as above
-XMPO8  OPEN_L6 OPEN_L5 VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; as above
-XMNO8  OPEN_L6 OPEN_L5 VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; as above
-XMPO9A PO9     OPEN_B  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
-XMPO9B OPEN_D  OPEN_L6 PO9  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
+XMPO9A PO9A    OPEN_B  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
+XMPO9B PO9B    PREOFF  PO9A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
+XMPO9C OPEN_D  OPEN_L4 PO9B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
 XMNO9A OPEN_D  OPEN_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; fast fall with OPEN
-XMNO9B OPEN_D  OPEN_L6 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; drives one release input
+XMNO9B OPEN_D  OPEN_L4 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; drives one release input
+XMNO9C OPEN_D  PREOFF  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 *----------------------------------------------------------------------
 * EQ latch and driver
@@ -66,13 +66,14 @@ XMNK1 KEEP EQ_I      VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
 XMPK2 EQ_I KEEP      VDDP VDDP sg13_lv_pmos w=0.15u l=0.30u ng=1 ; weak feedback
 XMNK2 EQ_I KEEP      VSS  VSS  sg13_lv_nmos w=0.15u l=0.30u ng=1 ; weak feedback
 
-XMPE1 EQ_D EQ_I VDDP VDDP sg13_lv_pmos w=6.00u  l=0.13u ng=3 ; EQ driver only
-XMNE1 EQ_D EQ_I VSS  VSS  sg13_lv_nmos w=3.00u  l=0.13u ng=2 ; as above
+XMPE1 EQ_D EQ_I VDDP VDDP sg13_lv_pmos w=8.00u  l=0.13u ng=4 ; EQ driver and the two SEC_B NAND3 inputs
+XMNE1 EQ_D EQ_I VSS  VSS  sg13_lv_nmos w=5.00u  l=0.13u ng=2 ; as above, raises SEC_B
 XMPE2 EQ   EQ_D VDDP VDDP sg13_lv_pmos w=14.00u l=0.13u ng=7 ; 24 sense-amplifier gates, latch enable and wire
 XMNE2 EQ   EQ_D VSS  VSS  sg13_lv_nmos w=8.00u  l=0.13u ng=4 ; as above
 XMPE3 EQ_B EQ_I VDDP VDDP sg13_lv_pmos w=3.00u  l=0.13u ng=2 ; chain resets and output gates
 XMNE3 EQ_B EQ_I VSS  VSS  sg13_lv_nmos w=1.50u  l=0.13u ng=1 ; as above
 CEQ EQ VSS 10f ; estimate: 50 um Metal2 across the sense amplifiers
+CEQD EQ_D VSS 3f ; estimate: 15 um Metal2 to the section select
 
 *----------------------------------------------------------------------
 * Replica read path
@@ -84,22 +85,7 @@ CEQ EQ VSS 10f ; estimate: 50 um Metal2 across the sense amplifiers
 XMPB1  RBL EQ_B VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; replica precharge, fast reset
 XMNB1  RBL EQ_B NB1  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; same size as the cell access device
 XMNB2  NB1 VDDP VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; same size as the cell pull-down device
-XMNJ0  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; off access device, bit-line junction
-XMNJ1  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ2  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ3  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ4  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ5  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ6  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ7  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ8  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ9  RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ10 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ11 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ12 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ13 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ14 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
-XMNJ15 RBL VSS  VSS  VSS  sg13_lv_nmos w=0.20u l=0.15u ng=1 ; as above
+XMNJ   RBL VSS  VSS  VSS  sg13_lv_nmos w=3.20u l=0.15u ng=16 ; 16 off access devices in one, bit-line junction
 CRBL RBL VSS 7f ; estimate: 36 um Metal2 bit line
 
 XMPC1A PC1 EQ  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two

@@ -37,15 +37,15 @@ XBHD HOLD HOLD_SRC VDD 0 sg13g2_buf_1
 * Control blocks
 *----------------------------------------------------------------------
 XLAT A0 A1 A2 A3 A4 EQ WLOFF AL0 AL1 AL2 AL3 AL4 ALB0 ALB1 ALB2 ALB3 ALB4
-+ VDDP 0 twr_address_latch
++ A_D0 A_D1 A_D2 A_D3 A_D4 VDDP 0 twr_address_latch
 XDEC AL0 AL1 AL2 AL3 ALB0 ALB1 ALB2 ALB3
 + MWL_B0 MWL_B1 MWL_B2 MWL_B3 MWL_B4 MWL_B5 MWL_B6 MWL_B7
 + MWL_B8 MWL_B9 MWL_B10 MWL_B11 MWL_B12 MWL_B13 MWL_B14 MWL_B15
 + VDDP 0 twr_row_decoder
-XSEL AL4 ALB4 WLEN WED EQ SEC_B0 SEC_B1 PRE_B0 PRE_B1 RSEL_B0 RSEL_B1
-+ WSEL0 WSEL1 WLOFF VDDP 0 twr_section_select
-XATD A0 A1 A2 A3 A4 WE HOLD ATD WED VDDP 0 twr_atd
-XTIM ATD WED HOLD WLOFF EQ ACT WLEN SAE LE VDDP 0 twr_timing
+XSEL AL4 ALB4 WLEN WED EQ EQ_D SEC_B0 SEC_B1 PRE_B0 PRE_B1 RSEL_B0 RSEL_B1
++ WSEL0 WSEL1 WLOFF PREOFF VDDP 0 twr_section_select
+XATD A0 A1 A2 A3 A4 A_D0 A_D1 A_D2 A_D3 A_D4 WE HOLD ATD WED VDDP 0 twr_atd
+XTIM ATD WED HOLD WLOFF PREOFF EQ EQ_D ACT WLEN SAE LE VDDP 0 twr_timing
 
 *----------------------------------------------------------------------
 * Core, column and sense-amplifier loads
@@ -121,7 +121,7 @@ BGRD GUARD  0 V=v(WINDOW)*(rate(i(VAL0))+rate(i(VAL1))+rate(i(VAL2))+rate(i(VAL3
 * stopped with a timestep error at their last point at ss and fs.
 .tran 20p 69.53n uic
 .save v(A0) v(A1) v(A2) v(A3) v(A4) v(WE) v(ATD) v(EQ) v(ACT) v(WLEN) v(WED)
-+ v(SEC_B0) v(SEC_B1) v(MWL_B9) v(WLOFF) v(xlat.open) v(GUARD)
++ v(SEC_B0) v(SEC_B1) v(MWL_B9) v(WLOFF) v(xlat.open) v(GUARD) v(A_D3)
 
 *----------------------------------------------------------------------
 * Figures
@@ -131,6 +131,7 @@ BGRD GUARD  0 V=v(WINDOW)*(rate(i(VAL0))+rate(i(VAL1))+rate(i(VAL2))+rate(i(VAL3
 .meas tran to_wlen    TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(WLEN)   VAL=half TD=11.9n RISE=1
 .meas tran to_sec     TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(SEC_B0) VAL=half TD=11.9n FALL=1
 .meas tran to_mwl     TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(MWL_B9) VAL=half TD=11.9n FALL=1
+.meas tran to_latch   TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(A_D3)   VAL=half TD=11.9n FALL=1
 .meas tran act_width  TRIG v(ACT) VAL=half TD=11.9n RISE=1 TARG v(ACT) VAL=half TD=11.9n FALL=1
 
 * write edges, WE with A and WE ahead of A
@@ -153,6 +154,7 @@ BGRD GUARD  0 V=v(WINDOW)*(rate(i(VAL0))+rate(i(VAL1))+rate(i(VAL2))+rate(i(VAL3
 .meas tran to_wlen_ns       PARAM='to_wlen*1e9'
 .meas tran to_sec_ns        PARAM='to_sec*1e9'
 .meas tran to_mwl_ns        PARAM='to_mwl*1e9'
+.meas tran to_latch_ns      PARAM='to_latch*1e9'
 .meas tran act_width_ns     PARAM='act_width*1e9'
 .meas tran wed_after_eq_ns  PARAM='min(wed_write-eq_write, wed_skew-eq_skew)*1e9'
 .meas tran wloff_to_open_ns PARAM='wloff_to_open*1e9'
