@@ -20,13 +20,33 @@ def test_checkerboard_alternates_by_row_and_bit():
 
 def test_pattern_writes_every_word_and_reads_it_back():
     sequence = stimulus.pattern()
-    reads = [check for check in sequence.checks if check.label == "read"]
-    assert sorted({check.address for check in reads}) == list(range(32))
+    reads = [check for check in sequence.checks if check.label in ("read", "after_write")]
+    assert {check.address for check in reads if check.label == "read"} == set(range(32))
     inverse = {0, 9, 22, 31}
     final = {check.address: check.word for check in reads}
     for address in range(32):
         expected = stimulus.checkerboard(address) ^ (0xFF if address in inverse else 0)
         assert final[address] == expected
+
+
+def test_glitch_cases_flip_one_bit_both_ways_to_other_data():
+    memory = dict(stimulus.ACCESS_WORDS + [(stimulus.RESTART_FIRST, 0x33), (stimulus.RESTART_SECOND, 0xCC)])
+    cases = stimulus.glitch_cases()
+    assert {(width, (address >> bit) & 1) for address, bit, width, _ in cases} == {
+        (width, level) for width in stimulus.GLITCH_WIDTHS_PS for level in (0, 1)}
+    for (address, bit, _, _), (following, _, _, _) in zip(cases, cases[1:]):
+        assert memory[address ^ (1 << bit)] != memory[address]
+        assert following != address
+
+
+def test_glitch_is_checked_a_read_period_after_its_last_edge():
+    sequence = stimulus.access()
+    glitches = [check for check in sequence.checks if check.label == "glitch"]
+    assert len(glitches) == len(stimulus.glitch_cases())
+    for check, (address, bit, width, delay) in zip(glitches, stimulus.glitch_cases()):
+        pin = stimulus.ADDRESS_PINS[bit]
+        assert (check.start_ps, (address >> bit) & 1) in sequence.edges[pin]
+        assert check.time_ps - check.start_ps == stimulus.READ_PERIOD_PS - stimulus.CHECK_LEAD_PS
 
 
 def first_edge_after(edges, time_ps):

@@ -50,11 +50,27 @@ def pattern_figures(waves, sequence, vdd):
 
 
 # ---------------------------------------------------------------- access
-def address_edge(waves, start, vdd, window=1e-9):
-    """First address pin crossing mid-supply in [start, start + window]."""
+EDGE_LEAD = 0.05e-9            # an edge may cross this early in ideal waves
+EDGE_WINDOW = 1e-9
+TIMED_LABELS = ("normal", "restart", "readback", "glitch")
+
+
+def level_at(sequence, pin, time_ps):
+    """Level that the sequence drives on pin at time_ps."""
+    return [level for start_ps, level in sequence.edges[pin] if start_ps <= time_ps][-1]
+
+
+def address_edge(waves, sequence, start_ps, vdd):
+    """First address pin crossing towards its new level near start_ps.
+
+    Only edges towards the level driven at start_ps count, so the first edge
+    of a glitch that ends at start_ps is passed over.
+    """
+    start = start_ps * PS
     times = []
     for pin in stimulus.ADDRESS_PINS:
-        times += waves.crossings(pin, vdd / 2, start, start + window)
+        direction = 1 if level_at(sequence, pin, start_ps) else -1
+        times += waves.crossings(pin, vdd / 2, start - EDGE_LEAD, start + EDGE_WINDOW, direction=direction)
     if not times:
         raise WaveError(f"no address edge after {start:.4g} s")
     return min(times)
@@ -83,33 +99,44 @@ def pulse_width(waves, name, start, stop, vdd):
     return falls[0] - rises[0], falls[0]
 
 
+def access_times(waves, sequence, vdd):
+    """Access of every timed read from its own last address edge, with its label.
+
+    A read whose Q is wrong at its check counts as its whole cycle.
+    """
+    times = []
+    for check in sequence.checks:
+        if check.label not in TIMED_LABELS:
+            continue
+        edge = address_edge(waves, sequence, check.start_ps, vdd)
+        stop = check.time_ps * PS
+        settled = settle_time(waves, edge, stop, check.word, vdd)
+        if settled is None:
+            settled = stop + stimulus.CHECK_LEAD_PS * PS
+        times.append((check.label, settled - edge, settled > stop))
+    return times
+
+
 def access_figures(waves, sequence, vdd):
     period = stimulus.SLOW_PERIOD_PS * PS
-    normal = sequence.marks["normal"]
-    checks = {check.time_ps: check for check in sequence.checks}
-    accesses, widths, missing = [], [], 0
-    # the first normal read follows a write, so not every output toggles
-    for start_ps in normal[1:]:
+    times = access_times(waves, sequence, vdd)
+    accesses = [access for _, access, _ in times]
+    restarted = [access for label, access, _ in times if label in ("restart", "readback")]
+    widths = []
+    # the first normal read follows a write, so its ACT is not a typical one
+    for start_ps in sequence.marks["normal"][1:]:
         start = start_ps * PS
-        edge = address_edge(waves, start - 0.5e-9, vdd)
-        check = checks[start_ps + stimulus.SLOW_PERIOD_PS - stimulus.CHECK_LEAD_PS]
-        settled = settle_time(waves, edge, check.time_ps * PS, check.word, vdd)
-        if settled is None:
-            missing += 1
-            settled = edge + period
-        access = settled - edge
         width, _ = pulse_width(waves, "xdut.act", start - 0.5e-9, start + period, vdd)
-        accesses.append(access)
         widths.append(width)
 
-    # each ACT width against the access time of the macro, its slowest transition
+    # each ACT width against the access time of the macro, its slowest read
     ratios = [width / max(accesses) for width in widths]
     glitches = 0
     fractions = []
     nominal_width = sum(widths) / len(widths)
     interrupted = [check for check in sequence.checks if check.label == "restart_first"]
-    restarted = [check for check in sequence.checks if check.label == "restart"]
-    for first, restart in zip(interrupted, restarted):
+    restarts = [check for check in sequence.checks if check.label == "restart"]
+    for first, restart in zip(interrupted, restarts):
         fractions.append((restart.start_ps - first.start_ps) * PS / nominal_width)
         start = restart.start_ps * PS
         stop = (restart.time_ps + stimulus.CHECK_LEAD_PS) * PS
@@ -121,10 +148,12 @@ def access_figures(waves, sequence, vdd):
 
     return {
         "t_access_ns": max(accesses) * 1e9,
+        "t_restart_ns": max(restarted) * 1e9,
         "pulse_ratio": ratios,
-        "access_missing": missing,
+        "access_missing": sum(missing for _, _, missing in times),
         "restart_errors": check_errors(waves, sequence, vdd, {"restart", "readback"}),
         "read_errors": check_errors(waves, sequence, vdd, {"normal"}),
+        "glitch_errors": check_errors(waves, sequence, vdd, {"glitch"}),
         "q_glitches": glitches,
         "restart_fraction": fractions,
     }

@@ -31,6 +31,10 @@ WRITE_PERIOD_PS = 4000
 TURNAROUND_PS = 2500           # WE low between writes, next A and D set
 READ_PERIOD_PS = 5000          # restarts ACT at tt and the slow corners
 SLOW_PERIOD_PS = 12000         # ACT ends well inside
+CYCLE_WRITE_PS = 3500          # WE high in a write of one 5 ns cycle
+CYCLE_TURNAROUND_PS = 1500     # and low while A and D move on
+EARLY_WAKE_EDGE = 1
+EARLY_FIRST_ACCESS_PS = 13000  # READY rises 10.6 to 11.5 ns after SLEEP falls
 ADDRESS_SKEW_PS = 200          # A against WE, both ways, on the WE rising edge
 DATA_SKEW_PS = 100             # D against WE falling, both ways
 
@@ -152,14 +156,14 @@ class Controller:
             self.write_open = False
 
     # ------------------------------------------------------------ operations
-    def wake(self, fall_edge):
+    def wake(self, fall_edge, first_access=WAKE_FIRST_ACCESS_PS):
         """SLEEP falls just before CLK rising edge number fall_edge."""
         fall = CLOCK_FIRST_RISE_PS + fall_edge * CLOCK_PERIOD_PS - WAKE_LEAD_PS
         if fall < self.time:
             raise ValueError("wake before the end of the previous operation")
         self.drive("sleep", 0, fall)
         self.marks["wake"].append(fall)
-        self.time = fall + WAKE_FIRST_ACCESS_PS
+        self.time = fall + first_access
         return fall
 
     def sleep(self, duration_ps, data=None):
@@ -202,43 +206,62 @@ class Controller:
                 Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label, start)
             )
 
-    def turnaround(self, address, word, data_skew=0):
+    def turnaround(self, address, word, data_skew=0, period=TURNAROUND_PS):
         """WE falls with A and D moving to the next write, which follows at once."""
         start = self.time
         self.close_write()
         self.put_address(address, start)
         self.put_data(word, start + data_skew)
         self.marks["turnaround"].append(start)
-        self.time = start + TURNAROUND_PS
+        self.time = start + period
+
+    def glitch(self, address, bit, width, delay, period=READ_PERIOD_PS, label="glitch"):
+        """A read of address whose bit flips for width ps, delay ps after A moved.
+
+        Q is checked one read period after the glitch ends, and the access is
+        taken from that last edge.
+        """
+        start = self.time
+        self.close_write()
+        self.put_address(address, start)
+        pin = ADDRESS_PINS[bit]
+        level = (address >> bit) & 1
+        self.drive(pin, 1 - level, start + delay)
+        self.drive(pin, level, start + delay + width)
+        last = start + delay + width
+        self.marks[label].append(last)
+        self.time = last + period
+        self.checks.append(Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label, last))
 
     def stimulus(self, name, tail_ps=2000):
         return Stimulus(name, self.time + tail_ps, self.edges, self.checks, dict(self.marks))
 
 
 # ---------------------------------------------------------------- sequences
-def start(wake_edge=2):
+def start(wake_edge=2, first_access=WAKE_FIRST_ACCESS_PS):
     controller = Controller()
-    controller.wake(wake_edge)
+    controller.wake(wake_edge, first_access)
     return controller
 
 
 def pattern():
     """Checkerboard to all words, read back, inverse to four words, read back.
 
-    A, D and WE change on one edge. Every fourth write is followed by a read
-    of the word written before it, with A skewed against WE rising in both
-    directions on the next write. The other writes drop WE for a short turn-
-    around in which A and D move to the next word, D skewed against WE
-    falling in both directions.
+    A, D and WE change on one edge, and a write takes one 5 ns cycle. Every
+    fourth write is followed by a read of the word written before it, with A
+    skewed against WE rising in both directions on the next write. The other
+    writes drop WE for a short turnaround in which A and D move to the next
+    word, D skewed against WE falling in both directions. Each inverse word is
+    read back after the next write, and the last one at the end.
     """
-    controller = start()
+    controller = start(EARLY_WAKE_EDGE, EARLY_FIRST_ACCESS_PS)
     address_skews = [0, -ADDRESS_SKEW_PS, ADDRESS_SKEW_PS]
     data_skews = [0, -DATA_SKEW_PS, DATA_SKEW_PS]
     checked = 0
     for address in range(32):
         word = checkerboard(address)
         skew = address_skews[checked % 3] if controller.address() != address else 0
-        controller.write(address, word, address_skew=skew)
+        controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=skew)
         if address % 4 == 3 or address == 31:
             controller.read(
                 address - 1, period=READ_PERIOD_PS, label="after_write",
@@ -247,48 +270,72 @@ def pattern():
             checked += 1
         else:
             controller.turnaround(address + 1, checkerboard(address + 1),
-                                  data_skew=data_skews[address % 3])
+                                  data_skew=data_skews[address % 3], period=CYCLE_TURNAROUND_PS)
     for address in range(32):
         controller.read(address)
     inverse_words = [0, 9, 22, 31]
     for index, address in enumerate(inverse_words):
         word = checkerboard(address) ^ 0xFF
-        controller.write(address, word, address_skew=address_skews[index % 3])
+        controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=address_skews[index % 3])
         previous = inverse_words[index - 1] if index else address
         controller.read(
             previous, period=READ_PERIOD_PS, label="after_write",
             data=word ^ 0xFF, data_skew=data_skews[index % 3],
         )
-    for address in inverse_words:
-        controller.read(address)
+    controller.read(inverse_words[-1])
     return controller.stimulus("pattern")
 
 
-NORMAL_READS = [0, 31, 30, 14, 30, 31, 0]
-RESTART_DELAYS_PS = [1250, 2500, 3750, 5000]
-RESTART_PERIOD_PS = 8000       # the restarted read, long enough to settle at ss
+ACCESS_WORDS = [(0, 0x00), (31, 0xFF), (30, 0x00), (14, 0xFF), (6, 0x00)]
+NORMAL_READS = [0, 31, 30, 14, 0]
+RESTART_DELAYS_PS = [1250, 2500, 5000]
 RESTART_FIRST, RESTART_SECOND = 2, 3
+
+# Glitches on one address bit, each read back one read period after its
+# end. A low glitch needs the bit high in the word, a high glitch low, and
+# the word with the bit flipped holds other data.
+GLITCH_DELAYS_PS = [800, 1600, 2400]
+GLITCH_WIDTHS_PS = [200, 400]
+LOW_GLITCHES = [(31, 0), (14, 3), (30, 4), (2, 1), (3, 0), (31, 0)]
+HIGH_GLITCHES = [(30, 0), (6, 3), (14, 4), (0, 1), (2, 0), (6, 3)]
+
+
+def glitch_cases():
+    """(address, bit, width, delay) of every glitch case, in bench order."""
+    low, high = iter(LOW_GLITCHES), iter(HIGH_GLITCHES)
+    cases = []
+    for delay in GLITCH_DELAYS_PS:
+        for width in GLITCH_WIDTHS_PS:
+            for address, bit in (next(low), next(high)):
+                cases.append((address, bit, width, delay))
+    return cases
 
 
 def access():
-    """Normal reads over the worst transitions, then restarts inside ACT.
+    """Normal reads over the worst transitions, restarts inside ACT, glitches.
 
-    Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30)
-    and the section bit A4 (30 and 14), each toggling all eight outputs.
-    A restart reads one word and moves to a word of the same section with
-    inverse data during ACT; both words are read back slowly after it.
+    Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30),
+    the section bit A4 (30 and 14) and three row bits (14 and 0), each
+    toggling all eight outputs. A restart reads one word and moves to a word
+    of the same section with inverse data during ACT; both words are then
+    read back at the read cycle. A glitch case moves A to a new word and
+    flips one of its bits for 0.2 or 0.4 ns during EQ or early ACT.
     """
-    controller = start()
-    for address, word in [(0, 0x00), (31, 0xFF), (30, 0x00), (14, 0xFF),
-                          (RESTART_FIRST, 0x33), (RESTART_SECOND, 0xCC)]:
-        controller.write(address, word)
+    controller = start(EARLY_WAKE_EDGE, EARLY_FIRST_ACCESS_PS)
+    words = ACCESS_WORDS + [(RESTART_FIRST, 0x33), (RESTART_SECOND, 0xCC)]
+    for index, (address, word) in enumerate(words):
+        controller.write(address, word, period=CYCLE_WRITE_PS)
+        if index + 1 < len(words):
+            controller.turnaround(*words[index + 1], period=CYCLE_TURNAROUND_PS)
     for address in NORMAL_READS:
         controller.read(address, period=SLOW_PERIOD_PS, label="normal")
     for delay in RESTART_DELAYS_PS:
         controller.read(RESTART_FIRST, period=delay, label="restart_first")
-        controller.read(RESTART_SECOND, period=RESTART_PERIOD_PS, label="restart")
+        controller.read(RESTART_SECOND, label="restart")
         controller.read(RESTART_FIRST, label="readback")
         controller.read(RESTART_SECOND, label="readback")
+    for address, bit, width, delay in glitch_cases():
+        controller.glitch(address, bit, width, delay)
     return controller.stimulus("access")
 
 
