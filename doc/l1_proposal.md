@@ -30,8 +30,9 @@ its SEC_B is high, whatever its MWL_B does. The changes are:
 3. A new signal PREOFF is high while either PRE_B is high. The release
    of EQ needs PREOFF low, so EQ ends at the later of decode done and
    precharge started, and SEC_B can fall only after EQ has ended.
-4. The decode timer of the pulse generator starts on EQ, WLOFF and ATD
-   low, so every address edge restarts it (the glitch case, below).
+4. The decode timer of the pulse generator is four inverters instead of
+   six, so EQ falls about when the new MWL_B has settled. The five gates
+   from EQ to SEC_B are the decode margin.
 
 The shut-off of the previous word line and the replica handshake from
 SEC_B to PRE_B are unchanged. Only the latches and the decode stop waiting
@@ -47,7 +48,8 @@ both precharges are on.
 | An MWL_B may change only while both SEC_B are high | latch enable = EQ and both SEC_B high |
 | A SEC_B may fall only after EQ has fallen | SEC_B NAND has EQ_B as an input |
 | EQ may fall only after both PRE_B have been low | PREOFF in the EQ release |
-| EQ may fall only a decode time after the latches opened and ATD fell | decode timer reset by EQ low, WLOFF low or ATD high |
+| EQ may fall only a decode time after the latches opened | decode timer reset by EQ low or WLOFF low |
+| EQ may fall only after every latch input equals its pin | ATD compares each pin with its latch input |
 | A section word line rises at least the delay from EQ to SEC_B after the precharge has started | EQ release, then EQ to SEC_B (five gates) |
 
 The last rule sets the minimum precharge time. The precharge of a bit line
@@ -62,16 +64,20 @@ ACT is read back.
 Each address bit's transition detector compares the pin with the copy that
 reaches its address latch through the latch's input delay, rather than
 forming a pulse of fixed width. ATD then stays high for as long as any
-latch input differs from its pin, and the decode timer restarts when it
-falls. EQ therefore ends a decode time after the last address value has
+latch input differs from its pin, and EQ is released at the earliest about
+six gate delays after the last latch input has settled, ahead of the five
+gates from EQ to SEC_B. EQ therefore ends after the last address value has
 reached the latches, whatever the spacing of the edges. The input delay is
-kept longer than the path from a pin through ATD to the release of EQ, as
-before.
+kept longer than the path from a pin through ATD to the latches closing,
+as before. A read from idle is now timed by ATD falling rather than by the
+decode timer, which costs about 0.15 ns at tt.
 
-## 5. Expected effect
+## 5. Effect
 
-At ss, -40 C, the latches should open about 0.9 ns earlier after a restart
-(SEC_B rising about 0.35 ns earlier, and no wait for the replica and
-PRE_B), and EQ should end at about 2.0 ns after the address edge instead of
-2.94 ns. The read from idle is not changed, apart from ATD lasting the
-input delay.
+With six decode inverters, a whole-macro run of a shortened access
+sequence at ss (1.08 V) gave the restarted read-backs 4.13 to 4.24 ns at
+-40 C and 4.27 to 4.37 ns at 105 C from their address edges, against 5.0
+to 5.3 ns before. EQ fell 2.07 to 2.18 ns after the edge instead of
+2.94 ns, and both bit lines were back at 1.06 V when SEC_B fell. The new
+MWL_B had settled 0.76 ns before SEC_B fell, which let the decode timer
+lose two inverters.
