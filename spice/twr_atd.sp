@@ -103,6 +103,83 @@ XMPP4  A4_P  A4_S  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NOR 
 XMNP4  A4_P  A4_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 
 *----------------------------------------------------------------------
+* Address edge hold
+*----------------------------------------------------------------------
+* The compare alone leaves a gap in ATD after a short glitch, between the
+* pin returning and the glitch reaching the latch input, in which EQ could
+* end with the glitch still in the input delay. Every pin edge therefore
+* discharges EDGE_N through a short pulse, and a weak pull-up recharges it
+* in about four fifths of the input delay, so ATD holds from the last edge
+* until the compare takes over. A clean edge ends its hold before the
+* compare does.
+
+* A0
+XMPE01 A0_E1 A0_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; short delay for the edge pulse
+XMNE01 A0_E1 A0_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE02 A0_E2 A0_E1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE02 A0_E2 A0_E1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE03 A0_E3 A0_E2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE03 A0_E3 A0_E2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMNH0A EDGE_N  A0_X  NH0A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; rising edge, stack of two
+XMNH0B NH0A  A0_E3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+XMNH0C EDGE_N  A0_B  NH0C VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; falling edge, stack of two
+XMNH0D NH0C  A0_E2 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+
+* A1
+XMPE11 A1_E1 A1_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; short delay for the edge pulse
+XMNE11 A1_E1 A1_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE12 A1_E2 A1_E1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE12 A1_E2 A1_E1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE13 A1_E3 A1_E2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE13 A1_E3 A1_E2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMNH1A EDGE_N  A1_X  NH1A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; rising edge, stack of two
+XMNH1B NH1A  A1_E3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+XMNH1C EDGE_N  A1_B  NH1C VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; falling edge, stack of two
+XMNH1D NH1C  A1_E2 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+
+* A2
+XMPE21 A2_E1 A2_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; short delay for the edge pulse
+XMNE21 A2_E1 A2_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE22 A2_E2 A2_E1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE22 A2_E2 A2_E1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE23 A2_E3 A2_E2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE23 A2_E3 A2_E2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMNH2A EDGE_N  A2_X  NH2A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; rising edge, stack of two
+XMNH2B NH2A  A2_E3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+XMNH2C EDGE_N  A2_B  NH2C VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; falling edge, stack of two
+XMNH2D NH2C  A2_E2 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+
+* A3
+XMPE31 A3_E1 A3_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; short delay for the edge pulse
+XMNE31 A3_E1 A3_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE32 A3_E2 A3_E1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE32 A3_E2 A3_E1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE33 A3_E3 A3_E2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE33 A3_E3 A3_E2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMNH3A EDGE_N  A3_X  NH3A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; rising edge, stack of two
+XMNH3B NH3A  A3_E3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+XMNH3C EDGE_N  A3_B  NH3C VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; falling edge, stack of two
+XMNH3D NH3C  A3_E2 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+
+* A4
+XMPE41 A4_E1 A4_X  VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; short delay for the edge pulse
+XMNE41 A4_E1 A4_X  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE42 A4_E2 A4_E1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE42 A4_E2 A4_E1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPE43 A4_E3 A4_E2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; as above
+XMNE43 A4_E3 A4_E2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMNH4A EDGE_N  A4_X  NH4A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; rising edge, stack of two
+XMNH4B NH4A  A4_E3 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+XMNH4C EDGE_N  A4_B  NH4C VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ; falling edge, stack of two
+XMNH4D NH4C  A4_E2 VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
+
+XMPHW EDGE_N  VSS    VDDP VDDP sg13_lv_pmos w=0.15u l=0.20u ng=1 ; weak recharge, sets the hold
+XMPHS EDGE_M  EDGE_N VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; sharpens the slow recharge
+XMNHS EDGE_M  EDGE_N VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
+XMPHT EDGE_S  EDGE_M VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives one NAND4 input
+XMNHT EDGE_S  EDGE_M VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+
+*----------------------------------------------------------------------
 * Edge detectors
 *----------------------------------------------------------------------
 * WE and HOLD drive only the gates of one small inverter each. A
@@ -177,9 +254,11 @@ XMNO2C OR2_N HOLD_P VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 XMPO3A ATD   OR0_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; pulse generator set and LE gates plus wire
 XMPO3B ATD   OR1_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
 XMPO3C ATD   OR2_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMNO3A ATD   OR0_N  NO3A VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of three
-XMNO3B NO3A  OR1_N  NO3B VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of three
-XMNO3C NO3B  OR2_N  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of three
+XMPO3D ATD   EDGE_S VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNO3A ATD   OR0_N  NO3A VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four
+XMNO3B NO3A  OR1_N  NO3B VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four
+XMNO3C NO3B  OR2_N  NO3C VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four
+XMNO3D NO3C  EDGE_S VSS  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four, the early input
 CATD ATD VSS 3f ; estimate: 15 um Metal2 to the pulse generator
 
 *----------------------------------------------------------------------
@@ -202,12 +281,14 @@ XMPW3A PW3A VSS  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; copy of the NOR3,
 XMPW3B PW3B VSS  PW3A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above, tied off
 XMPW3C W3   W2   PW3B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
 XMNW3  W3   W2   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD NAND3
+XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD NAND4
 XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
 XMPW4C W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
-XMNW4A W4   VDDP NW4A VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above, tied on
-XMNW4B NW4A VDDP NW4B VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above, tied on
-XMNW4C NW4B W3   VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above, same place in the stack
+XMPW4D W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
+XMNW4A W4   VDDP NW4A VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, tied on
+XMNW4B NW4A VDDP NW4B VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, tied on
+XMNW4C NW4B W3   NW4C VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, same place in the stack
+XMNW4D NW4C VDDP VSS  VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, tied on
 XMLW4P VDDP W4 VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD_B inverter gates
 XMLW4N VSS  W4 VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 XMLW4W VSS  W4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.30u ng=1 ; gate load for the 3 fF ATD wire estimate

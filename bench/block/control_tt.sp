@@ -121,7 +121,7 @@ BGRD GUARD  0 V=v(WINDOW)*(rate(i(VAL0))+rate(i(VAL1))+rate(i(VAL2))+rate(i(VAL3
 * stopped with a timestep error at their last point at ss and fs.
 .tran 20p 69.53n uic
 .save v(A0) v(A1) v(A2) v(A3) v(A4) v(WE) v(ATD) v(EQ) v(ACT) v(WLEN) v(WED)
-+ v(SEC_B0) v(SEC_B1) v(MWL_B9) v(WLOFF) v(xlat.open) v(GUARD) v(A_D3)
++ v(SEC_B0) v(SEC_B1) v(MWL_B9) v(WLOFF) v(xlat.open) v(GUARD) v(A_D3) v(xatd.edge_s)
 
 *----------------------------------------------------------------------
 * Figures
@@ -132,6 +132,7 @@ BGRD GUARD  0 V=v(WINDOW)*(rate(i(VAL0))+rate(i(VAL1))+rate(i(VAL2))+rate(i(VAL3
 .meas tran to_sec     TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(SEC_B0) VAL=half TD=11.9n FALL=1
 .meas tran to_mwl     TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(MWL_B9) VAL=half TD=11.9n FALL=1
 .meas tran to_latch   TRIG v(A3)  VAL=half TD=11.9n RISE=1 TARG v(A_D3)   VAL=half TD=11.9n FALL=1
+.meas tran to_hold_end TRIG v(A3) VAL=half TD=11.9n RISE=1 TARG v(xatd.edge_s) VAL=half TD=11.9n RISE=1
 .meas tran act_width  TRIG v(ACT) VAL=half TD=11.9n RISE=1 TARG v(ACT) VAL=half TD=11.9n FALL=1
 
 * write edges, WE with A and WE ahead of A
@@ -155,6 +156,7 @@ BGRD GUARD  0 V=v(WINDOW)*(rate(i(VAL0))+rate(i(VAL1))+rate(i(VAL2))+rate(i(VAL3
 .meas tran to_sec_ns        PARAM='to_sec*1e9'
 .meas tran to_mwl_ns        PARAM='to_mwl*1e9'
 .meas tran to_latch_ns      PARAM='to_latch*1e9'
+.meas tran to_hold_end_ns   PARAM='to_hold_end*1e9'
 .meas tran act_width_ns     PARAM='act_width*1e9'
 .meas tran wed_after_eq_ns  PARAM='min(wed_write-eq_write, wed_skew-eq_skew)*1e9'
 .meas tran wloff_to_open_ns PARAM='wloff_to_open*1e9'
