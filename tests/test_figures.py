@@ -47,7 +47,7 @@ def test_pattern_counts_no_error_on_a_right_macro():
     waves = Waves(*fake_macro(sequence))
     result = figures.pattern_figures(waves, sequence, VDD)
     assert result["errors"] == 0
-    assert result["reads"] == 45
+    assert result["reads"] == 43
 
 
 def test_pattern_counts_one_wrong_bit():
@@ -61,7 +61,7 @@ def test_pattern_counts_a_mid_level_as_wrong():
     sequence = stimulus.pattern()
     time, columns = fake_macro(sequence)
     columns["q3"] = np.full_like(time, VDD / 2)
-    assert figures.pattern_figures(Waves(time, columns), sequence, VDD)["errors"] == 45
+    assert figures.pattern_figures(Waves(time, columns), sequence, VDD)["errors"] == 43
 
 
 def normal_indexes(sequence):
@@ -78,7 +78,7 @@ def test_access_time_and_pulse_ratio():
     # a glitch read timed from its first edge would give 2.2 or 2.4 ns
     assert result["t_access_ns"] == pytest.approx(2.0, abs=0.03)
     assert result["t_restart_ns"] == pytest.approx(2.0, abs=0.03)
-    assert result["pulse_ratio"] == pytest.approx([2.0] * 4, abs=0.05)
+    assert result["pulse_ratio"] == pytest.approx([2.0] * 3, abs=0.05)
     assert result["access_missing"] == 0
     assert result["restart_errors"] == 0
     assert result["glitch_errors"] == 0
@@ -91,7 +91,7 @@ def test_access_takes_the_slowest_in_either_place(position):
     slow = {normal_indexes(sequence)[position]: 3e-9}
     result = figures.access_figures(Waves(*fake_macro(sequence, slow=slow)), sequence, VDD)
     assert result["t_access_ns"] == pytest.approx(3.0, abs=0.03)
-    assert result["pulse_ratio"] == pytest.approx([4 / 3] * 4, abs=0.05)
+    assert result["pulse_ratio"] == pytest.approx([4 / 3] * 3, abs=0.05)
 
 
 @pytest.mark.parametrize("labels", [("restart",), ("readback",), ("glitch",)])
@@ -101,7 +101,7 @@ def test_access_counts_restarted_and_glitch_reads(labels, position):
     slow = {timed_indexes(sequence, labels)[position]: 3.5e-9}
     result = figures.access_figures(Waves(*fake_macro(sequence, slow=slow)), sequence, VDD)
     assert result["t_access_ns"] == pytest.approx(3.5, abs=0.03)
-    assert result["pulse_ratio"] == pytest.approx([4 / 3.5] * 4, abs=0.05)
+    assert result["pulse_ratio"] == pytest.approx([4 / 3.5] * 3, abs=0.05)
     expected_restart = 3.5 if labels[0] != "glitch" else 2.0
     assert result["t_restart_ns"] == pytest.approx(expected_restart, abs=0.03)
 

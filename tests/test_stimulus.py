@@ -22,7 +22,7 @@ def test_pattern_writes_every_word_and_reads_it_back():
     sequence = stimulus.pattern()
     reads = [check for check in sequence.checks if check.label in ("read", "after_write")]
     assert {check.address for check in reads if check.label == "read"} == set(range(32))
-    inverse = {0, 9, 22, 31}
+    inverse = {0, 31}
     final = {check.address: check.word for check in reads}
     for address in range(32):
         expected = stimulus.checkerboard(address) ^ (0xFF if address in inverse else 0)

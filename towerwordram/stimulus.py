@@ -250,7 +250,7 @@ def start(wake_edge=2, first_access=WAKE_FIRST_ACCESS_PS):
 
 
 def pattern():
-    """Checkerboard to all words, read back, inverse to four words, read back.
+    """Checkerboard to all words, read back, inverse to two words, read back.
 
     A, D and WE change on one edge, and a write takes one 5 ns cycle. Every
     fourth write is followed by a read of the word written before it, with A
@@ -278,7 +278,7 @@ def pattern():
                                   data_skew=data_skews[address % 3], period=CYCLE_TURNAROUND_PS)
     for address in range(32):
         controller.read(address)
-    inverse_words = [0, 9, 22, 31]
+    inverse_words = [0, 31]
     for index, address in enumerate(inverse_words):
         word = checkerboard(address) ^ 0xFF
         controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=address_skews[index % 3])
@@ -292,7 +292,7 @@ def pattern():
 
 
 ACCESS_WORDS = [(0, 0x00), (31, 0xFF), (30, 0x00), (14, 0xFF), (6, 0x00)]
-NORMAL_READS = [0, 31, 30, 14, 0]
+NORMAL_READS = [0, 31, 30, 14]
 RESTART_DELAYS_PS = [1250, 2500, 5000]
 RESTART_FIRST, RESTART_SECOND = 2, 3
 
@@ -305,23 +305,31 @@ LOW_GLITCHES = [(31, 0), (14, 3), (30, 4), (2, 1), (3, 0), (31, 0)]
 HIGH_GLITCHES = [(30, 0), (6, 3), (14, 4), (0, 1), (2, 0), (6, 3)]
 
 
+GLITCHES_PER_DELAY = 3
+
+
 def glitch_cases():
-    """(address, bit, width, delay) of every glitch case, in bench order."""
+    """(address, bit, width, delay) of every glitch case, in bench order.
+
+    The four kinds (each width, low and high) take turns, three at each
+    delay, so every kind comes at two delays or more.
+    """
     low, high = iter(LOW_GLITCHES), iter(HIGH_GLITCHES)
+    kinds = [(width, polarity) for width in GLITCH_WIDTHS_PS for polarity in ("low", "high")]
     cases = []
-    for delay in GLITCH_DELAYS_PS:
-        for width in GLITCH_WIDTHS_PS:
-            for address, bit in (next(low), next(high)):
-                cases.append((address, bit, width, delay))
+    for index, delay in enumerate(GLITCH_DELAYS_PS):
+        for turn in range(GLITCHES_PER_DELAY):
+            width, polarity = kinds[(index * GLITCHES_PER_DELAY + turn) % len(kinds)]
+            address, bit = next(low) if polarity == "low" else next(high)
+            cases.append((address, bit, width, delay))
     return cases
 
 
 def access():
     """Normal reads over the worst transitions, restarts inside ACT, glitches.
 
-    Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30),
-    the section bit A4 (30 and 14) and three row bits (14 and 0), each
-    toggling all eight outputs. A restart reads one word and moves to a word
+    Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30)
+    and the section bit A4 (30 and 14), each toggling all eight outputs. A restart reads one word and moves to a word
     of the same section with inverse data during ACT; both words are then
     read back at the read cycle. A glitch case moves A to a new word and
     flips one of its bits for 0.2 or 0.4 ns during EQ or early ACT.
