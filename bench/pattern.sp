@@ -12,7 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 save q0 q1 q2 q3 q4 q5 q6 q7 ready
-tran 50p 394n
+tran 50p 311n
 wrdata waves.txt q0 q1 q2 q3 q4 q5 q6 q7 ready
 rusage all
 .endc

@@ -20,13 +20,12 @@ def test_checkerboard_alternates_by_row_and_bit():
 
 def test_pattern_writes_every_word_and_reads_it_back():
     sequence = stimulus.pattern()
-    reads = [check for check in sequence.checks if check.label in ("read", "after_write")]
-    assert {check.address for check in reads if check.label == "read"} == set(range(32))
-    inverse = {0, 31}
-    final = {check.address: check.word for check in reads}
-    for address in range(32):
-        expected = stimulus.checkerboard(address) ^ (0xFF if address in inverse else 0)
-        assert final[address] == expected
+    reads = [check for check in sequence.checks if check.label == "read"]
+    assert sorted(check.address for check in reads) == list(range(32))
+    for check in reads:
+        assert check.word == stimulus.checkerboard(check.address)
+    writes = sequence.marks["write"]
+    assert sum(check.start_ps > writes[-1] for check in reads) <= 10
 
 
 def test_glitch_cases_flip_one_bit_both_ways_to_other_data():

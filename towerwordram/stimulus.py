@@ -250,44 +250,33 @@ def start(wake_edge=2, first_access=WAKE_FIRST_ACCESS_PS):
 
 
 def pattern():
-    """Checkerboard to all words, read back, inverse to two words, read back.
+    """Checkerboard to all words, each read back after a later write.
 
-    A, D and WE change on one edge, and a write takes one 5 ns cycle. Every
-    fourth write is followed by a read of the word written before it, with A
-    skewed against WE rising in both directions on the next write. The other
-    writes drop WE for a short turnaround in which A and D move to the next
-    word, D skewed against WE falling in both directions. Each inverse word is
-    read back after the next write, and the last one at the end.
+    A write takes one 5 ns cycle, and A, D and WE change on one edge. After
+    most writes the oldest word not yet read is read, with D moving to the
+    inverse of the word just written, skewed against WE falling in both
+    directions, and A skewed against WE rising in both directions on the
+    next write. Every fourth write drops WE only for a short turnaround in
+    which A and D move to the next word. The words still unread at the end
+    are read last, so every word is read once after at least one other
+    write.
     """
     controller = start(EARLY_WAKE_EDGE, EARLY_FIRST_ACCESS_PS)
     address_skews = [0, -ADDRESS_SKEW_PS, ADDRESS_SKEW_PS]
     data_skews = [0, -DATA_SKEW_PS, DATA_SKEW_PS]
-    checked = 0
+    unread = []
     for address in range(32):
         word = checkerboard(address)
-        skew = address_skews[checked % 3] if controller.address() != address else 0
+        skew = address_skews[address % 3] if controller.address() != address else 0
         controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=skew)
-        if address % 4 == 3 or address == 31:
-            controller.read(
-                address - 1, period=READ_PERIOD_PS, label="after_write",
-                data=word ^ 0xFF, data_skew=data_skews[checked % 3],
-            )
-            checked += 1
-        else:
+        if address % 4 == 1:
             controller.turnaround(address + 1, checkerboard(address + 1),
                                   data_skew=data_skews[address % 3], period=CYCLE_TURNAROUND_PS)
-    for address in range(32):
+        elif unread:
+            controller.read(unread.pop(0), data=word ^ 0xFF, data_skew=data_skews[address % 3])
+        unread.append(address)
+    for address in unread:
         controller.read(address)
-    inverse_words = [0, 31]
-    for index, address in enumerate(inverse_words):
-        word = checkerboard(address) ^ 0xFF
-        controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=address_skews[index % 3])
-        previous = inverse_words[index - 1] if index else address
-        controller.read(
-            previous, period=READ_PERIOD_PS, label="after_write",
-            data=word ^ 0xFF, data_skew=data_skews[index % 3],
-        )
-    controller.read(inverse_words[-1])
     return controller.stimulus("pattern")
 
 
