@@ -69,7 +69,18 @@ six gate delays after the last latch input has settled, ahead of the five
 gates from EQ to SEC_B. EQ therefore ends after the last address value has
 reached the latches, whatever the spacing of the edges. The input delay is
 kept longer than the path from a pin through ATD to the latches closing,
-as before. A read from idle is now timed by ATD falling rather than by the
+as before.
+
+The compare alone leaves a gap after a short glitch. ATD falls once the
+pin is back, and rises again only when the glitch reaches the latch input
+about one input delay later, so EQ could end in between with the glitch
+still in the input delay, and SEC_B could fall before the decode of the
+restored address. Every pin edge therefore also discharges a node that a
+weak PMOS recharges in about the input delay (0.64 ns at tt, 0.96 ns at
+ss, 0.45 ns at ff, against 0.65, 1.01 and 0.46 ns of input delay), and
+ATD holds while it is low. The hold restarts at every edge, so ATD stays
+high from the first edge of a glitch until the compare takes over. On a
+clean edge it ends before the compare does, and costs about 0.02 ns. A read from idle is now timed by ATD falling rather than by the
 decode timer, which costs about 0.15 ns at tt.
 
 ## 5. Effect
