@@ -90,7 +90,7 @@ bits over eight read-backs in the access bench). The benches now cycle
 reads every 5 ns, the 200 MHz controller clock, which still restarts ACT at
 tt and at the slow corners.
 
-## 11. Restarted reads late at ss (open)
+## 11. Restarted reads late at ss
 
 With reads cycled every 5 ns, the sign-off run found 360 of 384 read bits
 wrong in the pattern bench at ss (1.08 V, -40 C) and 64 wrong bits in the
@@ -117,10 +117,10 @@ read-back from its address edge:
 A read from idle finds WLOFF already high, so it skips the shut-off
 handshake from WLEN to WLOFF, 1.09 ns here, and takes 3.71 ns. A restarted
 read at ss takes about 5.0 ns, which the check 0.25 ns before the next
-5 ns edge misses. The fix has to shorten that handshake (PRE_B follows
-SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns), and it
-is not in the circuit yet. The rows function and restart_readback stay in
-the pending list with these figures.
+5 ns edge misses. The fix had to shorten that handshake (PRE_B follows
+SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns). It is in
+the circuit now (section 13): the latches open on the section enables,
+and the decode overlaps the precharge.
 
 ## 12. Wake-up read passed on residual charge
 
@@ -136,3 +136,85 @@ first read moves Q only from 0 to the read word. The sleep bench reads the
 other word before SLEEP and moves A during sleep in both rounds, and the
 row wake_output counts every Q edge after SLEEP falls beyond one rise of
 each bit of the held word.
+
+## 13. Restart waited for the replica handshake
+
+Cause as in section 11: a read that restarted an active one opened its
+address latches only after WLOFF, which followed SEC_B, the replica
+section word line and PRE_B of both sections. A section word line is the
+NOR of its MWL_B and SEC_B, so none can rise while both SEC_B are high.
+The circuit now uses that rule.
+
+- WLOFF is the AND of SEC_B0 and SEC_B1, sensed at the section select, and
+  the latches open on EQ and WLOFF, so the decode overlaps the precharge.
+- EQ_D, the EQ latch output ahead of the EQ driver, is a third input of
+  each SEC_B NAND and raises SEC_B two gates after the EQ latch sets
+  instead of six.
+- PREOFF is high while either PRE_B is high. EQ is released only once it is
+  low, so the precharge has started before EQ ends, and SEC_B falls five
+  gates after EQ.
+- The decode timer is four inverters instead of six, since the new MWL_B
+  had settled 0.76 ns before SEC_B fell.
+
+The access bench at ss (1.08 V) now gives the restarted reads 4.33 ns at
+-40 C and 4.43 ns at 105 C from their own address edges, and the pattern
+reads without error at every corner.
+
+## 14. Short address glitch left the wrong word latched
+
+At ss, 105 C, a 0.3 ns low glitch on A3 late in a read's EQ left the latch
+holding word 16 instead of 24. Each address edge detector formed a pulse
+of fixed width from a four-stage delay line. At the second edge of a glitch
+shorter than that line the line still held the level from before the
+glitch, so that edge gave no pulse, and EQ could end before the restored
+level had come through the latch's input delay.
+
+Each bit now compares its pin with A_D, the inverted copy at its latch
+input, and ATD stays high while any pair differs. The input delay is three
+loaded stages instead of seven, with larger gate loads for the same delay.
+A read from idle is now released by ATD falling rather than by the decode
+timer, which made EQ 0.75 ns wide at tt instead of 0.57 ns. Splitting the
+address part of the ATD OR into pairs brought it to 0.70 ns. Reads from
+idle at ss take 3.85 to 4.12 ns at -40 C, against 3.71 ns before.
+
+## 15. Compare left a gap after a short glitch
+
+With the compare of section 14 alone, ATD fell as soon as the pin was back
+and rose again only when the glitch reached the latch input, about one
+input delay later. EQ could end in that gap (0.4 to 0.6 ns at ss), with the
+restored level only 0.01 to 0.13 ns ahead of the latch closing, and SEC_B
+could fall while the decode of the restored address still ran. Every pin
+edge now discharges EDGE_N through a short two-transistor pulse, a weak
+PMOS recharges it in about the input delay (0.64 ns at tt, 0.96 ns at ss,
+0.45 ns at ff), and ATD holds while it is low. The hold restarts at every
+edge and ends on a clean edge before the compare does. The access bench
+reads back nine glitch cases (0.2 and 0.4 ns, both polarities, 0.8, 1.6
+and 2.4 ns after the address moved) without error.
+
+## 16. Whole-macro benches over their simulation budget
+
+The pattern took 28 to 38 CPU-minutes a corner and the access bench 11 to
+15. Device evaluation is about 92 % of the time, so the benches were made
+shorter and the iterations fewer.
+
+- A reltol of 2e-3 takes a fifth fewer Newton iterations than 1e-3.
+  Trapezoidal integration took as many iterations as Gear at the same
+  50 ps step cap, and a 100 ps cap saved no time.
+- A write takes one 5 ns cycle (WE high 3.5 ns). The pattern reads each
+  word once after a later write, in 310 ns instead of 480 ns.
+- The access bench keeps three normal transitions and adds nine glitch
+  reads, in 220 ns instead of 248 ns.
+- The control path has 769 devices instead of 828. The address delay
+  lines, the detector delay lines and the replica junction dummies went,
+  and the edge hold of section 15 added 55.
+
+The pattern now takes 10.3 to 14.5 CPU-minutes a corner, ff the longest,
+whose Gear steps are rejected about twice as often as at tt.
+
+## 17. Plain capacitors in the WED copy path
+
+Two plain capacitors set the edge rate of the copy path that times WED.
+They are now the loads they copy, as MOS gates: the ATD_B inverter's gates
+and a gate load for the ATD wire on W4, and one sense-amplifier EQ
+inverter with gate loads for an eighth of the other EQ gates and wire on
+W8.
