@@ -21,12 +21,41 @@ def test_checkerboard_alternates_by_row_and_bit():
 def test_pattern_writes_every_word_and_reads_it_back():
     sequence = stimulus.pattern()
     reads = [check for check in sequence.checks if check.label == "read"]
-    assert sorted({check.address for check in reads}) == list(range(32))
-    inverse = {0, 9, 22, 31}
-    final = {check.address: check.word for check in reads}
-    for address in range(32):
-        expected = stimulus.checkerboard(address) ^ (0xFF if address in inverse else 0)
-        assert final[address] == expected
+    assert sorted(check.address for check in reads) == list(range(32))
+    for check in reads:
+        assert check.word == stimulus.checkerboard(check.address)
+    last_checkerboard_write = sequence.marks["write"][31]
+    assert sum(check.start_ps > last_checkerboard_write for check in reads) <= 10
+
+
+def test_pattern_writes_the_inverse_to_four_words_and_reads_them():
+    sequence = stimulus.pattern()
+    inverse = [check for check in sequence.checks if check.label == "inverse"]
+    assert sorted({check.address for check in inverse}) == sorted(stimulus.INVERSE_WORDS)
+    for check in inverse:
+        assert check.word == stimulus.checkerboard(check.address) ^ 0xFF
+    assert min(check.start_ps for check in inverse) > max(
+        check.start_ps for check in sequence.checks if check.label == "read")
+
+
+def test_glitch_cases_flip_one_bit_both_ways_to_other_data():
+    memory = dict(stimulus.ACCESS_WORDS + [(stimulus.RESTART_FIRST, 0x33), (stimulus.RESTART_SECOND, 0xCC)])
+    cases = stimulus.glitch_cases()
+    assert {(width, (address >> bit) & 1) for address, bit, width, _ in cases} == {
+        (width, level) for width in stimulus.GLITCH_WIDTHS_PS for level in (0, 1)}
+    for (address, bit, _, _), (following, _, _, _) in zip(cases, cases[1:]):
+        assert memory[address ^ (1 << bit)] != memory[address]
+        assert following != address
+
+
+def test_glitch_is_checked_a_read_period_after_its_last_edge():
+    sequence = stimulus.access()
+    glitches = [check for check in sequence.checks if check.label == "glitch"]
+    assert len(glitches) == len(stimulus.glitch_cases())
+    for check, (address, bit, width, delay) in zip(glitches, stimulus.glitch_cases()):
+        pin = stimulus.ADDRESS_PINS[bit]
+        assert (check.start_ps, (address >> bit) & 1) in sequence.edges[pin]
+        assert check.time_ps - check.start_ps == stimulus.READ_PERIOD_PS - stimulus.CHECK_LEAD_PS
 
 
 def first_edge_after(edges, time_ps):
