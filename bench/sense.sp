@@ -1,0 +1,263 @@
+towerwordram sense bench, one bit's read path under mismatch
+*----------------------------------------------------------------------
+* sense.sp  Bit-line split, amplifier offset and latch hold
+*----------------------------------------------------------------------
+
+*----------------------------------------------------------------------
+* Supplies
+*----------------------------------------------------------------------
+* The stimulus buffers and control drivers sit on VBENCH, so VARR and
+* VPERI carry only the read path.
+VBENCH vbench 0 {vdd}
+VARR   varr   0 {vdd}
+VPERI  vperi  0 {vdd}
+
+*----------------------------------------------------------------------
+* Stimulus
+*----------------------------------------------------------------------
+* Two reads of the far cell, with EQ falling at 1.0 ns and 6.2 ns. The
+* edges after EQ falls follow the control blocks at ss, 1.08 V, -40 C:
+* SAE 0.18 ns, LE 0.20 ns, PRE_B 0.35 ns, RSEL_B 0.43 ns and SEC_B
+* 0.44 ns. LE closes 3 ns after EQ, well after the amplifier resolves.
+.param t1 = 1.0n
+.param t2 = 6.2n
+.param edge = 40p
+VEQ   eq_in    0 DC {vdd} PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+4.4n} 0 {t1+4.4n+edge} {vdd}
++ {t2} {vdd} {t2+edge} 0 {t2+4.4n} 0 {t2+4.4n+edge} {vdd})
+VSAE  sae_in   0 DC 0 PWL(0 0 {t1+0.18n} 0 {t1+0.18n+edge} {vdd} {t1+3.3n} {vdd} {t1+3.3n+edge} 0
++ {t2+0.18n} 0 {t2+0.18n+edge} {vdd} {t2+3.3n} {vdd} {t2+3.3n+edge} 0)
+VLE   le_in    0 DC 0 PWL(0 0 {t1+0.195n} 0 {t1+0.195n+edge} {vdd} {t1+3.0n} {vdd} {t1+3.0n+edge} 0
++ {t2+0.195n} 0 {t2+0.195n+edge} {vdd} {t2+3.0n} {vdd} {t2+3.0n+edge} 0)
+VPRE  pre_in   0 DC 0 PWL(0 0 {t1+0.35n} 0 {t1+0.35n+edge} {vdd} {t1+4.2n} {vdd} {t1+4.2n+edge} 0
++ {t2+0.35n} 0 {t2+0.35n+edge} {vdd} {t2+4.2n} {vdd} {t2+4.2n+edge} 0)
+VRSEL rsel_in  0 DC {vdd} PWL(0 {vdd} {t1+0.43n} {vdd} {t1+0.43n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
++ {t2+0.43n} {vdd} {t2+0.43n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
+VSEC  sec_in   0 DC {vdd} PWL(0 {vdd} {t1+0.44n} {vdd} {t1+0.44n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
++ {t2+0.44n} {vdd} {t2+0.44n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
+VHIGH high_in  0 {vdd}
+VLOW  low_in   0 0
+
+XBEQ   eq_a   eq_in   vbench 0 sg13g2_buf_1
+XBSAE  sae_a  sae_in  vbench 0 sg13g2_buf_1
+XBLE   le_a   le_in   vbench 0 sg13g2_buf_1
+XBPRE  pre_a  pre_in  vbench 0 sg13g2_buf_1
+XBRSEL rsel_a rsel_in vbench 0 sg13g2_buf_1
+XBSEC  sec_a  sec_in  vbench 0 sg13g2_buf_1
+XBHIGH high   high_in vbench 0 sg13g2_buf_1
+XBLOW  low    low_in  vbench 0 sg13g2_buf_1
+XBMWL  mwl_b  low_in  vbench 0 sg13g2_buf_2
+
+*----------------------------------------------------------------------
+* Control drivers
+*----------------------------------------------------------------------
+* Each net is driven by two inverters whose last stage has the size of
+* its driver in the macro, and carries the gates of the seven other bits
+* (or the fifteen other rows) as MOS gate loads and the macro's wire
+* estimate.
+
+* EQ
+XPEQ1 eq_b   eq_a   vbench vbench sg13_lv_pmos w=6.00u  l=0.13u ng=3
+XNEQ1 eq_b   eq_a   0      0      sg13_lv_nmos w=3.00u  l=0.13u ng=2
+XPEQ2 equalize     eq_b   vbench vbench sg13_lv_pmos w=14.00u l=0.13u ng=7
+XNEQ2 equalize     eq_b   0      0      sg13_lv_nmos w=8.00u  l=0.13u ng=4
+XPEQL vperi  equalize     vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' EQ inverters
+XNEQL 0      equalize     0      0      sg13_lv_nmos w=2.10u  l=0.13u ng=1 ; as above
+CEQ   equalize     0      10f                                              ; estimate: 50 um Metal2 across the sense amplifiers
+
+* SAE
+XPSA1 sae_b  sae_a  vbench vbench sg13_lv_pmos w=2.00u  l=0.13u ng=1
+XNSA1 sae_b  sae_a  0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPSA2 sense_enable    sae_b  vbench vbench sg13_lv_pmos w=12.00u l=0.13u ng=6
+XNSA2 sense_enable    sae_b  0      0      sg13_lv_nmos w=6.00u  l=0.13u ng=3
+XNSL1 0      sense_enable    0      0      sg13_lv_nmos w=4.20u  l=1.40u ng=1 ; seven amplifiers' first-stage tails
+XNSL2 0      sense_enable    0      0      sg13_lv_nmos w=4.20u  l=2.00u ng=1 ; seven amplifiers' second-stage tails
+XPSL  vperi  sense_enable    vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' reset devices
+CSAE  sense_enable    0      10f                                              ; estimate: 50 um Metal2 across the sense amplifiers
+
+* LE
+XPLE1 le_b   le_a   vbench vbench sg13_lv_pmos w=2.50u  l=0.13u ng=1
+XNLE1 le_b   le_a   0      0      sg13_lv_nmos w=1.00u  l=0.13u ng=1
+XPLE2 latch_enable     le_b   vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
+XNLE2 latch_enable     le_b   0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
+XPLL  vperi  latch_enable     vperi  vperi  sg13_lv_pmos w=5.25u  l=0.13u ng=1 ; seven data latches' LE gates
+XNLL  0      latch_enable     0      0      sg13_lv_nmos w=4.20u  l=0.13u ng=1 ; as above
+CLE   latch_enable     0      10f                                              ; estimate: 50 um Metal2 across the data latches
+
+* PRE_B, active low
+XPPR1 pre_n  pre_a  vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNPR1 pre_n  pre_a  0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPPR2 pre_b  pre_n  vbench vbench sg13_lv_pmos w=6.00u  l=0.13u ng=3
+XNPR2 pre_b  pre_n  0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
+XPPRL vperi  pre_b  vperi  vperi  sg13_lv_pmos w=9.10u  l=0.13u ng=1 ; seven columns' precharge gates
+CPRE  pre_b  0      5.48f                                            ; estimate: 27 um Metal1, as in the core
+
+* RSEL_B, active low
+XPRS1 rsel_n rsel_a vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNRS1 rsel_n rsel_a 0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPRS2 rsel_b rsel_n vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
+XNRS2 rsel_b rsel_n 0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
+XPRSL vperi  rsel_b vperi  vperi  sg13_lv_pmos w=8.40u  l=0.13u ng=1 ; seven columns' read multiplexer gates
+CRSEL rsel_b 0      8f                                               ; estimate: 40 um Metal2 across the columns
+
+* SEC_B, active low
+XPSE1 sec_n  sec_a  vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNSE1 sec_n  sec_a  0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPSE2 sec_b  sec_n  vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNSE2 sec_b  sec_n  0      0      sg13_lv_nmos w=3.00u  l=0.13u ng=2
+XPSEL vperi  sec_b  vperi  vperi  sg13_lv_pmos w=12.00u l=0.13u ng=2 ; fifteen other rows' section gates
+XNSEL 0      sec_b  0      0      sg13_lv_nmos w=4.50u  l=0.13u ng=1 ; as above
+CSEC  sec_b  0      6.76f                                            ; estimate: 34 um Metal2, as in the core
+
+*----------------------------------------------------------------------
+* Column
+*----------------------------------------------------------------------
+* Row 15 is the far cell, read on section 0. The other rows hold the
+* opposite data, so their leakage works against the split.
+XGATE mwl_b sec_b low swl vperi 0 twr_section_gate
+XNWL  0 swl 0 0 sg13_lv_nmos w=2.80u l=0.15u ng=1 ; access gates of the seven other cells on the word line
+CSWL  swl 0 4.48f                               ; estimate: 22 um poly and Metal1, as in the core
+
+XCELL0  bl0 blb0 0   varr 0 twr_bitcell
+XCELL1  bl0 blb0 0   varr 0 twr_bitcell
+XCELL2  bl0 blb0 0   varr 0 twr_bitcell
+XCELL3  bl0 blb0 0   varr 0 twr_bitcell
+XCELL4  bl0 blb0 0   varr 0 twr_bitcell
+XCELL5  bl0 blb0 0   varr 0 twr_bitcell
+XCELL6  bl0 blb0 0   varr 0 twr_bitcell
+XCELL7  bl0 blb0 0   varr 0 twr_bitcell
+XCELL8  bl0 blb0 0   varr 0 twr_bitcell
+XCELL9  bl0 blb0 0   varr 0 twr_bitcell
+XCELL10 bl0 blb0 0   varr 0 twr_bitcell
+XCELL11 bl0 blb0 0   varr 0 twr_bitcell
+XCELL12 bl0 blb0 0   varr 0 twr_bitcell
+XCELL13 bl0 blb0 0   varr 0 twr_bitcell
+XCELL14 bl0 blb0 0   varr 0 twr_bitcell
+XCELL15 bl0 blb0 swl varr 0 twr_bitcell
+CBL0    bl0  0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
+CBLB0   blb0 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
+XPRE0   bl0 blb0 pre_b vperi twr_precharge
+
+* section 1 stays precharged behind its open multiplexer
+XPRE1   bl1 blb1 low vperi twr_precharge
+CBL1    bl1  0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
+CBLB1   blb1 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
+
+*----------------------------------------------------------------------
+* Read path
+*----------------------------------------------------------------------
+XCOL  bl0 blb0 bl1 blb1 low low rsel_b high low low sl slb vperi 0 twr_column
+XSA   sl slb sense_enable equalize sa_out vperi 0 twr_sense_amp
+XDL   sa_out latch_enable dl_out vperi 0 twr_data_latch
+XOD   dl_out high q vperi 0 twr_output_driver
+XLOAD q_load q vbench 0 sg13g2_inv_1
+CQ    q 0 20f ; estimate: output wire
+
+*----------------------------------------------------------------------
+* Offset sweep
+*----------------------------------------------------------------------
+* The sense lines are forced through 1 mOhm for the DC sweep, with the
+* multiplexer and the sense-line equalizer off, and left on 1 TOhm for
+* the transients. The common mode stays at VDDP, the level at which SAE
+* opens.
+VMID   mid      0   {vdd}
+VDIFF  diff     0   0
+ESL    force_sl mid diff 0  0.5
+ESLB   force_slb mid diff 0 -0.5
+RSL    force_sl sl  1e12
+RSLB   force_slb slb 1e12
+
+*----------------------------------------------------------------------
+* Initial state
+*----------------------------------------------------------------------
+* bit is the far cell's data. The amplifier and the data latch start at
+* the opposite value for the first read and hold the read value for the
+* second, so a wrong-way pulse of either would show on the latch.
+.param bit = 1
+.ic v(xcell15.q)={bit*vdd}     v(xcell15.qb)={(1-bit)*vdd}
+.ic v(xcell0.q)={(1-bit)*vdd}  v(xcell0.qb)={bit*vdd}
+.ic v(xcell1.q)={(1-bit)*vdd}  v(xcell1.qb)={bit*vdd}
+.ic v(xcell2.q)={(1-bit)*vdd}  v(xcell2.qb)={bit*vdd}
+.ic v(xcell3.q)={(1-bit)*vdd}  v(xcell3.qb)={bit*vdd}
+.ic v(xcell4.q)={(1-bit)*vdd}  v(xcell4.qb)={bit*vdd}
+.ic v(xcell5.q)={(1-bit)*vdd}  v(xcell5.qb)={bit*vdd}
+.ic v(xcell6.q)={(1-bit)*vdd}  v(xcell6.qb)={bit*vdd}
+.ic v(xcell7.q)={(1-bit)*vdd}  v(xcell7.qb)={bit*vdd}
+.ic v(xcell8.q)={(1-bit)*vdd}  v(xcell8.qb)={bit*vdd}
+.ic v(xcell9.q)={(1-bit)*vdd}  v(xcell9.qb)={bit*vdd}
+.ic v(xcell10.q)={(1-bit)*vdd} v(xcell10.qb)={bit*vdd}
+.ic v(xcell11.q)={(1-bit)*vdd} v(xcell11.qb)={bit*vdd}
+.ic v(xcell12.q)={(1-bit)*vdd} v(xcell12.qb)={bit*vdd}
+.ic v(xcell13.q)={(1-bit)*vdd} v(xcell13.qb)={bit*vdd}
+.ic v(xcell14.q)={(1-bit)*vdd} v(xcell14.qb)={bit*vdd}
+.ic v(sa_out)={(1-bit)*vdd}    v(xsa.out_b)={bit*vdd}
+.ic v(xdl.lb)={bit*vdd}        v(dl_out)={(1-bit)*vdd}
+
+*----------------------------------------------------------------------
+* Analyses
+*----------------------------------------------------------------------
+.save v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out)
++ v(xsa.oa) v(xsa.ob) v(xsa.o2) v(xsa.o2b) v(xsa.ta)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* read of a 1, then of a 0
+tran 5p 10.6n 0 20p
+wrdata sense_read_1.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out)
+alterparam bit = 0
+reset
+tran 5p 10.6n 0 20p
+wrdata sense_read_0.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out)
+
+* first-stage operating point with both inputs at VDDP, same sample
+let supply = @vhigh[dc]
+alter veq  dc = 0
+alter vsae dc = $&supply
+alter vpre dc = $&supply
+alter rsl  = 1m
+alter rslb = 1m
+op
+let na1 = @n.xsa.xna1.nsg13_lv_nmos[vsat]
+let na2 = @n.xsa.xna2.nsg13_lv_nmos[vsat]
+let nb1 = @n.xsa.xnb1.nsg13_lv_nmos[vsat]
+let nb2 = @n.xsa.xnb2.nsg13_lv_nmos[vsat]
+let pa1 = @n.xsa.xpa1.nsg13_lv_pmos[vsat]
+let pb2 = @n.xsa.xpb2.nsg13_lv_pmos[vsat]
+let nat = @n.xsa.xnat.nsg13_lv_nmos[vsat]
+let nbt = @n.xsa.xnbt.nsg13_lv_nmos[vsat]
+let pair = na1
+if na2 < pair
+  let pair = na2
+end
+if nb1 < pair
+  let pair = nb1
+end
+if nb2 < pair
+  let pair = nb2
+end
+let mirror = pa1
+if pb2 < mirror
+  let mirror = pb2
+end
+let tail = nat
+if nbt < tail
+  let tail = nbt
+end
+let pair_vsat_mv   = 1000 * pair
+let mirror_vsat_mv = 1000 * mirror
+let tail_vsat_mv   = 1000 * tail
+let tail_ua        = 1e6 * @n.xsa.xnat.nsg13_lv_nmos[ids]
+let common_mv      = 1000 * v(xsa.ta)
+echo "pair_vsat_mv = $&pair_vsat_mv"
+echo "mirror_vsat_mv = $&mirror_vsat_mv"
+echo "tail_vsat_mv = $&tail_vsat_mv"
+echo "tail_ua = $&tail_ua"
+echo "tail_node_mv = $&common_mv"
+
+* offset sweep
+dc vdiff -0.2 0.2 0.0005
+wrdata sense_offset.txt v(sl) v(slb) v(xsa.oa) v(xsa.ob) v(xsa.o2) v(xsa.o2b)
+.endc
+
+.end
