@@ -10,7 +10,7 @@ BUILD    := build
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 
-.PHONY: all test rtl-test pattern plots signoff clean
+.PHONY: all test rtl-test pattern plots signoff clean crossings crossings-blocks crossings-control crossings-doc powerup
 
 all: $(STIMULUS) $(WAKE)
 
@@ -48,6 +48,39 @@ plots:
 
 signoff: all
 	$(SIGNOFF) run signoff/towerwordram.toml
+
+# ---------------------------------------------------------------- crossed corners, outside CI
+CROSSINGS        := bench/block/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ff_cold_high sf_cold_low sf_hot_low sf_cold_high sf_hot_high \
+                    fs_cold_low fs_hot_low fs_cold_high fs_hot_high
+JOBS             ?= 2
+
+# One signoff run per corner and bench group, so that each table.md holds
+# that corner's verdicts. A failed run stays in the table, so the exit
+# status is not allowed to stop the loop.
+define crossing_group
+	for corner in $(CROSSING_CORNERS); do \
+	  out=$(BUILD)/crossings/$$corner/$(1); \
+	  /usr/bin/time -f "%U %S %e" -o $(BUILD)/crossings/$$corner.$(1).time \
+	    $(SIGNOFF) sim $(CROSSINGS) $(2) --corner $$corner -j $(JOBS) --out $$out || true; \
+	  mv $(BUILD)/crossings/$$corner.$(1).time $$out/time; \
+	  git describe --always --dirty --abbrev=7 > $$out/commit; \
+	done
+endef
+
+crossings: crossings-blocks crossings-control crossings-doc
+
+crossings-blocks: all
+	mkdir -p $(BUILD)/crossings
+	$(call crossing_group,blocks,read_path_tt wake_tt snm sense)
+
+# the control blocks run last, on whatever the branch holds by then
+crossings-control: all
+	mkdir -p $(BUILD)/crossings
+	$(call crossing_group,control,control_tt)
+
+crossings-doc:
+	$(PYTHON) -m towerwordram.crossings $(CROSSINGS) $(BUILD)/crossings doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

@@ -90,7 +90,7 @@ XLOAD q_load q vbench 0 sg13g2_inv_1
 CQ    q      0 20f
 
 * start with a 0 in the sense amplifier and data latches
-.ic v(xsa.out)=0 v(xsa.out_b)={vdd} v(xdl.lb)={vdd}
+.ic v(sa_out)=0 v(xsa.out_b)={vdd} v(xdl.lb)={vdd}
 
 *----------------------------------------------------------------------
 * Analysis
