@@ -3,6 +3,8 @@ towerwordram sense bench, one bit's read path under mismatch
 * sense.sp  Bit-line split, amplifier offset and latch hold
 *----------------------------------------------------------------------
 
+.option klu method=gear
+
 *----------------------------------------------------------------------
 * Supplies
 *----------------------------------------------------------------------
