@@ -55,15 +55,17 @@ CROSSING_CORNERS := ss_cold ff_hot_low ff_cold_high sf_cold_low sf_hot_low sf_co
                     fs_cold_low fs_hot_low fs_cold_high fs_hot_high
 JOBS             ?= 2
 
-# One signoff run per corner and bench group, so that each table.md holds
-# that corner's verdicts. A failed run stays in the table, so the exit
-# status is not allowed to stop the loop.
-define crossing_group
-	for corner in $(CROSSING_CORNERS); do \
-	  out=$(BUILD)/crossings/$$corner/$(1); \
-	  /usr/bin/time -f "%U %S %e" -o $(BUILD)/crossings/$$corner.$(1).time \
-	    $(SIGNOFF) sim $(CROSSINGS) $(2) --corner $$corner -j $(JOBS) --out $$out || true; \
-	  mv $(BUILD)/crossings/$$corner.$(1).time $$out/time; \
+# One signoff run per corner, so that each table.md holds that corner's
+# verdicts: $(1) configuration, $(2) benches, $(3) corners, $(4) folder
+# before the corner, $(5) after it. A failed run stays in the table, so
+# its exit status does not stop the loop.
+define corner_runs
+	mkdir -p $(4)
+	for corner in $(3); do \
+	  out=$(4)/$$corner$(5); \
+	  /usr/bin/time -f "%U %S %e" -o $(4)/$$corner.time \
+	    $(SIGNOFF) sim $(1) $(2) --corner $$corner -j $(JOBS) --out $$out || true; \
+	  mv $(4)/$$corner.time $$out/time; \
 	  git describe --always --dirty --abbrev=7 > $$out/commit; \
 	done
 endef
@@ -71,16 +73,22 @@ endef
 crossings: crossings-blocks crossings-control crossings-doc
 
 crossings-blocks: all
-	mkdir -p $(BUILD)/crossings
-	$(call crossing_group,blocks,read_path_tt wake_tt snm sense)
+	$(call corner_runs,$(CROSSINGS),read_path_tt wake_tt snm sense,$(CROSSING_CORNERS),$(BUILD)/crossings,/blocks)
 
 # the control blocks run last, on whatever the branch holds by then
 crossings-control: all
-	mkdir -p $(BUILD)/crossings
-	$(call crossing_group,control,control_tt)
+	$(call corner_runs,$(CROSSINGS),control_tt,$(CROSSING_CORNERS),$(BUILD)/crossings,/control)
 
 crossings-doc:
-	$(PYTHON) -m towerwordram.crossings $(CROSSINGS) $(BUILD)/crossings doc/crossings.md
+	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS) $(BUILD)/crossings doc/crossings.md
+
+# ---------------------------------------------------------------- power-up, outside CI
+POWERUP         := bench/block/powerup.toml
+POWERUP_CORNERS := ss ff
+
+powerup: all
+	$(call corner_runs,$(POWERUP),powerup,$(POWERUP_CORNERS),$(BUILD)/powerup,)
+	$(PYTHON) -m towerwordram.run_tables powerup $(POWERUP) $(BUILD)/powerup doc/powerup.md --corners $(POWERUP_CORNERS)
 
 clean:
 	rm -rf $(BUILD)

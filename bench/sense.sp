@@ -3,6 +3,7 @@ towerwordram sense bench, one bit's read path under mismatch
 * sense.sp  Bit-line split, amplifier offset and latch hold
 *----------------------------------------------------------------------
 
+* Gear and KLU as in the macro benches
 .option klu method=gear
 
 *----------------------------------------------------------------------
@@ -20,104 +21,106 @@ VPERI  vperi  0 {vdd}
 * Two reads of the far cell, with EQ falling at 1.0 ns and 6.2 ns. The
 * edges after EQ falls follow the control blocks at ss, 1.08 V, -40 C:
 * SAE 0.18 ns, LE 0.20 ns, PRE_B 0.35 ns, RSEL_B 0.43 ns and SEC_B
-* 0.44 ns. LE closes 3 ns after EQ, well after the amplifier resolves.
-.param t1 = 1.0n
-.param t2 = 6.2n
+* 0.44 ns. SAE and LE therefore open about 0.35 ns before the word line
+* rises. LE closes 3 ns after EQ, well after the amplifier resolves.
+.param t1   = 1.0n
+.param t2   = 6.2n
 .param edge = 40p
-VEQ   eq_in    0 DC {vdd} PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+4.4n} 0 {t1+4.4n+edge} {vdd}
+VEQ   equalize_src  0 DC {vdd} PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+4.4n} 0 {t1+4.4n+edge} {vdd}
 + {t2} {vdd} {t2+edge} 0 {t2+4.4n} 0 {t2+4.4n+edge} {vdd})
-VSAE  sae_in   0 DC 0 PWL(0 0 {t1+0.18n} 0 {t1+0.18n+edge} {vdd} {t1+3.3n} {vdd} {t1+3.3n+edge} 0
+VSAE  sense_src     0 DC 0 PWL(0 0 {t1+0.18n} 0 {t1+0.18n+edge} {vdd} {t1+3.3n} {vdd} {t1+3.3n+edge} 0
 + {t2+0.18n} 0 {t2+0.18n+edge} {vdd} {t2+3.3n} {vdd} {t2+3.3n+edge} 0)
-VLE   le_in    0 DC 0 PWL(0 0 {t1+0.195n} 0 {t1+0.195n+edge} {vdd} {t1+3.0n} {vdd} {t1+3.0n+edge} 0
+VLE   latch_src     0 DC 0 PWL(0 0 {t1+0.195n} 0 {t1+0.195n+edge} {vdd} {t1+3.0n} {vdd} {t1+3.0n+edge} 0
 + {t2+0.195n} 0 {t2+0.195n+edge} {vdd} {t2+3.0n} {vdd} {t2+3.0n+edge} 0)
-VPRE  pre_in   0 DC 0 PWL(0 0 {t1+0.35n} 0 {t1+0.35n+edge} {vdd} {t1+4.2n} {vdd} {t1+4.2n+edge} 0
+VPRE  precharge_src 0 DC 0 PWL(0 0 {t1+0.35n} 0 {t1+0.35n+edge} {vdd} {t1+4.2n} {vdd} {t1+4.2n+edge} 0
 + {t2+0.35n} 0 {t2+0.35n+edge} {vdd} {t2+4.2n} {vdd} {t2+4.2n+edge} 0)
-VRSEL rsel_in  0 DC {vdd} PWL(0 {vdd} {t1+0.43n} {vdd} {t1+0.43n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
+VRSEL select_src    0 DC {vdd} PWL(0 {vdd} {t1+0.43n} {vdd} {t1+0.43n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
 + {t2+0.43n} {vdd} {t2+0.43n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
-VSEC  sec_in   0 DC {vdd} PWL(0 {vdd} {t1+0.44n} {vdd} {t1+0.44n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
+VSEC  section_src   0 DC {vdd} PWL(0 {vdd} {t1+0.44n} {vdd} {t1+0.44n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
 + {t2+0.44n} {vdd} {t2+0.44n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
-VHIGH high_in  0 {vdd}
-VLOW  low_in   0 0
+VHIGH high_src      0 {vdd}
+VLOW  low_src       0 0
 
-XBEQ   eq_a   eq_in   vbench 0 sg13g2_buf_1
-XBSAE  sae_a  sae_in  vbench 0 sg13g2_buf_1
-XBLE   le_a   le_in   vbench 0 sg13g2_buf_1
-XBPRE  pre_a  pre_in  vbench 0 sg13g2_buf_1
-XBRSEL rsel_a rsel_in vbench 0 sg13g2_buf_1
-XBSEC  sec_a  sec_in  vbench 0 sg13g2_buf_1
-XBHIGH high   high_in vbench 0 sg13g2_buf_1
-XBLOW  low    low_in  vbench 0 sg13g2_buf_1
-XBMWL  mwl_b  low_in  vbench 0 sg13g2_buf_2
+XBEQ   equalize_buf  equalize_src  vbench 0 sg13g2_buf_1
+XBSAE  sense_buf     sense_src     vbench 0 sg13g2_buf_1
+XBLE   latch_buf     latch_src     vbench 0 sg13g2_buf_1
+XBPRE  precharge_buf precharge_src vbench 0 sg13g2_buf_1
+XBRSEL select_buf    select_src    vbench 0 sg13g2_buf_1
+XBSEC  section_buf   section_src   vbench 0 sg13g2_buf_1
+XBHIGH high          high_src      vbench 0 sg13g2_buf_1
+XBLOW  low           low_src       vbench 0 sg13g2_buf_1
+XBMWL  mwl_b         low_src       vbench 0 sg13g2_buf_2
 
 *----------------------------------------------------------------------
 * Control drivers
 *----------------------------------------------------------------------
-* Each net is driven by two inverters whose last stage has the size of
-* its driver in the macro, and carries the gates of the seven other bits
-* (or the fifteen other rows) as MOS gate loads and the macro's wire
-* estimate.
+* Each net is driven by two inverters, the last sized like its driver in
+* the macro, and carries the gates of the seven other bits (or of the
+* fifteen other rows) as MOS gate loads beside the macro's wire estimate.
+* The nets are not named EQ, SAE and LE, which ngspice reads as operators.
 
 * EQ
-XPEQ1 eq_b   eq_a   vbench vbench sg13_lv_pmos w=6.00u  l=0.13u ng=3
-XNEQ1 eq_b   eq_a   0      0      sg13_lv_nmos w=3.00u  l=0.13u ng=2
-XPEQ2 equalize     eq_b   vbench vbench sg13_lv_pmos w=14.00u l=0.13u ng=7
-XNEQ2 equalize     eq_b   0      0      sg13_lv_nmos w=8.00u  l=0.13u ng=4
-XPEQL vperi  equalize     vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' EQ inverters
-XNEQL 0      equalize     0      0      sg13_lv_nmos w=2.10u  l=0.13u ng=1 ; as above
-CEQ   equalize     0      10f                                              ; estimate: 50 um Metal2 across the sense amplifiers
+XPEQ1 equalize_b   equalize_buf  vbench vbench sg13_lv_pmos w=6.00u  l=0.13u ng=3
+XNEQ1 equalize_b   equalize_buf  0      0      sg13_lv_nmos w=3.00u  l=0.13u ng=2
+XPEQ2 equalize     equalize_b    vbench vbench sg13_lv_pmos w=14.00u l=0.13u ng=7
+XNEQ2 equalize     equalize_b    0      0      sg13_lv_nmos w=8.00u  l=0.13u ng=4
+XPEQL vperi        equalize      vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' EQ inverters
+XNEQL 0            equalize      0      0      sg13_lv_nmos w=2.10u  l=0.13u ng=1 ; as above
+CEQ   equalize     0             10f                                            ; estimate: 50 um Metal2 across the sense amplifiers
 
 * SAE
-XPSA1 sae_b  sae_a  vbench vbench sg13_lv_pmos w=2.00u  l=0.13u ng=1
-XNSA1 sae_b  sae_a  0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
-XPSA2 sense_enable    sae_b  vbench vbench sg13_lv_pmos w=12.00u l=0.13u ng=6
-XNSA2 sense_enable    sae_b  0      0      sg13_lv_nmos w=6.00u  l=0.13u ng=3
-XNSL1 0      sense_enable    0      0      sg13_lv_nmos w=4.20u  l=1.40u ng=1 ; seven amplifiers' first-stage tails
-XNSL2 0      sense_enable    0      0      sg13_lv_nmos w=4.20u  l=2.00u ng=1 ; seven amplifiers' second-stage tails
-XPSL  vperi  sense_enable    vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' reset devices
-CSAE  sense_enable    0      10f                                              ; estimate: 50 um Metal2 across the sense amplifiers
+XPSA1 sense_b      sense_buf     vbench vbench sg13_lv_pmos w=2.00u  l=0.13u ng=1
+XNSA1 sense_b      sense_buf     0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPSA2 sense_enable sense_b       vbench vbench sg13_lv_pmos w=12.00u l=0.13u ng=6
+XNSA2 sense_enable sense_b       0      0      sg13_lv_nmos w=6.00u  l=0.13u ng=3
+XNSL1 0            sense_enable  0      0      sg13_lv_nmos w=4.20u  l=1.40u ng=1 ; seven amplifiers' first-stage tails
+XNSL2 0            sense_enable  0      0      sg13_lv_nmos w=4.20u  l=2.00u ng=1 ; seven amplifiers' second-stage tails
+XPSL  vperi        sense_enable  vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' reset devices
+CSAE  sense_enable 0             10f                                            ; estimate: 50 um Metal2 across the sense amplifiers
 
 * LE
-XPLE1 le_b   le_a   vbench vbench sg13_lv_pmos w=2.50u  l=0.13u ng=1
-XNLE1 le_b   le_a   0      0      sg13_lv_nmos w=1.00u  l=0.13u ng=1
-XPLE2 latch_enable     le_b   vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
-XNLE2 latch_enable     le_b   0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
-XPLL  vperi  latch_enable     vperi  vperi  sg13_lv_pmos w=5.25u  l=0.13u ng=1 ; seven data latches' LE gates
-XNLL  0      latch_enable     0      0      sg13_lv_nmos w=4.20u  l=0.13u ng=1 ; as above
-CLE   latch_enable     0      10f                                              ; estimate: 50 um Metal2 across the data latches
+XPLE1 latch_b      latch_buf     vbench vbench sg13_lv_pmos w=2.50u  l=0.13u ng=1
+XNLE1 latch_b      latch_buf     0      0      sg13_lv_nmos w=1.00u  l=0.13u ng=1
+XPLE2 latch_enable latch_b       vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
+XNLE2 latch_enable latch_b       0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
+XPLL  vperi        latch_enable  vperi  vperi  sg13_lv_pmos w=5.25u  l=0.13u ng=1 ; seven data latches' LE gates
+XNLL  0            latch_enable  0      0      sg13_lv_nmos w=4.20u  l=0.13u ng=1 ; as above
+CLE   latch_enable 0             10f                                            ; estimate: 50 um Metal2 across the data latches
 
 * PRE_B, active low
-XPPR1 pre_n  pre_a  vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
-XNPR1 pre_n  pre_a  0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
-XPPR2 pre_b  pre_n  vbench vbench sg13_lv_pmos w=6.00u  l=0.13u ng=3
-XNPR2 pre_b  pre_n  0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
-XPPRL vperi  pre_b  vperi  vperi  sg13_lv_pmos w=9.10u  l=0.13u ng=1 ; seven columns' precharge gates
-CPRE  pre_b  0      5.48f                                            ; estimate: 27 um Metal1, as in the core
+XPPR1 precharge    precharge_buf vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNPR1 precharge    precharge_buf 0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPPR2 pre_b        precharge     vbench vbench sg13_lv_pmos w=6.00u  l=0.13u ng=3
+XNPR2 pre_b        precharge     0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
+XPPRL vperi        pre_b         vperi  vperi  sg13_lv_pmos w=9.10u  l=0.13u ng=1 ; seven columns' precharge gates
+CPRE  pre_b        0             5.48f                                          ; estimate: 27 um Metal1, as in the core
 
 * RSEL_B, active low
-XPRS1 rsel_n rsel_a vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
-XNRS1 rsel_n rsel_a 0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
-XPRS2 rsel_b rsel_n vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
-XNRS2 rsel_b rsel_n 0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
-XPRSL vperi  rsel_b vperi  vperi  sg13_lv_pmos w=8.40u  l=0.13u ng=1 ; seven columns' read multiplexer gates
-CRSEL rsel_b 0      8f                                               ; estimate: 40 um Metal2 across the columns
+XPRS1 select       select_buf    vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNRS1 select       select_buf    0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPRS2 rsel_b       select        vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
+XNRS2 rsel_b       select        0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
+XPRSL vperi        rsel_b        vperi  vperi  sg13_lv_pmos w=8.40u  l=0.13u ng=1 ; seven columns' read multiplexer gates
+CRSEL rsel_b       0             8f                                             ; estimate: 40 um Metal2 across the columns
 
 * SEC_B, active low
-XPSE1 sec_n  sec_a  vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
-XNSE1 sec_n  sec_a  0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
-XPSE2 sec_b  sec_n  vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
-XNSE2 sec_b  sec_n  0      0      sg13_lv_nmos w=3.00u  l=0.13u ng=2
-XPSEL vperi  sec_b  vperi  vperi  sg13_lv_pmos w=12.00u l=0.13u ng=2 ; fifteen other rows' section gates
-XNSEL 0      sec_b  0      0      sg13_lv_nmos w=4.50u  l=0.13u ng=1 ; as above
-CSEC  sec_b  0      6.76f                                            ; estimate: 34 um Metal2, as in the core
+XPSE1 section      section_buf   vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNSE1 section      section_buf   0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=1
+XPSE2 sec_b        section       vbench vbench sg13_lv_pmos w=3.00u  l=0.13u ng=2
+XNSE2 sec_b        section       0      0      sg13_lv_nmos w=3.00u  l=0.13u ng=2
+XPSEL vperi        sec_b         vperi  vperi  sg13_lv_pmos w=12.00u l=0.13u ng=2 ; fifteen other rows' section gates
+XNSEL 0            sec_b         0      0      sg13_lv_nmos w=4.50u  l=0.13u ng=1 ; as above
+CSEC  sec_b        0             6.76f                                          ; estimate: 34 um Metal2, as in the core
 
 *----------------------------------------------------------------------
 * Column
 *----------------------------------------------------------------------
-* Row 15 is the far cell, read on section 0. The other rows hold the
+* The bit lines carry one lumped wire estimate, so every row sees the
+* same path and row 15 stands for the far cell. The other rows hold the
 * opposite data, so their leakage works against the split.
-XGATE mwl_b sec_b low swl vperi 0 twr_section_gate
-XNWL  0 swl 0 0 sg13_lv_nmos w=2.80u l=0.15u ng=1 ; access gates of the seven other cells on the word line
-CSWL  swl 0 4.48f                               ; estimate: 22 um poly and Metal1, as in the core
+XGATE   mwl_b sec_b low swl vperi 0 twr_section_gate
+XNWL    0 swl 0 0 sg13_lv_nmos w=2.80u l=0.15u ng=1 ; access gates of the seven other cells on the word line
+CSWL    swl 0 4.48f                               ; estimate: 22 um poly and Metal1, as in the core
 
 XCELL0  bl0 blb0 0   varr 0 twr_bitcell
 XCELL1  bl0 blb0 0   varr 0 twr_bitcell
@@ -139,7 +142,7 @@ CBL0    bl0  0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
 CBLB0   blb0 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
 XPRE0   bl0 blb0 pre_b vperi twr_precharge
 
-* section 1 stays precharged behind its open multiplexer
+* section 1 stays precharged behind its multiplexer, which stays off
 XPRE1   bl1 blb1 low vperi twr_precharge
 CBL1    bl1  0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
 CBLB1   blb1 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
@@ -161,11 +164,11 @@ CQ    q 0 20f ; estimate: output wire
 * multiplexer and the sense-line equalizer off, and left on 1 TOhm for
 * the transients. The common mode stays at VDDP, the level at which SAE
 * opens.
-VMID   mid      0   {vdd}
-VDIFF  diff     0   0
-ESL    force_sl mid diff 0  0.5
+VMID   mid       0   {vdd}
+VDIFF  diff      0   0
+ESL    force_sl  mid diff 0  0.5
 ESLB   force_slb mid diff 0 -0.5
-RSL    force_sl sl  1e12
+RSL    force_sl  sl  1e12
 RSLB   force_slb slb 1e12
 
 *----------------------------------------------------------------------
@@ -206,13 +209,14 @@ set wr_vecnames
 
 * read of a 1, then of a 0
 tran 5p 10.6n 0 20p
-wrdata sense_read_1.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out)
+wrdata sense_read_1.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out) v(xsa.o2) v(xsa.o2b)
 alterparam bit = 0
 reset
 tran 5p 10.6n 0 20p
-wrdata sense_read_0.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out)
+wrdata sense_read_0.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out) v(xsa.o2) v(xsa.o2b)
 
-* first-stage operating point with both inputs at VDDP, same sample
+* First-stage operating point with both inputs at VDDP, in the same
+* sample. vsat is the device's Vds less its saturation voltage.
 let supply = @vhigh[dc]
 alter veq  dc = 0
 alter vsae dc = $&supply
@@ -258,7 +262,7 @@ echo "tail_ua = $&tail_ua"
 echo "tail_node_mv = $&common_mv"
 
 * offset sweep
-dc vdiff -0.2 0.2 0.0005
+dc vdiff -0.15 0.15 0.001
 wrdata sense_offset.txt v(sl) v(slb) v(xsa.oa) v(xsa.ob) v(xsa.o2) v(xsa.o2b)
 .endc
 

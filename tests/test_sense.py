@@ -9,7 +9,7 @@ from towerwordram.waves import WaveError, Waves
 
 VDD = 1.0
 STEP = 5e-12
-COLUMNS = ["swl", "sense_enable", "latch_enable", "bl0", "blb0", "sl", "slb", "sa_out", "dl_out"]
+COLUMNS = ["swl", "sense_enable", "latch_enable", "bl0", "blb0", "sl", "slb", "sa_out", "dl_out", "xsa.o2", "xsa.o2b"]
 
 
 def ramp(time, start, low, high, width=20e-12):
@@ -33,6 +33,9 @@ def read_waves(bit, split=0.2, latch_start=None, latch_glitch=False):
         "latch_enable": ramp(time, 0.99e-9, 0, VDD) - ramp(time, 3e-9, 0, VDD),
         "bl0": sl, "blb0": slb, "sl": sl, "slb": slb,
         "sa_out": latch.copy(), "dl_out": latch,
+        # the output of the value read falls to 0.3, the other dips to 0.8
+        "xsa.o2": np.where(time > 1.8e-9, 0.3 if bit else 0.8, VDD),
+        "xsa.o2b": np.where(time > 1.8e-9, 0.8 if bit else 0.3, VDD),
     }
     return Waves(time, columns)
 
@@ -85,6 +88,7 @@ def test_split_at_the_sensing_instant(bit):
     # SWL crosses half the supply at 1.30 ns, so 0.4 ns later the split is exactly 0.2 V
     assert read.split == pytest.approx(0.2, abs=0.005)
     assert not read.wrong_way and not read.error
+    assert read.wrong_output_min == pytest.approx(0.8)
 
 
 def test_split_of_the_wrong_sign_is_negative():
@@ -102,11 +106,12 @@ def test_wrong_way_pulse_is_counted():
 
 
 def test_margin_takes_the_offset_magnitude():
-    reads = [sense.Read(1, 0.25, 0.4, False, False, False, 0.0, 0.0), sense.Read(0, 0.15, 0.3, False, False, False, 0.0, 0.0)]
+    reads = [sense.Read(1, 0.25, 0.4, False, False, False, 0.0, 0.0, 0.9), sense.Read(0, 0.15, 0.3, False, False, False, 0.0, 0.0, 0.7)]
     for offset in (0.03, -0.03):
         values = sense.figures(reads, offset, 5.0)
         assert values["margin_mv"] == pytest.approx(120)
         assert values["split_mv"] == pytest.approx(150)
+        assert values["wrong_output_min_mv"] == pytest.approx(700)
     reads.reverse()
     assert sense.figures(reads, 0.03, 5.0)["margin_mv"] == pytest.approx(120)
 

@@ -69,6 +69,7 @@ class Read:
     error: bool
     latch_dip: float
     late_by: float
+    wrong_output_min: float
 
 
 def measure_reads(waves, bit, vdd):
@@ -105,12 +106,18 @@ def measure_reads(waves, bit, vdd):
         started_right = (waves.at("dl_out", window[0]) > half) == bool(bit)
         latch_dip = float(np.max(vdd - latch if bit else latch)) if started_right else 0.0
 
+        # O2 falling sets the amplifier's output latch and O2B falling resets
+        # it, so the output of the wrong value must stay above the detector.
+        wrong_output = waves.column("xsa.o2b" if bit else "xsa.o2")[inside]
+        wrong_output_min = float(np.min(wrong_output))
+
         late_by = 0.0
         if amplifier_wrong:
             righted = waves.crossings("sa_out", half, amplifier_wrong[-1], window[1], sign)
             settled = righted[-1] if righted else window[1]
             late_by = max(settled - opened[-1], 0.0)
-        reads.append(Read(bit, split, bitline_split, bool(latch_wrong), bool(amplifier_wrong), error, latch_dip, late_by))
+        reads.append(Read(bit, split, bitline_split, bool(latch_wrong), bool(amplifier_wrong), error, latch_dip, late_by,
+                          wrong_output_min))
     return reads
 
 
@@ -130,6 +137,7 @@ def figures(reads, offset, gain):
         "read_errors": sum(read.error for read in reads),
         "latch_dip_mv": 1000 * max(read.latch_dip for read in reads),
         "le_delay_needed_ps": 1e12 * max(read.late_by for read in reads),
+        "wrong_output_min_mv": 1000 * min(read.wrong_output_min for read in reads),
     }
 
 

@@ -98,9 +98,11 @@ CQ    q      0 20f
 .save v(vbench) v(sec_b0) v(sae) v(le) v(bl0) v(blb0) v(bl8) v(blb8)
 + v(xcore.swl3_0) v(xcore.swl3_1) v(sa_out) v(q)
 + i(varr) i(varrp) i(vbit) i(vsa) i(vout)
-* KLU avoids a sparse-solver stall on the cold corners.
+* KLU avoids a sparse-solver stall on the cold corners. The step is held
+* under 50 ps, because at fs, 1.32 V, -40 C the run stopped with
+* "timestep too small" in the EQ stimulus buffer at its first edge.
 .option klu
-.tran 0.1n 40n
+.tran 0.1n 40n 0 50p
 
 .control
 run
