@@ -160,8 +160,19 @@ INTRODUCTION = {
 }
 
 
+def load_config(path):
+    """The configuration with the corners and rows of its included files, relative to the project root."""
+    config = tomllib.loads(Path(path).read_text())
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        other = load_config(name)
+        for key in ("corner", "spec"):
+            config[key] = other.get(key, []) + config.get(key, [])
+    return config
+
+
 def write_document(kind, config_path, runs, output, corners_wanted=None):
-    config = tomllib.loads(Path(config_path).read_text())
+    config = load_config(config_path)
     corners = [corner for corner in config.get("corner", []) if not corners_wanted or corner["name"] in corners_wanted]
     if corners_wanted:
         missing = set(corners_wanted) - {corner["name"] for corner in corners}

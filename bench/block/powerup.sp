@@ -59,6 +59,8 @@ let worst_ready = -1e3
 let worst_hold  = -1e3
 let worst_idd   = -1e3
 let worst_peak  = -1e3
+let worst_ratio = -1e3
+let worst_onset = -1e3
 let runs = 0
 foreach rise 20e-9 2e-6
   alterparam ramp = $rise
@@ -73,6 +75,15 @@ foreach rise 20e-9 2e-6
   meas tran idd_avg   avg i(VMACRO) from=$&from to=$&stop
   meas tran idd_peak  max i(VMACRO) from=0 to=$&stop
   meas tran supply_end find v(supply) at=$&stop
+
+  * READY against the supply of the moment, once the supply passes 0.3 V,
+  * and the supply at which HOLD last comes within 10 % of it
+  let awake = v(supply) gt 0.3
+  let ready_share = awake * v(READY) / (v(supply) + 1 - awake)
+  let hold_gap = v(HOLD) - 0.9 * v(supply)
+  meas tran ready_ratio max ready_share from=0 to=$&stop
+  meas tran t_hold when hold_gap=0 cross=LAST
+  meas tran hold_supply find v(supply) at=t_hold
   let hold_drop = supply_end - hold_min
   let idd_end   = idd_avg
   let idd_top   = idd_peak
@@ -91,6 +102,12 @@ foreach rise 20e-9 2e-6
   if idd_top > worst_peak
     let worst_peak = idd_top
   end
+  if ready_ratio > worst_ratio
+    let worst_ratio = ready_ratio
+  end
+  if hold_supply > worst_onset
+    let worst_onset = hold_supply
+  end
   let runs = runs + 1
 end
 
@@ -99,12 +116,16 @@ let ready_peak_mv  = 1000 * worst_ready
 let hold_drop_mv   = 1000 * worst_hold
 let supply_ua      = 1e6 * worst_idd
 let supply_peak_ma = 1e3 * worst_peak
+let ready_share_pct = 100 * worst_ratio
+let hold_onset_mv  = 1000 * worst_onset
 echo "ramps = $&runs"
 echo "vddp_peak_mv = $&vddp_peak_mv"
 echo "ready_peak_mv = $&ready_peak_mv"
 echo "hold_drop_mv = $&hold_drop_mv"
 echo "supply_ua = $&supply_ua"
 echo "supply_peak_ma = $&supply_peak_ma"
+echo "ready_share_pct = $&ready_share_pct"
+echo "hold_onset_mv = $&hold_onset_mv"
 .endc
 
 .end
