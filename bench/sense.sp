@@ -19,25 +19,27 @@ VPERI  vperi  0 {vdd}
 * Stimulus
 *----------------------------------------------------------------------
 * Two reads of the far cell, with EQ falling at 1.0 ns and 6.2 ns. The
-* edges after EQ falls follow the control blocks at ss, 1.08 V, -40 C:
-* SAE 0.18 ns, LE 0.20 ns, PRE_B 0.35 ns, RSEL_B 0.43 ns and SEC_B
-* 0.44 ns. SAE and LE therefore open about 0.35 ns before the word line
-* rises. LE closes 3 ns after EQ, well after the amplifier resolves.
+* edges after EQ follow the control blocks at ss, 1.08 V, -40 C, where
+* SAE rises 0.16 ns after EQ falls, LE 0.17 ns, PRE_B 0.33 ns, RSEL_B
+* 0.41 ns and SEC_B 0.43 ns, and the word line crosses half the supply
+* 0.17 ns after SEC_B. The source edges are placed so that SAE and LE
+* lead that crossing by 0.44 ns here too. LE closes 3 ns after EQ, well
+* after the amplifier resolves.
 .param t1   = 1.0n
 .param t2   = 6.2n
 .param edge = 40p
 VEQ   equalize_src  0 DC {vdd} PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+4.4n} 0 {t1+4.4n+edge} {vdd}
 + {t2} {vdd} {t2+edge} 0 {t2+4.4n} 0 {t2+4.4n+edge} {vdd})
-VSAE  sense_src     0 DC 0 PWL(0 0 {t1+0.18n} 0 {t1+0.18n+edge} {vdd} {t1+3.3n} {vdd} {t1+3.3n+edge} 0
-+ {t2+0.18n} 0 {t2+0.18n+edge} {vdd} {t2+3.3n} {vdd} {t2+3.3n+edge} 0)
-VLE   latch_src     0 DC 0 PWL(0 0 {t1+0.195n} 0 {t1+0.195n+edge} {vdd} {t1+3.0n} {vdd} {t1+3.0n+edge} 0
-+ {t2+0.195n} 0 {t2+0.195n+edge} {vdd} {t2+3.0n} {vdd} {t2+3.0n+edge} 0)
-VPRE  precharge_src 0 DC 0 PWL(0 0 {t1+0.35n} 0 {t1+0.35n+edge} {vdd} {t1+4.2n} {vdd} {t1+4.2n+edge} 0
-+ {t2+0.35n} 0 {t2+0.35n+edge} {vdd} {t2+4.2n} {vdd} {t2+4.2n+edge} 0)
-VRSEL select_src    0 DC {vdd} PWL(0 {vdd} {t1+0.43n} {vdd} {t1+0.43n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
-+ {t2+0.43n} {vdd} {t2+0.43n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
-VSEC  section_src   0 DC {vdd} PWL(0 {vdd} {t1+0.44n} {vdd} {t1+0.44n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
-+ {t2+0.44n} {vdd} {t2+0.44n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
+VSAE  sense_src     0 DC 0 PWL(0 0 {t1+0.16n} 0 {t1+0.16n+edge} {vdd} {t1+3.3n} {vdd} {t1+3.3n+edge} 0
++ {t2+0.16n} 0 {t2+0.16n+edge} {vdd} {t2+3.3n} {vdd} {t2+3.3n+edge} 0)
+VLE   latch_src     0 DC 0 PWL(0 0 {t1+0.175n} 0 {t1+0.175n+edge} {vdd} {t1+3.0n} {vdd} {t1+3.0n+edge} 0
++ {t2+0.175n} 0 {t2+0.175n+edge} {vdd} {t2+3.0n} {vdd} {t2+3.0n+edge} 0)
+VPRE  precharge_src 0 DC 0 PWL(0 0 {t1+0.385n} 0 {t1+0.385n+edge} {vdd} {t1+4.2n} {vdd} {t1+4.2n+edge} 0
++ {t2+0.385n} 0 {t2+0.385n+edge} {vdd} {t2+4.2n} {vdd} {t2+4.2n+edge} 0)
+VRSEL select_src    0 DC {vdd} PWL(0 {vdd} {t1+0.465n} {vdd} {t1+0.465n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
++ {t2+0.465n} {vdd} {t2+0.465n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
+VSEC  section_src   0 DC {vdd} PWL(0 {vdd} {t1+0.485n} {vdd} {t1+0.485n+edge} 0 {t1+3.7n} 0 {t1+3.7n+edge} {vdd}
++ {t2+0.485n} {vdd} {t2+0.485n+edge} 0 {t2+3.7n} 0 {t2+3.7n+edge} {vdd})
 VHIGH high_src      0 {vdd}
 VLOW  low_src       0 0
 
