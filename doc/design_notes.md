@@ -121,3 +121,20 @@ read at ss takes about 5.0 ns, which the check 0.25 ns before the next
 SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns), and it
 is not in the circuit yet. The rows function and restart_readback stay in
 the pending list with these figures.
+
+## 12. Read-path bench set a node that does not exist
+
+The read-path block bench set `v(xsa.out)` with `.ic`. OUT is a port of
+the sense amplifier, so inside the bench the node is `sa_out`, and ngspice
+stopped with "IC on non-existent node". The signoff command voids such a
+run, so the bench gave no figure at any corner. The bench now sets
+`v(sa_out)`.
+
+## 13. Read-path bench lost its time step at the crossed corners
+
+At sf, 1.08 V (-40 and 105 C) with Gear integration, and at fs, 1.32 V,
+-40 C with the deck's own trapezoidal integration, the read-path bench
+stopped with "timestep too small" in the kit buffer that drives EQ, at its
+first edge. With the step held under 50 ps, as in the macro benches, it runs
+at every crossed corner. The crossed-corner configuration leaves the
+integration method to each deck, as the block configuration does.
