@@ -153,8 +153,8 @@ CBLB1   blb1 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
 * Read path
 *----------------------------------------------------------------------
 XCOL  bl0 blb0 bl1 blb1 low low rsel_b high low low sl slb vperi 0 twr_column
-XSA   sl slb sense_enable equalize sa_out vperi 0 twr_sense_amp
-XDL   sa_out latch_enable dl_out vperi 0 twr_data_latch
+XSA   sl slb sense_enable equalize low sa_out vperi 0 twr_sense_amp
+XDL   sa_out latch_enable high dl_out vperi 0 twr_data_latch
 XOD   dl_out high q vperi 0 twr_output_driver
 XLOAD q_load q vbench 0 sg13g2_inv_1
 CQ    q 0 20f ; estimate: output wire

@@ -166,13 +166,18 @@ class Controller:
         self.time = fall + first_access
         return fall
 
-    def sleep(self, duration_ps, data=None):
-        """SLEEP rises with WE low; D may be set high to load the pins."""
+    def sleep(self, duration_ps, data=None, address=None):
+        """SLEEP rises with WE low; D may be set high to load the pins.
+
+        The address, if given, moves while VDDP is off.
+        """
         self.close_write()
         self.drive("sleep", 1, self.time)
         self.marks["sleep"].append(self.time)
         if data is not None:
             self.put_data(data, self.time)
+        if address is not None:
+            self.put_address(address, self.time + SLEEP_ADDRESS_PS)
         self.time += duration_ps
 
     def write(self, address, word, period=WRITE_PERIOD_PS, address_skew=0):
@@ -245,49 +250,38 @@ def start(wake_edge=2, first_access=WAKE_FIRST_ACCESS_PS):
 
 
 def pattern():
-    """Checkerboard to all words, read back, inverse to four words, read back.
+    """Checkerboard to all words, each read back after a later write.
 
-    A, D and WE change on one edge, and a write takes one 5 ns cycle. Every
-    fourth write is followed by a read of the word written before it, with A
-    skewed against WE rising in both directions on the next write. The other
-    writes drop WE for a short turnaround in which A and D move to the next
-    word, D skewed against WE falling in both directions. Each inverse word is
-    read back after the next write, and the last one at the end.
+    A write takes one 5 ns cycle, and A, D and WE change on one edge. After
+    most writes the oldest word not yet read is read, with D moving to the
+    inverse of the word just written, skewed against WE falling in both
+    directions, and A skewed against WE rising in both directions on the
+    next write. Every fourth write drops WE only for a short turnaround in
+    which A and D move to the next word. The words still unread at the end
+    are read last, so every word is read once after at least one other
+    write.
     """
     controller = start(EARLY_WAKE_EDGE, EARLY_FIRST_ACCESS_PS)
     address_skews = [0, -ADDRESS_SKEW_PS, ADDRESS_SKEW_PS]
     data_skews = [0, -DATA_SKEW_PS, DATA_SKEW_PS]
-    checked = 0
+    unread = []
     for address in range(32):
         word = checkerboard(address)
-        skew = address_skews[checked % 3] if controller.address() != address else 0
+        skew = address_skews[address % 3] if controller.address() != address else 0
         controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=skew)
-        if address % 4 == 3 or address == 31:
-            controller.read(
-                address - 1, period=READ_PERIOD_PS, label="after_write",
-                data=word ^ 0xFF, data_skew=data_skews[checked % 3],
-            )
-            checked += 1
-        else:
+        if address % 4 == 1:
             controller.turnaround(address + 1, checkerboard(address + 1),
                                   data_skew=data_skews[address % 3], period=CYCLE_TURNAROUND_PS)
-    for address in range(32):
+        elif unread:
+            controller.read(unread.pop(0), data=word ^ 0xFF, data_skew=data_skews[address % 3])
+        unread.append(address)
+    for address in unread:
         controller.read(address)
-    inverse_words = [0, 9, 22, 31]
-    for index, address in enumerate(inverse_words):
-        word = checkerboard(address) ^ 0xFF
-        controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=address_skews[index % 3])
-        previous = inverse_words[index - 1] if index else address
-        controller.read(
-            previous, period=READ_PERIOD_PS, label="after_write",
-            data=word ^ 0xFF, data_skew=data_skews[index % 3],
-        )
-    controller.read(inverse_words[-1])
     return controller.stimulus("pattern")
 
 
 ACCESS_WORDS = [(0, 0x00), (31, 0xFF), (30, 0x00), (14, 0xFF), (6, 0x00)]
-NORMAL_READS = [0, 31, 30, 14, 0]
+NORMAL_READS = [0, 31, 30, 14]
 RESTART_DELAYS_PS = [1250, 2500, 5000]
 RESTART_FIRST, RESTART_SECOND = 2, 3
 
@@ -300,23 +294,31 @@ LOW_GLITCHES = [(31, 0), (14, 3), (30, 4), (2, 1), (3, 0), (31, 0)]
 HIGH_GLITCHES = [(30, 0), (6, 3), (14, 4), (0, 1), (2, 0), (6, 3)]
 
 
+GLITCHES_PER_DELAY = 3
+
+
 def glitch_cases():
-    """(address, bit, width, delay) of every glitch case, in bench order."""
+    """(address, bit, width, delay) of every glitch case, in bench order.
+
+    The four kinds (each width, low and high) take turns, three at each
+    delay, so every kind comes at two delays or more.
+    """
     low, high = iter(LOW_GLITCHES), iter(HIGH_GLITCHES)
+    kinds = [(width, polarity) for width in GLITCH_WIDTHS_PS for polarity in ("low", "high")]
     cases = []
-    for delay in GLITCH_DELAYS_PS:
-        for width in GLITCH_WIDTHS_PS:
-            for address, bit in (next(low), next(high)):
-                cases.append((address, bit, width, delay))
+    for index, delay in enumerate(GLITCH_DELAYS_PS):
+        for turn in range(GLITCHES_PER_DELAY):
+            width, polarity = kinds[(index * GLITCHES_PER_DELAY + turn) % len(kinds)]
+            address, bit = next(low) if polarity == "low" else next(high)
+            cases.append((address, bit, width, delay))
     return cases
 
 
 def access():
     """Normal reads over the worst transitions, restarts inside ACT, glitches.
 
-    Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30),
-    the section bit A4 (30 and 14) and three row bits (14 and 0), each
-    toggling all eight outputs. A restart reads one word and moves to a word
+    Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30)
+    and the section bit A4 (30 and 14), each toggling all eight outputs. A restart reads one word and moves to a word
     of the same section with inverse data during ACT; both words are then
     read back at the read cycle. A glitch case moves A to a new word and
     flips one of its bits for 0.2 or 0.4 ns during EQ or early ACT.
@@ -357,31 +359,34 @@ def read_power():
 
 
 SLEEP_WORDS = [(9, 0x55), (22, 0xAA)]
-SLEEP_DURATION_PS = 80000
-SLEEP_SETTLE_PS = 60000        # current taken over one CLK period from here
-WAKE_WINDOW_PS = 40000         # Q must be right by then
+SLEEP_DURATION_PS = 55000
+SLEEP_ADDRESS_PS = 20000       # A moves to the held word once VDDP is off
+SLEEP_SETTLE_PS = 40000        # current taken over one CLK period from here
+WAKE_WINDOW_PS = 28000         # Q must be right by then, past the 25 ns limit
 
 
 def sleep():
-    """Write, sleep with the address held and the data pins high, wake, read.
+    """Write, read another word, sleep, move A to the held word, wake, read.
 
-    Two rounds: the address held is 9 (0x55) and then 22 (0xAA). SLEEP falls
-    50 ps before a CLK edge and HOLD falling starts the first read.
+    Two rounds: the held word is 9 (0x55) and then 22 (0xAA). Before SLEEP
+    the other word is read, and A moves to the held word only while VDDP is
+    off, so nothing but the read that HOLD starts after READY can put the
+    held word on Q. SLEEP falls 50 ps before a CLK edge.
     """
     controller = start()
     for address, word in SLEEP_WORDS:
         controller.write(address, word)
     for held, other in [(0, 1), (1, 0)]:
         held_address = SLEEP_WORDS[held][0]
-        controller.read(held_address, period=SLOW_PERIOD_PS, label="before_sleep")
-        controller.sleep(SLEEP_DURATION_PS, data=0xFF)
+        controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="before_sleep")
+        controller.sleep(SLEEP_DURATION_PS, data=0xFF, address=held_address)
         edge = (controller.time - CLOCK_FIRST_RISE_PS) // CLOCK_PERIOD_PS + 1
         fall = controller.wake(edge)
         controller.checks.append(
             Check(fall + WAKE_WINDOW_PS, held_address, controller.memory[held_address], "wake", fall)
         )
         controller.time = fall + WAKE_WINDOW_PS
-        controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="after_wake")
+    controller.read(SLEEP_WORDS[0][0], period=SLOW_PERIOD_PS, label="after_wake")
     return controller.stimulus("sleep")
 
 

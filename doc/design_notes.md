@@ -122,7 +122,22 @@ SEC_B by 0.51 ns at ss) or the decode wait after WLOFF (0.85 ns), and it
 is not in the circuit yet. The rows function and restart_readback stay in
 the pending list with these figures.
 
-## 12. Read-path bench set a node that does not exist
+## 12. Wake-up read passed on residual charge
+
+The sleep bench read the held word just before SLEEP and kept A on it. The
+data-latch nodes kept a few tens of millivolts of that word through the
+sleep and powered up into it, so Q showed the held word at READY whether
+or not the read that HOLD starts worked. With another word read before
+SLEEP and A moved to the held word while VDDP is off, the wake-up took
+12.99 ns at tt instead of 10.6 ns, and Q showed the latch's power-up state
+(bit 1 high) for about 2 ns after READY. The data latch is now cleared
+until READY and the sense amplifier's output latch under HOLD, so the
+first read moves Q only from 0 to the read word. The sleep bench reads the
+other word before SLEEP and moves A during sleep in both rounds, and the
+row wake_output counts every Q edge after SLEEP falls beyond one rise of
+each bit of the held word.
+
+## 13. Read-path bench set a node that does not exist
 
 The read-path block bench set `v(xsa.out)` with `.ic`. OUT is a port of
 the sense amplifier, so inside the bench the node is `sa_out`, and ngspice
@@ -130,7 +145,7 @@ stopped with "IC on non-existent node". The signoff command voids such a
 run, so the bench gave no figure at any corner. The bench now sets
 `v(sa_out)`.
 
-## 13. Read-path bench lost its time step at the crossed corners
+## 14. Read-path bench lost its time step at the crossed corners
 
 At sf, 1.08 V (-40 and 105 C) with Gear integration, and at fs, 1.32 V,
 -40 C with the deck's own trapezoidal integration, the read-path bench
