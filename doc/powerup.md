@@ -36,8 +36,8 @@ The table below gives each row's figure at each corner.
 
 | Corner | powerup_vddp (mV) | powerup_ready (mV) | powerup_ready_share (%) | powerup_hold_onset (mV) | powerup_hold (mV) | powerup_current (uA) | Commit |
 |---|---|---|---|---|---|---|---|
-| ss | 15.812 | 165.63 | 22.354 | 843.8 | 6.87 | 0.0053642 | 36452be |
-| ff | 13.881 | 143.64 | 26.046 | 678.09 | 4.795 | 0.032511 | 36452be |
+| ss | 15.812 | 165.63 | 22.354 | 843.8 | 6.87 | 0.0053642 | e26d92d |
+| ff | 13.881 | 143.64 | 26.046 | 678.09 | 4.795 | 0.032511 | e26d92d |
 
 ## 4. CPU time
 
@@ -45,8 +45,8 @@ Each signoff run took the CPU time below, ngspice included.
 
 | Corner | all (s) |
 |---|---|
-| ss | 68 |
-| ff | 70 |
+| ss | 66 |
+| ff | 66 |
 
 ## 5. Misses
 
