@@ -12,6 +12,7 @@ WAKE     := $(BUILD)/spice/twr_wake.sp
 GDS      := $(BUILD)/gds/twr_core.gds
 
 .PHONY: all deps gds layout-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
+.PHONY: crossings crossings-blocks crossings-control crossings-doc powerup
 
 all: $(STIMULUS) $(WAKE) $(GDS)
 
@@ -87,6 +88,47 @@ r3-sweep: $(DEPS) all $(PROBES)
 m1-probe: $(DEPS) all
 	$(SIGNOFF) sim bench/probes.toml m1_probe --corner sf,fs -j 2 --out $(BUILD)/probes/m1_probe
 	$(PYTHON) -m towerwordram.probes report m1_probe $(BUILD)/probes/m1_probe doc/m1_probe.md
+
+# ---------------------------------------------------------------- crossed corners, outside CI
+CROSSINGS        := bench/block/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ff_cold_high sf_cold_low sf_hot_low sf_cold_high sf_hot_high \
+                    fs_cold_low fs_hot_low fs_cold_high fs_hot_high
+JOBS             ?= 2
+
+# One signoff run per corner, so that each table.md holds that corner's
+# verdicts: $(1) configuration, $(2) benches, $(3) corners, $(4) folder
+# before the corner, $(5) after it. A failed run stays in the table, so
+# its exit status does not stop the loop.
+define corner_runs
+	mkdir -p $(4)
+	for corner in $(3); do \
+	  out=$(4)/$$corner$(5); \
+	  /usr/bin/time -f "%U %S %e" -o $(4)/$$corner.time \
+	    $(SIGNOFF) sim $(1) $(2) --corner $$corner -j $(JOBS) --out $$out || true; \
+	  mv $(4)/$$corner.time $$out/time; \
+	  git describe --always --dirty --abbrev=7 > $$out/commit; \
+	done
+endef
+
+crossings: crossings-blocks crossings-control crossings-doc
+
+crossings-blocks: all
+	$(call corner_runs,$(CROSSINGS),read_path_tt wake_tt snm sense,$(CROSSING_CORNERS),$(BUILD)/crossings,/blocks)
+
+# the control blocks run last, on whatever the branch holds by then
+crossings-control: all
+	$(call corner_runs,$(CROSSINGS),control_tt,$(CROSSING_CORNERS),$(BUILD)/crossings,/control)
+
+crossings-doc:
+	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS) $(BUILD)/crossings doc/crossings.md
+
+# ---------------------------------------------------------------- power-up, outside CI
+POWERUP         := bench/block/powerup.toml
+POWERUP_CORNERS := ss ff
+
+powerup: all
+	$(call corner_runs,$(POWERUP),powerup,$(POWERUP_CORNERS),$(BUILD)/powerup,)
+	$(PYTHON) -m towerwordram.run_tables powerup $(POWERUP) $(BUILD)/powerup doc/powerup.md --corners $(POWERUP_CORNERS)
 
 clean:
 	rm -rf $(BUILD)
