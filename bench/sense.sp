@@ -266,6 +266,7 @@ echo "tail_node_mv = $&common_mv"
 * offset sweep
 dc vdiff -0.15 0.15 0.001
 wrdata sense_offset.txt v(sl) v(slb) v(xsa.oa) v(xsa.ob) v(xsa.o2) v(xsa.o2b)
+rusage time totiter traniter accept rejected
 .endc
 
 .end
