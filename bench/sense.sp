@@ -6,6 +6,12 @@ towerwordram sense bench, one bit's read path under mismatch
 * Gear and KLU as in the macro benches
 .option klu method=gear
 
+* The core's leaf blocks are no cells of the macro's configuration, which
+* simulates the drawn core, so the column takes their schematics.
+.include ../spice/twr_bitcell.sp
+.include ../spice/twr_precharge.sp
+.include ../spice/twr_section_gate.sp
+
 *----------------------------------------------------------------------
 * Supplies
 *----------------------------------------------------------------------
