@@ -146,14 +146,14 @@ XCELL12 bl0 blb0 0   varr 0 twr_bitcell
 XCELL13 bl0 blb0 0   varr 0 twr_bitcell
 XCELL14 bl0 blb0 0   varr 0 twr_bitcell
 XCELL15 bl0 blb0 swl varr 0 twr_bitcell
-CBL0    bl0  0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
-CBLB0   blb0 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
+CBL0    bl0  0 11.8f ; wiring of the drawn core, most of any extracted bit line
+CBLB0   blb0 0 11.8f ; wiring of the drawn core, most of any extracted bit line
 XPRE0   bl0 blb0 pre_b vperi twr_precharge
 
 * section 1 stays precharged behind its multiplexer, which stays off
 XPRE1   bl1 blb1 low vperi twr_precharge
-CBL1    bl1  0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
-CBLB1   blb1 0 7.16f ; estimate: 36 um Metal2 at 0.20 fF/um, as in the core
+CBL1    bl1  0 11.8f ; wiring of the drawn core, most of any extracted bit line
+CBLB1   blb1 0 11.8f ; wiring of the drawn core, most of any extracted bit line
 
 *----------------------------------------------------------------------
 * Read path
