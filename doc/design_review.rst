@@ -98,7 +98,7 @@ of the sign-off configuration.
      - A sense margin taken at latch close does not guard the access time.
      - Minor
      - The split is taken 0.4 ns after SWL crosses VDD/2, less the offset.
-     - The sense bench is not built (pending, sense_bench).
+     - sense at ss, 40 samples (row sense_margin).
    * - S1
      - WE rising with A lagging by output skew writes the new data into the
        old word, since a rising WE started no ATD pulse.
@@ -129,3 +129,156 @@ of the sign-off configuration.
      - A, D and WE drive only transistor gates in blocks on VDDP.
      - sleep bench: A and D held high where allowed, and the current entering
        every pin counted in sleep_ua.
+
+2. Review of the first macro
+============================
+
+The macro as first committed was read block by block, its access and sleep
+benches were repeated with inner nodes saved, and a seeded random controller
+drove it at every corner. The table gives each failing case, its severity,
+the fix that the circuit now carries and the run that covers it. Figures are
+from the extracted core unless the row says otherwise. The sign-off run is
+the one named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A read that restarts an active one at ss waited for WLEN, SEC_B, the
+       replica word line, PRE_B and WLOFF before its latches opened, and
+       reached Q 5.0 to 5.3 ns after its address edge. The pattern at ss had
+       360 of 384 wrong bits.
+     - Serious
+     - The address latches open once both SEC_B are high (WLOFF is their
+       AND), SEC_B is raised by EQ directly, and the decode overlaps the
+       bit-line precharge. EQ ends only after both PRE_B have been low
+       (PREOFF) and a decode time after the latches opened, and SEC_B falls
+       only after EQ.
+     - pattern at every corner, 0 wrong bits (rows function_typical,
+       function). access at ss: the worst read is a restarted read-back,
+       4.47 ns at -40 C and 4.55 ns at 105 C (4.33 and 4.43 ns on the
+       schematic core). The design target of 4.5 ns is missed by 0.05 ns at
+       105 C on the extracted core (pending, restart_access_margin).
+   * - L2
+     - t_access_ns left out the restarted reads that a 200 MHz controller
+       makes.
+     - Serious
+     - t_access_ns is the worst of every checked read of the access bench,
+       each timed from its own last address edge: normal, restarted,
+       read-back and glitch reads, at the 5 ns read cycle.
+     - access, row access_time; tests/test_figures.py takes the worst in
+       either order.
+   * - L3
+     - The wake figure passed on residual charge of the data latch, and Q
+       showed the latch's power-up state for about 2 ns after READY.
+     - Serious
+     - The data latch is cleared until READY and the sense amplifier's
+       output latch under HOLD. The sleep bench reads another word before
+       SLEEP and moves A to the held word while VDDP is off, in both rounds.
+     - sleep at every corner, rows wake_time, retention and the own row
+       wake_output. With both clears removed from a copy, the sleep bench at
+       tt gave wake_output = 16 while wake_time (12.9 ns) and retention (0)
+       still passed.
+   * - L4
+     - CI took 340 CPU-minutes and the pattern 28 to 38 a corner.
+     - Serious
+     - A write takes one 5 ns cycle, the pattern reads each word after a
+       later write, the access bench is shorter, reltol is 2e-3, the sleep
+       and read-power benches cap their step at 100 ps, and the control path
+       has 769 devices instead of 828.
+     - Not met: the pattern takes 13.2 to 17.8 CPU-minutes a corner, and
+       the macro benches about 170 CPU-minutes measured apart (pending,
+       pattern_cpu_time and ci_cpu_time). Each bench's cost is in the
+       README.
+   * - L5
+     - A 0.3 ns glitch on A3 at ss, 105 C left the latches closed on the
+       glitch's word.
+     - Serious
+     - Each bit's detector compares its pin with the delayed latch input,
+       and every pin edge also holds ATD for about the latch input delay, so
+       EQ ends only after the last edge's value has reached the latches.
+     - access at every corner: nine glitch reads (0.2 and 0.4 ns, high and
+       low, 0.8, 1.6 and 2.4 ns after the address moved), own row
+       glitch_readback, 0 wrong bits.
+   * - L6
+     - make test failed in a fresh clone with "No module named pytest".
+     - Minor
+     - make test and make pattern install numpy, pytest and klayout with
+       pip first.
+     - Both commands in a fresh clone with an empty HOME (README, section
+       6).
+   * - L7
+     - A wrong-way pulse of a mismatched sense amplifier was not excluded.
+     - Minor
+     - No change needed. The sense bench starts the amplifier and the data
+       latch at the opposite value and repeats each read.
+     - sense at ss, 40 samples: own rows sense_wrong_way and
+       sense_read_errors, 0 in every sample. A word line delayed by up to
+       1 ns more in the worst-offset sample still gave no wrong-way pulse
+       (a run outside the configuration).
+   * - L8
+     - CW4 and CW8 in the ATD were plain capacitors standing for replica
+       loads.
+     - Minor
+     - They are MOS gate copies of the loads that they stand for.
+     - control_tt block bench, pattern and access at every corner.
+
+3. Review of the restart change
+===============================
+
+The change of L1 and L5 alters the timing rules of the plan, so it was
+reviewed before it was completed, by reading and with cases worked step by
+step on the circuit and its saved runs at ss. The table gives what that
+review showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the compare alone, ATD fell when a glitched pin came back and
+       rose again only when the glitch reached the latch input, so EQ could
+       end in the gap with the restored level 0.01 to 0.13 ns ahead of the
+       latch closing, and SEC_B could fall before the decode settled.
+     - Serious
+     - Every pin edge discharges a node that a weak PMOS recharges in about
+       the latch input delay, and ATD holds while it is low.
+     - access glitch reads at every corner (row glitch_readback).
+   * - C2
+     - Restarting the decode timer on every ATD fall would have moved EQ's
+       end about 0.5 ns later and put the access at ss, 105 C near 4.7 ns.
+     - Serious
+     - That rule was not built. The edge hold of C1 covers the glitch case.
+     - access at ss, -40 and 105 C (row access_time).
+   * - C3
+     - Reads from idle are slower than before, since ATD now lasts the
+       latch input delay (3.95 to 4.35 ns at ss against 3.71 and 3.87 ns).
+     - Minor
+     - Accepted, since the restarted reads set the access time. The model
+       must take the EQ term as the later of t_EQ and the input delay plus
+       the compare.
+     - access at ss. The model is not built yet.
+   * - C4
+     - Wake figures of the control branch predated the latch clears of L3.
+     - Minor
+     - The branch was merged before its final runs.
+     - sleep at every corner.
+
+The review also worked these cases through and found them holding: a
+restart in the same section with inverse data at 25 to 100 % of ACT at ss
+(the bit lines are back at 1.06 V before SEC_B falls), a restart that also
+changes the section, a write followed on WE falling by a read of another
+row, two edges on different bits 0.3 ns apart, the wake-up read, the M1
+order of PRE_B and the word line, and the hold margin of LE on a restart
+(M2).
