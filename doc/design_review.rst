@@ -49,8 +49,9 @@ of the sign-off configuration.
      - Address latches of R1, and a D latch in each column that closes on WE
        falling, with D delayed into it past the WE closing path.
      - pattern bench: A and D change on every WE falling edge, D 100 ps
-       before, with, or 100 ps after it. The sweep from -0.3 to +0.5 ns is not
-       built (pending, r3_edge_sweep).
+       before, with, or 100 ps after it. make r3-sweep: A and D together
+       from -0.3 to +0.5 ns around WE falling at ff and ss, 0 wrong bits in
+       the written and the other words (doc/r3_sweep.md).
    * - R4
      - After wake-up with the address held, Q never shows a valid read.
      - Serious
@@ -82,8 +83,10 @@ of the sign-off configuration.
      - PRE_B is held high until the SWL of a replica section gate has
        fallen, and SEC_B falls only once PRE_B is high.
      - The control block bench at tt, ss, ff, sf and fs (run while
-       designing). The pattern-bench probe at sf and fs is not built
-       (pending, m1_precharge_probe).
+       designing). make m1-probe on the pattern: at fs no overlap, at sf one
+       50 ps time step in which precharge is on while a word line is at
+       115 mV, above the probe's bound of a tenth of the supply (108 mV).
+       That is a listed miss (pending, m1_precharge_probe).
    * - M2
      - On a restart Q can show a half-equalized value.
      - Minor

@@ -235,3 +235,12 @@ def test_wave_crossings_and_average():
         waves.at("x", 5e-9)
     with pytest.raises(WaveError):
         waves.column("y")
+
+
+def test_readback_table_shows_each_check_and_its_wrong_bits():
+    sequence = stimulus.pattern()
+    index = next(i for i, check in enumerate(sequence.checks) if check.label == "read")
+    lines = figures.readback_table(Waves(*fake_macro(sequence, flip=index)), sequence, VDD)
+    assert len(lines) == len(sequence.checks) + 1
+    check = sequence.checks[index]
+    assert lines[index + 1].split()[-3:] == [f"{check.word:#04x}", f"{check.word ^ 1:#04x}", "1"]

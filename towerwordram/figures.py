@@ -265,7 +265,7 @@ def readback_table(waves, sequence, vdd):
         time = check.time_ps * PS
         lines.append(
             f"{time * 1e9:9.2f} {check.label:<12} {check.address:7d} "
-            f"{check.word:#8.2x} {read_word(waves, time, vdd):#5.2x} "
+            f"{f'{check.word:#04x}':>8} {f'{read_word(waves, time, vdd):#04x}':>5} "
             f"{wrong_bits(waves, time, check.word, vdd):5d}"
         )
     return lines

@@ -15,8 +15,10 @@ IEEE Journal of Solid-State Circuits, 1984, section III).
 
 All circuits are hand-written SPICE subcircuits on the PDK's devices. The
 wake-up sequencer is SystemVerilog, synthesised to sg13g2_stdcell and
-simulated as the kit's transistor-level cells. Every figure below comes from
-the schematic: the core is not drawn yet.
+simulated as the kit's transistor-level cells. The core (the 16 x 16 array
+with its section gates and precharge) is drawn, and every macro bench
+simulates its extracted netlist. The periphery is simulated from its
+schematics with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -70,125 +72,200 @@ The macro has the following pins.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 A, D and WE may change on one edge of a synchronous controller. The address
-must be stable while WE is high. SLEEP must be high while VDD ramps up, may
+must be stable while WE is high. The read cycle time is 5 ns, so a
+controller on a 200 MHz clock may read on every edge, and a read may restart
+one that is still active. SLEEP must be high while VDD ramps up, may
 rise only after ACT has ended with WE low, and accesses start after READY.
 
 ## 3. Operation
 
 An edge on any address pin, either edge of WE, or the falling edge of HOLD
-starts an ATD pulse. The pulse raises EQ, which turns the section word line
-off, precharges the bit lines and opens the address latches once both
-sections' word lines are low. EQ ends a decode time after the latches
-opened. ACT then enables the section word line (the NOR of the main word
-line and the section enable) and the sense amplifiers. The data latch is
-transparent while ACT is high and EQ and ATD are low. A replica of the read
-path ends ACT at about twice the access time, after which the word line and
-the amplifiers are off and no DC path remains. A write holds the word line
-on through WED, WE delayed past EQ. The D latch of each column closes on
-the falling edge of WE, and D reaches it through a delay longer than that
+starts an ATD pulse. Each address bit's detector compares the pin with the
+delayed copy that reaches its address latch, and every pin edge also holds
+ATD for about that delay, so ATD lasts until the last address value has
+reached the latches. The pulse raises EQ, which raises both section enables
+SEC_B, turns the section word lines off and starts the bit-line precharge.
+The address latches open as soon as both SEC_B are high, so the decode runs
+while the bit lines are precharged. EQ ends when ATD has ended, a decode
+time has passed since the latches opened and both precharges are on. ACT
+then enables the section word line (the NOR of the main word line and the
+section enable) and the sense amplifiers. The data latch is transparent
+while ACT is high and EQ and ATD are low. A replica of the read path ends
+ACT at about twice the access time, after which the word line and the
+amplifiers are off and no DC path remains. A write holds the word line on
+through WED, WE delayed past EQ. The D latch of each column closes on the
+falling edge of WE, and D reaches it through a delay longer than that
 closing path.
 
 SLEEP turns the PMOS header off, discharges VDDP and clamps every word line
 low while the cells keep their data on VDD. When SLEEP falls, the sequencer
 counts gated CLK edges while HOLD keeps EQ on and the pulse generator in
-reset. READY rises at the third rising CLK edge, and the falling edge of
-HOLD starts a read of the address at the pins.
+reset. The data latches are cleared until READY and the sense amplifiers'
+output latches under HOLD, so Q stays 0 until the first read lands. READY
+rises at the third rising CLK edge, and the falling edge of HOLD starts a
+read of the address at the pins.
 
 ## 4. Results
 
-Every figure below comes from one sign-off run (`signoff run
-signoff/towerwordram.toml`, called by `.ci/run` in a fresh clone of the
-sources as committed with "Cycle reads at 5 ns, the controller clock") on
-the schematic, with
-estimated wire loads and the PDK's junction areas. No figure is from an
-extracted layout, since the core is not drawn yet. The table gives each row
-of the specification, its limit, the corners it is judged at and the
-figures of that run.
+The figures below come from one sign-off run of the macro (`signoff run
+signoff/towerwordram.toml -j 7` on the sources as committed with "Rows for
+the glitch read-back and the sense bench's wrong-way and read errors"), run
+outside CI, with the sense rows from `signoff sim signoff/towerwordram.toml
+sense --corner ss` on the sources as committed with "Sense bench bit lines
+carry the drawn core's extracted wiring", and the core from `signoff run
+signoff/core.toml` on the sources as committed with "Core bench: the sense
+amplifier load takes its HOLD input". The macro benches simulate the
+extracted core (capacitance only) with the schematics of the periphery, so
+signoff labels their rows "met on the schematic". The sense bench is one
+bit's read path from schematics, with the drawn core's extracted bit-line
+wiring (11.8 fF) as a load. The table gives each row of the specification,
+its limit, the corners it is judged at and the figures of those runs.
 
 | Row | Limit | Corners | Figure (bench, corner) | Status |
 |---|---|---|---|---|
-| function_typical | 0 wrong bits | tt | 0 (pattern, tt) | met |
-| function | 0 wrong bits | every corner | 0 at tt, ff, sf, fs; 360 of 384 at ss (pattern) | pending |
-| access_time | at most 5 ns | ss, -40 and 105 C | 3.71 ns at -40 C, 3.87 ns at 105 C (access, ss) | met |
-| pulse_ratio | 1.5 to 2.5 | every corner | 2.09 to 2.26 (access, all corners) | met |
-| access_typical (stretch) | at most 3 ns | tt | 2.37 ns (access, tt) | met |
-| read_energy | at most 12 pJ | tt | 5.24 pJ (read_power, tt) | met |
-| idle_current | at most 5 uA | ff | 0.60 uA (read_power, ff) | met |
-| sleep_current | at most 1 uA | ff | 0.099 uA (sleep, ff), pin currents included | met |
-| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.35 uA (sleep, ff 105 C) | met |
-| wake_time | at most 25 ns | every corner | 10.6 to 11.5 ns, all corners and ff 105 C (sleep) | met |
+| function_typical | 0 wrong bits | tt | 0 of 37 reads (pattern, tt) | met |
+| function | 0 wrong bits | every corner | 0 at every corner (pattern) | met |
+| access_time | at most 5 ns | ss, -40 and 105 C | 4.47 ns at -40 C, 4.55 ns at 105 C (access, ss) | met |
+| pulse_ratio | 1.5 to 2.5 | every corner | 1.81 to 1.96 (access, every corner) | met |
+| access_typical (stretch) | at most 3 ns | tt | 2.81 ns (access, tt) | met |
+| read_energy | at most 12 pJ | tt | 5.52 pJ (read_power, tt) | met |
+| idle_current | at most 5 uA | ff | 0.61 uA (read_power, ff) | met |
+| sleep_current | at most 1 uA | ff | 0.113 uA (sleep, ff), pin currents included | met |
+| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.31 uA (sleep, ff 105 C) | met |
+| wake_time | at most 25 ns | every corner | 12.2 to 15.3 ns, ss the longest (sleep) | met |
 | retention | 0 wrong bits | every corner | 0 at every corner (sleep) | met |
 | read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | met |
-| sense_margin | at least 0 mV | ss, 40 samples | not built | pending |
+| sense_margin | at least 0 mV | ss, 40 samples | 170.5 mV least, 247.1 mV most (sense, ss) | met |
 | model_agreement | at most 10 % | every corner | not built | pending |
 | logic_bench, logic_reset | 0 | tt | not built | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | tt | not built | pending |
 
-The project adds rows of its own for the restart cases of the access
-bench.
+Every access figure is the worst of every checked read of the access
+bench, each timed from its own last address edge: reads from idle,
+restarted reads at the 5 ns read cycle, their read-backs and the glitch
+reads. At ss the worst is a restarted read-back. Reads from idle take 3.95
+to 4.35 ns there. The restarted read at ss, 105 C misses its design target
+of 4.5 ns by 0.05 ns on the extracted core (4.43 ns on the schematic core),
+which is listed in `signoff/pending`.
 
-| Row | Limit | Figure (access bench) | Status |
+The project adds rows of its own, each judged at every corner of the bench
+that prints it unless the table says otherwise.
+
+| Row | Limit | Figure | Status |
 |---|---|---|---|
-| restart_readback | 0 wrong bits | 0 at tt, ff, sf, fs; 64 at ss, -40 and 105 C | pending |
-| restart_output | 0 extra output changes | 0 at every corner | met |
-| normal_reads | 0 wrong bits | 0 at every corner | met |
+| restart_readback | 0 wrong bits | 0 at every corner (access) | met |
+| restart_output | 0 extra output edges | 0 at every corner (access) | met |
+| normal_reads | 0 wrong bits | 0 at every corner (access) | met |
+| glitch_readback | 0 wrong bits | 0 at every corner, nine glitches of 0.2 and 0.4 ns (access) | met |
+| wake_output | 0 extra output edges | 0 at every corner (sleep) | met |
+| sense_wrong_way | 0 reads | 0 in 40 samples at ss (sense) | met |
+| sense_read_errors | 0 reads | 0 in 40 samples at ss (sense) | met |
+| far_cell_split (core.toml) | at least 100 mV | 305 mV at ss, 687 mV at tt, 1117 mV at ff (core) | met |
 
-The slow corner fails where reads are cycled every 5 ns. A read that
-restarts an active one there must first turn the word line off and see
-WLOFF before its address latches open, which adds about 1.3 ns, so it
-reaches Q about 5.0 ns after its address edge against 3.71 ns for a read
-from idle, and the check 0.25 ns before the next edge still sees the word
-before. Both rows stay in `signoff/pending` until the shut-off handshake is
-made shorter (design notes, section 11).
+The sense bench also prints the amplifier's offset, -47.5 to +38.1 mV over
+the 40 samples at ss, which is above the plan's budget of 30 mV. The split
+on the sense lines 0.4 ns after the word line crosses VDD/2 is 211 to
+256 mV, so the margin holds. At the balance point the first stage's input
+pair sits just inside the linear region at ss, -40 C (Vds - Vdsat of -132
+to -24 mV), with a stage gain of 3.1 to 11.
 
-The plots below come from the same run at tt. The first shows a read of
-word 31 after word 0, the second the wake-up with the address held at word 9.
-They are drawn by `make plots` after a sign-off run.
+The core is DRC clean in the PDK's KLayout decks (density and antenna rules
+not run), matches its schematic in LVS (1,744 devices, 56 ports), and
+measures 2,825.9 um2, which is 11.04 um2 a bit. The cell alone is 3.21 by
+2.60 um. Its extracted wiring is 11.1 to 11.8 fF a bit line, 8.7 to 9.2 fF
+a section word line and 3.6 to 3.7 fF a main word line. The layout below is
+drawn by `make layout-png`.
+
+![Drawn core](doc/core_layout.png)
+
+The plots below come from the schematic runs of the earlier sign-off run at
+tt and are not redrawn yet. The first shows a read of word 31 after word 0,
+the second the wake-up.
 
 ![Read access at tt](doc/access_tt.png)
 
 ![Wake-up at tt](doc/wake_tt.png)
 
-### 4.1 Simulation time
+### 4.1 Runs outside CI
 
-The table gives the time of each bench run in the same sign-off run, taken
-from its files' times with eight runs sharing eight cores, so it is close
-to the CPU time of one core. The pattern run is over the plan's 15 minutes
-at every corner (`pattern_cpu_time` in `signoff/pending`). About 3,300 PSP
-devices are evaluated at each of some 10,000 time points, and the benches
-need Gear integration with steps under 50 ps to run through without a
-"timestep too small" stop (design notes, section 8). The whole of `.ci/run`
-took 47.5 minutes on eight cores (340 minutes of CPU), against the aim of
-30.
+Four make targets run sweeps that CI does not hold. Each writes its table
+into doc/, failures too.
 
-| Bench | Simulated | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| pattern | 480 ns | 34 min | 28 min | 38 min | 32 min | 28 min |
-| access | 248 ns | 14 min | 12 min (also at -40 and 105 C: 12, 11) | 15 min | 13 min | 11 min |
-| read_power | 210 ns | 9 min | | 9 min | | |
-| sleep | 338 ns | 11 min | 11 min | 12 min (and 12 at 105 C) | 11 min | 11 min |
-| snm | DC, 40 samples | | under 1 s a sample at 105 C | | | |
+| Target | What it runs | Result |
+|---|---|---|
+| `make crossings` | each block's shortest bench at 11 crossed corners | every row met (doc/crossings.md) |
+| `make powerup` | header and sequencer while VDD ramps from 0 V under SLEEP, ss and ff | every row met (doc/powerup.md) |
+| `make r3-sweep` | A and D edges from -0.3 to +0.5 ns around WE falling, ff and ss | 0 wrong bits (doc/r3_sweep.md) |
+| `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | a miss at sf: one 50 ps step with a word line at 115 mV (bound 108 mV) as precharge turns on; none at fs (doc/m1_probe.md) |
+
+### 4.2 Simulation time
+
+The table gives each bench's cost at each corner in the sign-off run named
+above, as ngspice's rusage prints it (analysis time, accepted time points
+and Newton iterations), with eight or more runs sharing eight cores. The
+same runs timed apart with /usr/bin/time took 30 to 45 % less: the pattern
+13.2 to 17.8 CPU-minutes a corner and the access bench 7.4 to 10.5. The
+pattern is over 15 minutes at tt and ff, and the macro benches together are
+over the 200 CPU-minutes that CI may take, so both stand in
+`signoff/pending`. The sense row comes from its own run named above.
+`.ci/run` prints the same table for its own run.
+
+| Bench | Corner | Runs | Analysis time (min) | Accepted points | Iterations |
+|---|---|---|---|---|---|
+| access | ff | 1 | 16.6 | 5519 | 30599 |
+| access | fs | 1 | 12.9 | 4850 | 22394 |
+| access | sf | 1 | 14.1 | 4935 | 24129 |
+| access | ss | 1 | 13.1 | 4849 | 22547 |
+| access | ss_temp_-40 | 1 | 13.3 | 4849 | 22547 |
+| access | ss_temp_105 | 1 | 12.3 | 4822 | 21532 |
+| access | tt | 1 | 15.1 | 5082 | 25776 |
+| pattern | ff | 1 | 30.4 | 9235 | 53447 |
+| pattern | fs | 1 | 21.8 | 7966 | 38956 |
+| pattern | sf | 1 | 24.2 | 8116 | 42328 |
+| pattern | ss | 1 | 22.4 | 7944 | 39456 |
+| pattern | tt | 1 | 25.5 | 8379 | 44985 |
+| read_power | ff | 1 | 8.3 | 2622 | 13300 |
+| read_power | tt | 1 | 8.0 | 2509 | 12799 |
+| sense | ss | 40 | 2.7 | 26880 | 145720 |
+| sleep | ff | 1 | 8.2 | 2929 | 13753 |
+| sleep | ff_temp_105 | 1 | 7.2 | 2891 | 13222 |
+| sleep | fs | 1 | 4.7 | 2735 | 12541 |
+| sleep | sf | 1 | 5.1 | 2776 | 13038 |
+| sleep | ss | 1 | 5.0 | 2724 | 12423 |
+| sleep | tt | 1 | 6.0 | 2840 | 13291 |
+| snm | ss_temp_105 | 40 | 0.0 | DC | 84162 |
+| all | | 100 | 276.9 | | |
+
 
 ## 5. Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it: CI runs
 `signoff run` on each configuration in `signoff/`. Only a run whose last
-line is SIGNOFF PASS is signed off. The recorded run ended SIGNOFF FAIL,
-because the two rows that fail at ss (function and restart_readback) were
-not yet on the pending list. They are listed now, so every item that failed
-in that run stands in `signoff/pending`, and the run gives SIGNOFF OPEN
-until those rows are met and the parts listed there are built.
+line is SIGNOFF PASS is signed off. The core's configuration ends SIGNOFF
+PASS. The macro's ends SIGNOFF OPEN, since every item that it fails stands
+in `signoff/pending`: the model, the logic bench and the flow, which are not
+built, their two planted faults, spare-row redundancy, which the
+specification defers, and the figures of the simulation budget and the
+restart target given above, and the miss of the precharge probe at sf.
+
+Two planted faults are [[fault]] entries. In the core's configuration a bit
+line contact left out of two cells of column 3 is caught by LVS. In the
+macro's, the read multiplexer device of BLB in section 0 gated by the other
+section's select is caught by sense_margin (-37.6 mV in a two-sample trial
+at ss).
 
 ## 6. Use
 
-Two commands cover the usual work, from the repository's root.
+Two commands cover the usual work, from the repository's root. Both install
+the Python packages that they use (NumPy, pytest, klayout) with pip first.
 
 | Command | What it does |
 |---|---|
 | `make pattern` | Simulates the whole macro at the typical corner and prints the read-back of every checked read |
-| `make test` | Builds the generated views, runs the Icarus test of the sequencer and the pytest tests |
+| `make test` | Builds the generated views and the core's GDS, runs the Icarus test of the sequencer and the pytest tests |
 
-`make signoff` runs the whole sign-off, as CI does.
+`make signoff` runs the whole sign-off, as CI does. `make gds` draws the
+core into build/gds.
 
 ## 7. Repository
 
@@ -198,13 +275,15 @@ The folders hold one kind of source each.
 |---|---|
 | spice/ | One block a file, top level towerwordram.sp |
 | rtl/ | twr_wake.sv |
-| bench/ | Whole-macro and cell benches, block benches in bench/block/ |
+| layout/ | The core's klayout.db script and its picture |
+| bench/ | Whole-macro, cell, sense and core benches, block benches in bench/block/ |
 | tb/ | Icarus testbench of twr_wake |
-| towerwordram/ | Python: stimulus, waveform figures, SNM, netlist generators |
-| signoff/ | Configuration, locked limits, pending list |
-| tests/ | pytest tests, own inputs in cases/ |
-| doc/ | Design review table, design notes |
+| towerwordram/ | Python: stimulus, waveform figures, SNM, sense, probes, run tables, netlist generators |
+| signoff/ | Configurations, locked limits, pending list |
+| tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
+| doc/ | Design review table, design notes, run tables, plots |
 
 The tools are those of the machine: ngspice 45, Yosys with read_slang,
-Icarus Verilog 13, Python 3 with NumPy and pytest. CI installs make, NumPy
-and pytest itself.
+Icarus Verilog 13, KLayout, Magic and Netgen (through signoff), Python 3
+with NumPy, pytest and klayout. CI installs make, NumPy, pytest and klayout
+itself.
