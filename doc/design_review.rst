@@ -195,10 +195,10 @@ the one named in the README's results.
        later write, the access bench is shorter, reltol is 2e-3, the sleep
        and read-power benches cap their step at 100 ps, and the control path
        has 769 devices instead of 828.
-     - Not met: the pattern takes 13.2 to 17.8 CPU-minutes a corner, and
-       the macro benches about 170 CPU-minutes measured apart (pending,
-       pattern_cpu_time and ci_cpu_time). Each bench's cost is in the
-       README.
+     - Not met: in the recorded CI run (28.9 minutes on eight cores) ngspice
+       took about 205 minutes, and the pattern 15.2 to 21.0 a corner
+       (pending, pattern_cpu_time and ci_cpu_time). Each bench's cost is
+       in the README.
    * - L5
      - A 0.3 ns glitch on A3 at ss, 105 C left the latches closed on the
        glitch's word.
@@ -214,8 +214,10 @@ the one named in the README's results.
      - Minor
      - make test and make pattern install numpy, pytest and klayout with
        pip first.
-     - Both commands in a fresh clone with an empty HOME (README, section
-       6).
+     - Both commands in a fresh clone with an empty HOME: make test passed
+       (96 tests). make pattern simulated the pattern at tt (0 wrong bits)
+       and then stopped in its read-back table on a bad format, which was
+       fixed and the table written again from the same waves.
    * - L7
      - A wrong-way pulse of a mismatched sense amplifier was not excluded.
      - Minor

@@ -107,19 +107,16 @@ read of the address at the pins.
 
 ## 4. Results
 
-The figures below come from one sign-off run of the macro (`signoff run
-signoff/towerwordram.toml -j 7` on the sources as committed with "Rows for
-the glitch read-back and the sense bench's wrong-way and read errors"), run
-outside CI, with the sense rows from `signoff sim signoff/towerwordram.toml
-sense --corner ss` on the sources as committed with "Sense bench bit lines
-carry the drawn core's extracted wiring", and the core from `signoff run
-signoff/core.toml` on the sources as committed with "Core bench: the sense
-amplifier load takes its HOLD input". The macro benches simulate the
-extracted core (capacitance only) with the schematics of the periphery, so
-signoff labels their rows "met on the schematic". The sense bench is one
-bit's read path from schematics, with the drawn core's extracted bit-line
-wiring (11.8 fF) as a load. The table gives each row of the specification,
-its limit, the corners it is judged at and the figures of those runs.
+Every figure below comes from one run of `.ci/run` in a fresh clone of the
+sources as committed with "Precharge probe results, a listed miss at sf;
+fix the read-back table of make pattern", with an empty HOME and CI=true.
+It took 28.9 minutes on eight cores and ended SIGNOFF PASS for the core and
+SIGNOFF OPEN for the macro. The macro benches simulate the extracted core
+(capacitance only) with the schematics of the periphery, so signoff labels
+their rows "met on the schematic". The sense bench is one bit's read path
+from schematics, with the drawn core's extracted bit-line wiring (11.8 fF)
+as a load. The table gives each row of the specification, its limit, the
+corners it is judged at and the figures of that run.
 
 | Row | Limit | Corners | Figure (bench, corner) | Status |
 |---|---|---|---|---|
@@ -200,42 +197,42 @@ into doc/, failures too.
 
 ### 4.2 Simulation time
 
-The table gives each bench's cost at each corner in the sign-off run named
-above, as ngspice's rusage prints it (analysis time, accepted time points
-and Newton iterations), with eight or more runs sharing eight cores. The
-same runs timed apart with /usr/bin/time took 30 to 45 % less: the pattern
-13.2 to 17.8 CPU-minutes a corner and the access bench 7.4 to 10.5. The
-pattern is over 15 minutes at tt and ff, and the macro benches together are
-over the 200 CPU-minutes that CI may take, so both stand in
-`signoff/pending`. The sense row comes from its own run named above.
-`.ci/run` prints the same table for its own run.
+The table gives each bench's cost at each corner in the same run, as
+ngspice's rusage prints it (analysis time, accepted time points and Newton
+iterations), with eight runs sharing eight cores. The macro's benches took
+201.1 minutes, the core's bench 1.3 and the planted fault's rerun of the
+sense bench about 3 more, so the run is just over the 200 CPU-minutes that
+CI may take. The pattern is over 15 minutes at tt, sf, fs and ff (15.2 at
+ss). The same runs timed apart with /usr/bin/time took 13.2 to 17.8
+minutes for the pattern. Both figures stand in `signoff/pending`. The
+access bench runs twice at ss, -40 C, because the corner ss of pulse_ratio
+and the -40 C of access_time are separate points.
 
 | Bench | Corner | Runs | Analysis time (min) | Accepted points | Iterations |
 |---|---|---|---|---|---|
-| access | ff | 1 | 16.6 | 5519 | 30599 |
-| access | fs | 1 | 12.9 | 4850 | 22394 |
-| access | sf | 1 | 14.1 | 4935 | 24129 |
-| access | ss | 1 | 13.1 | 4849 | 22547 |
-| access | ss_temp_-40 | 1 | 13.3 | 4849 | 22547 |
-| access | ss_temp_105 | 1 | 12.3 | 4822 | 21532 |
-| access | tt | 1 | 15.1 | 5082 | 25776 |
-| pattern | ff | 1 | 30.4 | 9235 | 53447 |
-| pattern | fs | 1 | 21.8 | 7966 | 38956 |
-| pattern | sf | 1 | 24.2 | 8116 | 42328 |
-| pattern | ss | 1 | 22.4 | 7944 | 39456 |
-| pattern | tt | 1 | 25.5 | 8379 | 44985 |
-| read_power | ff | 1 | 8.3 | 2622 | 13300 |
-| read_power | tt | 1 | 8.0 | 2509 | 12799 |
-| sense | ss | 40 | 2.7 | 26880 | 145720 |
-| sleep | ff | 1 | 8.2 | 2929 | 13753 |
-| sleep | ff_temp_105 | 1 | 7.2 | 2891 | 13222 |
-| sleep | fs | 1 | 4.7 | 2735 | 12541 |
-| sleep | sf | 1 | 5.1 | 2776 | 13038 |
+| access | ff | 1 | 12.3 | 5519 | 30599 |
+| access | fs | 1 | 9.2 | 4850 | 22394 |
+| access | sf | 1 | 10.0 | 4935 | 24129 |
+| access | ss | 1 | 9.0 | 4849 | 22547 |
+| access | ss_temp_-40 | 1 | 9.0 | 4849 | 22547 |
+| access | ss_temp_105 | 1 | 8.7 | 4822 | 21532 |
+| access | tt | 1 | 10.2 | 5082 | 25776 |
+| pattern | ff | 1 | 21.0 | 9235 | 53447 |
+| pattern | fs | 1 | 15.4 | 7966 | 38956 |
+| pattern | sf | 1 | 16.7 | 8116 | 42328 |
+| pattern | ss | 1 | 15.2 | 7944 | 39456 |
+| pattern | tt | 1 | 17.7 | 8379 | 44985 |
+| read_power | ff | 1 | 5.5 | 2622 | 13300 |
+| read_power | tt | 1 | 5.4 | 2509 | 12799 |
+| sense | ss | 40 | 3.2 | 26880 | 145720 |
+| sleep | ff | 1 | 5.7 | 2929 | 13753 |
+| sleep | ff_temp_105 | 1 | 5.4 | 2891 | 13222 |
+| sleep | fs | 1 | 5.3 | 2735 | 12541 |
+| sleep | sf | 1 | 5.9 | 2776 | 13038 |
 | sleep | ss | 1 | 5.0 | 2724 | 12423 |
-| sleep | tt | 1 | 6.0 | 2840 | 13291 |
+| sleep | tt | 1 | 5.5 | 2840 | 13291 |
 | snm | ss_temp_105 | 40 | 0.0 | DC | 84162 |
-| all | | 100 | 276.9 | | |
-
+| all | | 100 | 201.1 | | |
 
 ## 5. Sign-off
 
