@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from towerwordram import stimulus
-from towerwordram.waves import WaveError, Waves
+from towerwordram.waves import WaveError, Waves, run_folder
 
 Q_PINS = [f"q{bit}" for bit in range(8)]
 HIGH_SHARE = 0.7               # a 1 must be above this share of VDD
@@ -288,10 +288,9 @@ def main(argv=None):
         return 2
     name = argv[0]
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"figures: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        folder, vdd = run_folder()
+    except WaveError as error:
+        print(f"figures: {error}", file=sys.stderr)
         return 2
     try:
         waves = Waves.load(folder / "waves.txt")

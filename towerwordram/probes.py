@@ -9,7 +9,6 @@ python3 -m towerwordram.probes m1_probe      post script, figures
 python3 -m towerwordram.probes report NAME FOLDER OUT   document of a run
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from towerwordram import stimulus
 from towerwordram.figures import read_word, wrong_bits
-from towerwordram.waves import WaveError, Waves
+from towerwordram.waves import WaveError, Waves, run_folder
 
 PS = 1e-12
 
@@ -213,10 +212,9 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"probes: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        folder, vdd = run_folder()
+    except WaveError as error:
+        print(f"probes: {error}", file=sys.stderr)
         return 2
     figures, build = FIGURES[argv[0]]
     try:

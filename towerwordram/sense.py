@@ -9,14 +9,13 @@ the differential input at which the two second-stage outputs of the
 amplifier are equal, from the bench's DC sweep of the same sample.
 """
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from towerwordram.waves import WaveError, Waves
+from towerwordram.waves import WaveError, Waves, run_folder
 
 SENSE_DELAY = 0.4e-9
 READ_FILES = {1: "sense_read_1.txt", 0: "sense_read_0.txt"}
@@ -152,10 +151,9 @@ def measure(folder, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"sense: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        folder, vdd = run_folder()
+    except WaveError as error:
+        print(f"sense: {error}", file=sys.stderr)
         return 2
     try:
         values = measure(folder, vdd)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 """Reads the table that `wrdata` writes with wr_singlescale and wr_vecnames."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,14 @@ import numpy as np
 
 class WaveError(Exception):
     """A waveform file or a measurement on it can't give an answer."""
+
+
+def run_folder():
+    """Folder and supply of the bench run that a post script reads."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise WaveError(f"SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})") from None
 
 
 def normalise(name):
