@@ -203,7 +203,10 @@ iterations), with eight runs sharing eight cores. The macro's benches took
 201.1 minutes, the core's bench 1.3 and the planted fault's rerun of the
 sense bench about 3 more, so the run is just over the 200 CPU-minutes that
 CI may take. The pattern is over 15 minutes at tt, sf, fs and ff (15.2 at
-ss). The same runs timed apart with /usr/bin/time took 13.2 to 17.8
+ss). A later run of `.ci/run` on the sources as committed with "One
+reader of the bench run's folder and supply for the post scripts" gave the
+same figures in 26.6 minutes, with 188.3 minutes for the macro's benches
+and the pattern at 14.6 to 19.7 a corner, so the budget has no margin. The same runs timed apart with /usr/bin/time took 13.2 to 17.8
 minutes for the pattern. Both figures stand in `signoff/pending`. The
 access bench runs twice at ss, -40 C, because the corner ss of pulse_ratio
 and the -40 C of access_time are separate points.
