@@ -12,6 +12,8 @@
 set wr_singlescale
 set wr_vecnames
 save q0 q1 q2 q3 q4 q5 q6 q7 ready
+* steps stay at the 50 ps cap, so a looser truncation test only saves rejected steps
+option trtol=20
 tran 50p 351n
 wrdata waves.txt q0 q1 q2 q3 q4 q5 q6 q7 ready
 rusage all

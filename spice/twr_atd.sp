@@ -15,8 +15,8 @@
 * A0
 XMPI0  A0_B  A0    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI0  A0_B  A0    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX0  A0_X  A0_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
-XMNX0  A0_X  A0_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPX0  A0_X  A0_B  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; two compare gates and the edge pulse, on the access path
+XMNX0  A0_X  A0_B  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPN0  A0_DN A_D0  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
 XMNN0  A0_DN A_D0  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPC0A PC0   A0_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
@@ -33,8 +33,8 @@ XMNP0  A0_P  A0_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 * A1
 XMPI1  A1_B  A1    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI1  A1_B  A1    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX1  A1_X  A1_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
-XMNX1  A1_X  A1_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPX1  A1_X  A1_B  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; two compare gates and the edge pulse, on the access path
+XMNX1  A1_X  A1_B  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPN1  A1_DN A_D1  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
 XMNN1  A1_DN A_D1  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPC1A PC1   A1_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
@@ -51,8 +51,8 @@ XMNP1  A1_P  A1_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 * A2
 XMPI2  A2_B  A2    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI2  A2_B  A2    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX2  A2_X  A2_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
-XMNX2  A2_X  A2_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPX2  A2_X  A2_B  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; two compare gates and the edge pulse, on the access path
+XMNX2  A2_X  A2_B  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPN2  A2_DN A_D2  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
 XMNN2  A2_DN A_D2  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPC2A PC2   A2_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
@@ -69,8 +69,8 @@ XMNP2  A2_P  A2_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 * A3
 XMPI3  A3_B  A3    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI3  A3_B  A3    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX3  A3_X  A3_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
-XMNX3  A3_X  A3_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPX3  A3_X  A3_B  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; two compare gates and the edge pulse, on the access path
+XMNX3  A3_X  A3_B  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPN3  A3_DN A_D3  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
 XMNN3  A3_DN A_D3  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPC3A PC3   A3_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
@@ -87,8 +87,8 @@ XMNP3  A3_P  A3_S  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 * A4
 XMPI4  A4_B  A4    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; small pin load
 XMNI4  A4_B  A4    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; small pin load
-XMPX4  A4_X  A4_B  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
-XMNX4  A4_X  A4_B  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPX4  A4_X  A4_B  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; two compare gates and the edge pulse, on the access path
+XMNX4  A4_X  A4_B  VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPN4  A4_DN A_D4  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; two compare gates
 XMNN4  A4_DN A_D4  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPC4A PC4   A4_X  VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; AOI22, low while pin and latch input differ
@@ -239,22 +239,22 @@ XMNPH  HOLD_P  HOLD_FB VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 * once the last latch input has arrived.
 XMPO0A OR0A  A0_P   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
 XMPO0B OR0_N A1_P   OR0A VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
-XMNO0A OR0_N A0_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
-XMNO0B OR0_N A1_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMNO0A OR0_N A0_P   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; starts the pulse
+XMNO0B OR0_N A1_P   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 XMPO1A OR1A  A2_P   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
 XMPO1B OR1_N A3_P   OR1A VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two
-XMNO1A OR1_N A2_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
-XMNO1B OR1_N A3_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
+XMNO1A OR1_N A2_P   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; starts the pulse
+XMNO1B OR1_N A3_P   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 XMPO2A OR2A  A4_P   VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
 XMPO2B OR2B  WE_P   OR2A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
 XMPO2C OR2_N HOLD_P OR2B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
-XMNO2A OR2_N A4_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; starts the pulse
-XMNO2B OR2_N WE_P   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMNO2C OR2_N HOLD_P VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPO3A ATD   OR0_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; pulse generator set and LE gates plus wire
-XMPO3B ATD   OR1_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMPO3C ATD   OR2_N  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMPO3D ATD   EDGE_S VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
+XMNO2A OR2_N A4_P   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; starts the pulse
+XMNO2B OR2_N WE_P   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNO2C OR2_N HOLD_P VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPO3A ATD   OR0_N  VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; pulse generator set and LE gates plus wire
+XMPO3B ATD   OR1_N  VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above
+XMPO3C ATD   OR2_N  VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above
+XMPO3D ATD   EDGE_S VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above
 XMNO3A ATD   OR0_N  NO3A VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four
 XMNO3B NO3A  OR1_N  NO3B VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four
 XMNO3C NO3B  OR2_N  NO3C VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; stack of four
@@ -280,11 +280,11 @@ XMNW2B NW2  VDDP VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPW3A PW3A VSS  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; copy of the NOR3, tied off
 XMPW3B PW3B VSS  PW3A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above, tied off
 XMPW3C W3   W2   PW3B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW3  W3   W2   VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
-XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the ATD NAND4
-XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
-XMPW4C W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
-XMPW4D W4   VDDP VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above, tied off
+XMNW3  W3   W2   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; copy of the ATD NAND4
+XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above, tied off
+XMPW4C W4   VDDP VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above, tied off
+XMPW4D W4   VDDP VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above, tied off
 XMNW4A W4   VDDP NW4A VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, tied on
 XMNW4B NW4A VDDP NW4B VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, tied on
 XMNW4C NW4B W3   NW4C VSS  sg13_lv_nmos w=2.50u l=0.13u ng=1 ; as above, same place in the stack

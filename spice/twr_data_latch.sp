@@ -14,8 +14,8 @@ XPI0  IN_P  IN    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; overrides the ke
 XPI1  LB    LE_B  IN_P VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; overrides the keeper
 
 * output inverter
-XNO   OUT   LB    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; drives the output driver and the keeper
-XPO   OUT   LB    VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; drives the output driver and the keeper
+XNO   OUT   LB    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; drives the output driver and the keeper
+XPO   OUT   LB    VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; drives the output driver and the keeper
 
 * clear while READY is low
 * The latch powers up in any state when VDDP returns, and a few tens of

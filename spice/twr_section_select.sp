@@ -34,7 +34,8 @@ XMPG0B SWLR0 SEC_B0 PG0  VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; same size as t
 XMNG0A SWLR0 SEC_B0 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; pull-down that ends the SWL
 XMNG0B SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off MWL_B input, junction only
 XMNG0C SWLR0 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off clamp, junction only
-CSWLR0 SWLR0 VSS 11f ; estimate: 16 access gates and 22 um of SWL
+XMNGL0 VSS SWLR0 VSS VSS sg13_lv_nmos w=3.20u l=0.15u ng=16 ; 16 access gates of a section word line
+CSWLR0 SWLR0 VSS 9f ; estimate: a copy of the section word line wire, 8.7 to 9.2 fF extracted
 XMPH0 SWLR_B0 SWLR0 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; large PRE_B NAND2 input
 XMNH0 SWLR_B0 SWLR0 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
@@ -82,7 +83,8 @@ XMPG1B SWLR1 SEC_B1 PG1  VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; same size as t
 XMNG1A SWLR1 SEC_B1 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; pull-down that ends the SWL
 XMNG1B SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off MWL_B input, junction only
 XMNG1C SWLR1 VSS    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; off clamp, junction only
-CSWLR1 SWLR1 VSS 11f ; estimate: 16 access gates and 22 um of SWL
+XMNGL1 VSS SWLR1 VSS VSS sg13_lv_nmos w=3.20u l=0.15u ng=16 ; 16 access gates of a section word line
+CSWLR1 SWLR1 VSS 9f ; estimate: a copy of the section word line wire, 8.7 to 9.2 fF extracted
 XMPH1 SWLR_B1 SWLR1 VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; large PRE_B NAND2 input
 XMNH1 SWLR_B1 SWLR1 VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 
@@ -130,12 +132,12 @@ XMNL2 NL1     SEC_B1  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; stack of two
 XMPL3 WLOFF   WLOFF_B VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; latch enable and decode timer plus wire
 XMNL3 WLOFF   WLOFF_B VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 
-XMPC1 PC1     PRE_B1  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
-XMPC2 PREON   PRE_B0  PC1  VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; stack of two
+XMPC1 PC1     PRE_B1  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two, on the restart path
+XMPC2 PREON   PRE_B0  PC1  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; stack of two, on the restart path
 XMNC1 PREON   PRE_B0  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; drives one inverter
 XMNC2 PREON   PRE_B1  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
-XMPC3 PREOFF  PREON   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; one NOR3 input of the decode timer
-XMNC3 PREOFF  PREON   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPC3 PREOFF  PREON   VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; one wide NOR3 input of the decode timer
+XMNC3 PREOFF  PREON   VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 
 *----------------------------------------------------------------------
 * Output wires

@@ -43,9 +43,9 @@ XMPO5  OPEN_L3 OPEN_L2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; as above
 XMNO5  OPEN_L3 OPEN_L2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; as above
 XMPO6  OPEN_L4 OPEN_L3 VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; as above
 XMNO6  OPEN_L4 OPEN_L3 VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u ng=1 ; as above
-XMPO9A PO9A    OPEN_B  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
-XMPO9B PO9B    PREOFF  PO9A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
-XMPO9C OPEN_D  OPEN_L4 PO9B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; stack of three
+XMPO9A PO9A    OPEN_B  VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; stack of three, wide for a fast release
+XMPO9B PO9B    PREOFF  PO9A VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; stack of three, wide for a fast release
+XMPO9C OPEN_D  OPEN_L4 PO9B VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; stack of three, wide for a fast release
 XMNO9A OPEN_D  OPEN_B  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; fast fall with OPEN
 XMNO9B OPEN_D  OPEN_L4 VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; drives one release input
 XMNO9C OPEN_D  PREOFF  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
@@ -58,9 +58,9 @@ XMNO9C OPEN_D  PREOFF  VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1 ; as above
 * delays of the release. The keeper is weak, and set and release never
 * overlap because ATD and HOLD each turn one device of the stack off.
 XMPL1 EQ_I SET_B     VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=2 ; set, overpowers the keeper and the stack
-XMNL1 EQ_I HOLD_DONE NL1  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; release stack of three
-XMNL2 NL1  ATD_B     NL2  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; as above
-XMNL3 NL2  OPEN_D    VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u ng=2 ; as above, last to switch
+XMNL1 EQ_I HOLD_DONE NL1  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=3 ; release stack of three, wide for a fast restart
+XMNL2 NL1  ATD_B     NL2  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=3 ; as above
+XMNL3 NL2  OPEN_D    VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=3 ; as above, last to switch
 XMPK1 KEEP EQ_I      VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; keeper, feedback only
 XMNK1 KEEP EQ_I      VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as above
 XMPK2 EQ_I KEEP      VDDP VDDP sg13_lv_pmos w=0.15u l=0.30u ng=1 ; weak feedback

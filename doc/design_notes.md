@@ -256,3 +256,63 @@ stopped with "timestep too small" in the kit buffer that drives EQ, at its
 first edge. With the step held under 50 ps, as in the macro benches, it runs
 at every crossed corner. The crossed-corner configuration leaves the
 integration method to each deck, as the block configuration does.
+
+## 22. Pattern over its simulation budget on the extracted core
+
+With the extracted core and the four inverse words, the pattern took 14.6
+to 21.0 CPU-minutes a corner in CI (ff the longest), against the plan's 15.
+Three attempts are recorded.
+
+- Entry 18: reltol of 2e-3, writes in one 5 ns cycle, a shorter access
+  bench and 59 fewer control devices.
+- A truncation tolerance of 20 (trtol, default 7) in the pattern and access
+  decks. The steps stay at the 50 ps cap, and the looser test drops the
+  rejected steps (at ff 4 against 1,667). On the same sources the pattern
+  took 42,725 Newton iterations at ff against 53,225, 39,234 at tt against
+  44,985 and 37,934 at ss against 39,456. The access bench at ss moved by
+  under 10 ps (4.468 and 4.557 ns against 4.468 and 4.551 ns at -40 and
+  105 C). The read-power bench keeps the default, because its idle current
+  moved from 0.301 to 0.258 uA (0.325 uA with reltol 1e-3 and trtol 1), and
+  the sleep bench too, because it stopped with "timestep too small" at ff
+  with trtol 20 and its 100 ps cap.
+- Step caps of 75 and 100 ps with trtol 20, on the first 120 ns of the
+  pattern at ff. Both stopped with "timestep too small" (at 92 and 32 ns)
+  and had taken 14 and 19 iterations a point, against 5.3 at 50 ps.
+
+The pattern's time points sit at the 50 ps cap (about 7,800 for 349 ns),
+each takes about five Newton iterations, and device evaluation is about
+88 % of the time for about 3,500 PSP devices, half of them in the core. The
+simulated time is set by the row itself: 36 writes and 37 reads at the 5 ns
+cycle after the wake-up. What is left is the periphery's device count,
+which would need new sense-amplifier, column and control circuits. The
+figure stays in the pending list with its best value.
+
+## 23. Precharge on with a section word line at 115 mV at sf
+
+make m1-probe found one 50 ps step at sf in which PRE_B was below half the
+supply while a section word line was still at 115 mV, above the probe's
+bound of a tenth of the supply. The replica section word line carried an
+11 fF estimate, while the drawn word line has 8.7 to 9.2 fF of wiring plus
+16 access gates. The replica now carries the gates as one MOS gate load of
+16 access devices and the extracted wire as its estimate, so PRE_B falls
+later at every corner. A replica with the old load and a lower threshold
+in the SWLR_B inverter still overlapped (115.8 mV).
+
+## 24. Restarted read at ss, 105 C over its design target
+
+On the extracted core a restarted read-back at ss, 1.08 V, 105 C reached Q
+4.55 ns after its address edge, against the design target of 4.5 ns. With
+inner nodes saved, the pin to ATD took 0.63 ns, SEC_B to PRE_B 0.56 ns,
+PRE_B to the end of EQ 0.62 ns (PREOFF, OPEN_D and the release stack) and
+EQ to Q 2.30 ns. The PRE_B wait could not be shortened, because entry 23
+needs it longer. The access bench at ss gave, step by step:
+
+| Change | -40 C (ns) | 105 C (ns) |
+|---|---|---|
+| none (truncation tolerance of entry 22) | 4.468 | 4.557 |
+| OPEN_D stack, PREON stack and PREOFF inverter at twice their widths, data latch output inverter and output driver at 1.5 times, replica of entry 23 | 4.444 | 4.537 |
+| compare's second inverter at twice its width, ATD pull-ups at 3 um, EQ release stack at 4.5 um | 4.406 | 4.499 |
+| OR-stage pull-downs at 1 um | 4.337 | 4.428 |
+
+The WED copy path follows the OR stage and the ATD pull-ups, so that WED
+keeps its margin behind EQ.
