@@ -83,10 +83,12 @@ of the sign-off configuration.
      - PRE_B is held high until the SWL of a replica section gate has
        fallen, and SEC_B falls only once PRE_B is high.
      - The control block bench at tt, ss, ff, sf and fs (run while
-       designing). make m1-probe on the pattern: at fs no overlap, at sf one
-       50 ps time step in which precharge is on while a word line is at
-       115 mV, above the probe's bound of a tenth of the supply (108 mV).
-       That is a listed miss (pending, m1_precharge_probe).
+       designing). make m1-probe on the pattern first found one 50 ps step
+       at sf with precharge on while a word line was at 115 mV, above the
+       probe's bound of a tenth of the supply (108 mV). The replica word
+       line now carries the 16 access gates of a real one (design notes,
+       section 23), and the probe gives no overlap, with at most 98 mV at
+       sf and 53 mV at fs while precharge is on (doc/m1_probe.md).
    * - M2
      - On a restart Q can show a half-equalized value.
      - Minor
@@ -231,8 +233,12 @@ the one named in the README's results.
      - CW4 and CW8 in the ATD were plain capacitors standing for replica
        loads.
      - Minor
-     - They are MOS gate copies of the loads that they stand for.
-     - control_tt block bench, pattern and access at every corner.
+     - They are MOS gate copies of the loads that they stand for. The
+       replica section word line in the section select had its 16 access
+       gates inside an 11 fF plain capacitor as well. They are now one MOS
+       gate load of 16 access devices, beside the wire estimate.
+     - control_tt block bench (before the replica change), pattern and
+       access at every corner, make m1-probe at sf and fs.
 
 3. Review of the restart change
 ===============================
