@@ -193,7 +193,7 @@ into doc/, failures too.
 | `make crossings` | each block's shortest bench at 11 crossed corners | every row met (doc/crossings.md) |
 | `make powerup` | header and sequencer while VDD ramps from 0 V under SLEEP, ss and ff | every row met (doc/powerup.md) |
 | `make r3-sweep` | A and D edges from -0.3 to +0.5 ns around WE falling, ff and ss | 0 wrong bits (doc/r3_sweep.md) |
-| `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | a miss at sf: one 50 ps step with a word line at 115 mV (bound 108 mV) as precharge turns on; none at fs (doc/m1_probe.md) |
+| `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | no overlap; at most 98 mV on a word line at sf and 53 mV at fs while precharge is on (doc/m1_probe.md) |
 
 ### 4.2 Simulation time
 

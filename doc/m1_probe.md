@@ -2,9 +2,9 @@
 
 # Precharge probe
 
-The pattern bench runs with both PRE_B nets and all 32 section word lines saved. The table gives the longest time that a section's precharge is on (PRE_B below half the supply) while one of its word lines is above a tenth of the supply, and the highest word line seen while its precharge is on. The run was made on the sources at d55b910-dirty, on the schematic or layout that signoff/towerwordram.toml names, and the table is written from its waveforms.
+The pattern bench runs with both PRE_B nets and all 32 section word lines saved. The table gives the longest time that a section's precharge is on (PRE_B below half the supply) while one of its word lines is above a tenth of the supply, and the highest word line seen while its precharge is on. The run was made on the sources at d935ea0, on the schematic or layout that signoff/towerwordram.toml names, and the table is written from its waveforms.
 
 | Corner | Longest overlap (ps) | Highest SWL with precharge on (mV) |
 |---|---|---|
-| fs | 0 | 73 |
-| sf | 50 | 115 |
+| fs | 0 | 53 |
+| sf | 0 | 98 |
