@@ -108,10 +108,9 @@ read of the address at the pins.
 ## 4. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of the
-sources as committed with "Precharge probe results, a listed miss at sf;
-fix the read-back table of make pattern", with an empty HOME and CI=true.
-It took 28.9 minutes on eight cores and ended SIGNOFF PASS for the core and
-SIGNOFF OPEN for the macro. The macro benches simulate the extracted core
+sources as committed with "Precharge probe rerun: no overlap at sf or fs",
+with an empty HOME and CI=true. It took 36.5 minutes on eight cores and
+ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro. The macro benches simulate the extracted core
 (capacitance only) with the schematics of the periphery, so signoff labels
 their rows "met on the schematic". The sense bench is one bit's read path
 from schematics, with the drawn core's extracted bit-line wiring (11.8 fF)
@@ -122,14 +121,14 @@ corners it is judged at and the figures of that run.
 |---|---|---|---|---|
 | function_typical | 0 wrong bits | tt | 0 of 37 reads (pattern, tt) | met |
 | function | 0 wrong bits | every corner | 0 at every corner (pattern) | met |
-| access_time | at most 5 ns | ss, -40 and 105 C | 4.47 ns at -40 C, 4.55 ns at 105 C (access, ss) | met |
-| pulse_ratio | 1.5 to 2.5 | every corner | 1.81 to 1.96 (access, every corner) | met |
-| access_typical (stretch) | at most 3 ns | tt | 2.81 ns (access, tt) | met |
-| read_energy | at most 12 pJ | tt | 5.52 pJ (read_power, tt) | met |
-| idle_current | at most 5 uA | ff | 0.61 uA (read_power, ff) | met |
-| sleep_current | at most 1 uA | ff | 0.113 uA (sleep, ff), pin currents included | met |
-| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.31 uA (sleep, ff 105 C) | met |
-| wake_time | at most 25 ns | every corner | 12.2 to 15.3 ns, ss the longest (sleep) | met |
+| access_time | at most 5 ns | ss, -40 and 105 C | 4.34 ns at -40 C, 4.43 ns at 105 C (access, ss) | met |
+| pulse_ratio | 1.5 to 2.5 | every corner | 1.87 to 2.04 (access, every corner) | met |
+| access_typical (stretch) | at most 3 ns | tt | 2.74 ns (access, tt) | met |
+| read_energy | at most 12 pJ | tt | 5.67 pJ (read_power, tt) | met |
+| idle_current | at most 5 uA | ff | 0.62 uA (read_power, ff) | met |
+| sleep_current | at most 1 uA | ff | 0.118 uA (sleep, ff), pin currents included | met |
+| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.36 uA (sleep, ff 105 C) | met |
+| wake_time | at most 25 ns | every corner | 12.2 to 15.4 ns, ss the longest (sleep) | met |
 | retention | 0 wrong bits | every corner | 0 at every corner (sleep) | met |
 | read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | met |
 | sense_margin | at least 0 mV | ss, 40 samples | 170.5 mV least, 247.1 mV most (sense, ss) | met |
@@ -140,10 +139,10 @@ corners it is judged at and the figures of that run.
 Every access figure is the worst of every checked read of the access
 bench, each timed from its own last address edge: reads from idle,
 restarted reads at the 5 ns read cycle, their read-backs and the glitch
-reads. At ss the worst is a restarted read-back. Reads from idle take 3.95
-to 4.35 ns there. The restarted read at ss, 105 C misses its design target
-of 4.5 ns by 0.05 ns on the extracted core (4.43 ns on the schematic core),
-which is listed in `signoff/pending`.
+reads. At ss the worst is a restarted read-back, which meets the design
+target of 4.5 ns at both temperatures. The pattern and access decks use a
+truncation tolerance (trtol) of 20 with their 50 ps step cap, which moved
+the access figures at ss by under 10 ps (design notes, section 22).
 
 The project adds rows of its own, each judged at every corner of the bench
 that prints it unless the table says otherwise.
