@@ -2,7 +2,7 @@
 
 # Write-edge sweep
 
-A word is written and, as WE falls, A moves to a word of the same section and row parity whose content is the inverse, while D moves to the inverse data. A and D move together, from 300 ps before to 500 ps after WE falls. The word A moves to is read at once (next), and both words are read back at the end (written, other). The pins must hold from WE falling, so a written word is judged at offsets of 0 ps and more, and the other word at every offset. The run was made on the sources at d55b910, on the schematic or layout that signoff/towerwordram.toml names, and the table is written from its waveforms.
+A word is written and, as WE falls, A moves to a word of the same section and row parity whose content is the inverse, while D moves to the inverse data. A and D move together, from 300 ps before to 500 ps after WE falls. The word A moves to is read at once (next), and both words are read back at the end (written, other). The pins must hold from WE falling, so a written word is judged at offsets of 0 ps and more, and the other word at every offset. The run was made on the sources at 40ffa69, on the schematic or layout that signoff/towerwordram.toml names, and the table is written from its waveforms.
 
 | Corner | Check, offset (ps) | Address | Expected | Read | Wrong bits |
 |---|---|---|---|---|---|
