@@ -167,9 +167,9 @@ the one named in the README's results.
        only after EQ.
      - pattern at every corner, 0 wrong bits (rows function_typical,
        function). access at ss: the worst read is a restarted read-back,
-       4.47 ns at -40 C and 4.55 ns at 105 C (4.33 and 4.43 ns on the
-       schematic core). The design target of 4.5 ns is missed by 0.05 ns at
-       105 C on the extracted core (pending, restart_access_margin).
+       4.34 ns at -40 C and 4.43 ns at 105 C on the extracted core, within
+       the design target of 4.5 ns. It was 4.47 and 4.55 ns before the
+       restart path was resized (design notes, section 24).
    * - L2
      - t_access_ns left out the restarted reads that a 200 MHz controller
        makes.
@@ -195,11 +195,16 @@ the one named in the README's results.
      - Serious
      - A write takes one 5 ns cycle, the pattern reads each word after a
        later write, the access bench is shorter, reltol is 2e-3, the sleep
-       and read-power benches cap their step at 100 ps, and the control path
-       has 769 devices instead of 828.
-     - Not met: in the recorded CI run (28.9 minutes on eight cores) ngspice
-       took about 205 minutes, and the pattern 15.2 to 21.0 a corner
-       (pending, pattern_cpu_time and ci_cpu_time). Each bench's cost is
+       and read-power benches cap their step at 100 ps, the control path
+       has 769 devices instead of 828, and the pattern and access decks
+       use a truncation tolerance of 20.
+     - Not met: in the recorded CI run (36.5 minutes on eight cores) the
+       macro's benches took 248.9 ngspice-minutes, and the pattern 18.4 to
+       22.4 a corner, with 7 to 10 % fewer iterations than the run before
+       after the truncation tolerance of the pattern and access decks was
+       raised, but about 40 % more time an iteration on the machine that
+       day (pending, pattern_cpu_time and ci_cpu_time, with three recorded
+       attempts in design notes, sections 18 and 22). Each bench's cost is
        in the README.
    * - L5
      - A 0.3 ns glitch on A3 at ss, 105 C left the latches closed on the

@@ -194,47 +194,53 @@ into doc/, failures too.
 | `make r3-sweep` | A and D edges from -0.3 to +0.5 ns around WE falling, ff and ss | 0 wrong bits (doc/r3_sweep.md) |
 | `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | no overlap; at most 98 mV on a word line at sf and 53 mV at fs while precharge is on (doc/m1_probe.md) |
 
+The crossings, the power-up runs and the R3 sweep name the commit that each
+ran on. The power-up runs cover the header and the sequencer, which have not
+changed since. The resizing of the restart path and the replica word line
+(design notes, sections 23 and 24) came after the crossings and the R3 sweep
+listed here.
+
 ### 4.2 Simulation time
 
 The table gives each bench's cost at each corner in the same run, as
 ngspice's rusage prints it (analysis time, accepted time points and Newton
 iterations), with eight runs sharing eight cores. The macro's benches took
-201.1 minutes, the core's bench 1.3 and the planted fault's rerun of the
-sense bench about 3 more, so the run is just over the 200 CPU-minutes that
-CI may take. The pattern is over 15 minutes at tt, sf, fs and ff (15.2 at
-ss). A later run of `.ci/run` on the sources as committed with "One
-reader of the bench run's folder and supply for the post scripts" gave the
-same figures in 26.6 minutes, with 188.3 minutes for the macro's benches
-and the pattern at 14.6 to 19.7 a corner, so the budget has no margin. The same runs timed apart with /usr/bin/time took 13.2 to 17.8
-minutes for the pattern. Both figures stand in `signoff/pending`. The
-access bench runs twice at ss, -40 C, because the corner ss of pulse_ratio
-and the -40 C of access_time are separate points.
+248.9 minutes, against 200 minutes for the whole of `.ci/run`, and the
+pattern 18.4 to 22.4 minutes a corner, against 15. Both stand in
+`signoff/pending`. Against the run before (on "One reader of the bench
+run's folder and supply for the post scripts", 188.3 minutes), the pattern
+took 10 % fewer iterations and the access bench 7 % fewer, but each
+iteration took about 40 % longer on this machine on that day. A 120 ns test
+deck of the pattern ran 8 % slower alone than it had with six others beside
+it earlier the same day. The access bench runs twice at ss, -40 C, because
+the corner ss of pulse_ratio and the -40 C of access_time are separate
+points.
 
 | Bench | Corner | Runs | Analysis time (min) | Accepted points | Iterations |
 |---|---|---|---|---|---|
-| access | ff | 1 | 12.3 | 5519 | 30599 |
-| access | fs | 1 | 9.2 | 4850 | 22394 |
-| access | sf | 1 | 10.0 | 4935 | 24129 |
-| access | ss | 1 | 9.0 | 4849 | 22547 |
-| access | ss_temp_-40 | 1 | 9.0 | 4849 | 22547 |
-| access | ss_temp_105 | 1 | 8.7 | 4822 | 21532 |
-| access | tt | 1 | 10.2 | 5082 | 25776 |
-| pattern | ff | 1 | 21.0 | 9235 | 53447 |
-| pattern | fs | 1 | 15.4 | 7966 | 38956 |
-| pattern | sf | 1 | 16.7 | 8116 | 42328 |
-| pattern | ss | 1 | 15.2 | 7944 | 39456 |
-| pattern | tt | 1 | 17.7 | 8379 | 44985 |
-| read_power | ff | 1 | 5.5 | 2622 | 13300 |
-| read_power | tt | 1 | 5.4 | 2509 | 12799 |
-| sense | ss | 40 | 3.2 | 26880 | 145720 |
-| sleep | ff | 1 | 5.7 | 2929 | 13753 |
-| sleep | ff_temp_105 | 1 | 5.4 | 2891 | 13222 |
-| sleep | fs | 1 | 5.3 | 2735 | 12541 |
-| sleep | sf | 1 | 5.9 | 2776 | 13038 |
-| sleep | ss | 1 | 5.0 | 2724 | 12423 |
-| sleep | tt | 1 | 5.5 | 2840 | 13291 |
-| snm | ss_temp_105 | 40 | 0.0 | DC | 84162 |
-| all | | 100 | 201.1 | | |
+| access | ff | 1 | 14.0 | 4812 | 25196 |
+| access | fs | 1 | 12.6 | 4770 | 21618 |
+| access | sf | 1 | 12.5 | 4772 | 22553 |
+| access | ss | 1 | 11.9 | 4776 | 21896 |
+| access | ss_temp_-40 | 1 | 10.9 | 4776 | 21896 |
+| access | ss_temp_105 | 1 | 10.8 | 4771 | 21125 |
+| access | tt | 1 | 11.5 | 4783 | 22772 |
+| pattern | ff | 1 | 22.4 | 7859 | 43094 |
+| pattern | fs | 1 | 18.4 | 7795 | 37115 |
+| pattern | sf | 1 | 19.7 | 7795 | 39137 |
+| pattern | ss | 1 | 18.9 | 7795 | 37911 |
+| pattern | tt | 1 | 20.1 | 7828 | 39754 |
+| read_power | ff | 1 | 8.0 | 2639 | 13447 |
+| read_power | tt | 1 | 7.9 | 2519 | 12917 |
+| sense | ss | 40 | 4.3 | 26880 | 146335 |
+| sleep | ff | 1 | 8.2 | 2937 | 13592 |
+| sleep | ff_temp_105 | 1 | 7.8 | 2906 | 13308 |
+| sleep | fs | 1 | 6.9 | 2742 | 12442 |
+| sleep | sf | 1 | 7.5 | 2792 | 13094 |
+| sleep | ss | 1 | 6.9 | 2739 | 12623 |
+| sleep | tt | 1 | 7.6 | 2856 | 13420 |
+| snm | ss_temp_105 | 40 | 0.1 | DC | 84162 |
+| all | | 100 | 248.9 | | |
 
 ## 5. Sign-off
 

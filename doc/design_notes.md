@@ -284,8 +284,11 @@ each takes about five Newton iterations, and device evaluation is about
 88 % of the time for about 3,500 PSP devices, half of them in the core. The
 simulated time is set by the row itself: 36 writes and 37 reads at the 5 ns
 cycle after the wake-up. What is left is the periphery's device count,
-which would need new sense-amplifier, column and control circuits. The
-figure stays in the pending list with its best value.
+which would need new sense-amplifier, column and control circuits. In the
+CI run on the sources with this tolerance, the pattern took 37,115 to 43,094
+iterations a corner (39,456 to 53,447 before), but 18.4 to 22.4 minutes,
+because an iteration took about 40 % longer on the machine that day. The
+figure stays in the pending list with that value.
 
 ## 23. Precharge on with a section word line at 115 mV at sf
 
@@ -296,7 +299,9 @@ bound of a tenth of the supply. The replica section word line carried an
 16 access gates. The replica now carries the gates as one MOS gate load of
 16 access devices and the extracted wire as its estimate, so PRE_B falls
 later at every corner. A replica with the old load and a lower threshold
-in the SWLR_B inverter still overlapped (115.8 mV).
+in the SWLR_B inverter still overlapped (115.8 mV). make m1-probe now finds no
+overlap, with at most 98 mV on a word line at sf and 53 mV at fs while
+precharge is on.
 
 ## 24. Restarted read at ss, 105 C over its design target
 
