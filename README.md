@@ -195,10 +195,11 @@ into doc/, failures too.
 | `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | no overlap; at most 98 mV on a word line at sf and 53 mV at fs while precharge is on (doc/m1_probe.md) |
 
 The crossings, the power-up runs and the R3 sweep name the commit that each
-ran on. The power-up runs cover the header and the sequencer, which have not
-changed since. The resizing of the restart path and the replica word line
-(design notes, sections 23 and 24) came after the crossings and the R3 sweep
-listed here.
+ran on. The crossings, the R3 sweep and the precharge probe ran on the
+circuits of the recorded CI run. Where a crossing names a commit marked
+dirty, the files changed beside it were the README, signoff/pending and
+doc/r3_sweep.md, not circuits or benches. The power-up runs are older and
+cover the header and the sequencer, which have not changed since.
 
 ### 4.2 Simulation time
 
