@@ -12,7 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 save a0 a1 a2 a3 a4 q0 q1 q2 q3 q4 q5 q6 q7 ready xdut.act
-* steps stay at the 50 ps cap, so a looser truncation test only saves rejected steps
+* the 50 ps cap holds the timing, so the truncation test may be looser
 option trtol=20
 tran 50p 221n
 wrdata waves.txt a0 a1 a2 a3 a4 q0 q1 q2 q3 q4 q5 q6 q7 ready xdut.act

@@ -12,7 +12,7 @@
 set wr_singlescale
 set wr_vecnames
 save q0 q1 q2 q3 q4 q5 q6 q7 ready
-* steps stay at the 50 ps cap, so a looser truncation test only saves rejected steps
+* the 50 ps cap holds the timing, so the truncation test may be looser
 option trtol=20
 tran 50p 351n
 wrdata waves.txt q0 q1 q2 q3 q4 q5 q6 q7 ready
