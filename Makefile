@@ -65,10 +65,21 @@ pattern: $(DEPS) all
 layout-png: $(GDS)
 	klayout -zz -r layout/core_png.py -rd gds=$(GDS) -rd png=doc/core_layout.png
 
-# datasheet plots, after a sign-off run
-RUNS := $(BUILD)/signoff/towerwordram/spec
-plots:
-	$(PYTHON) -m towerwordram.plots $(RUNS)/access/tt $(RUNS)/sleep/tt doc
+# Datasheet plots, after a sign-off run. The nominal butterfly curve is
+# simulated here, and the layout picture is stored with a palette to keep
+# it small.
+RUNS        := $(BUILD)/signoff/towerwordram/spec
+PLOT_DEPS   := $(BUILD)/plot-packages.stamp
+SNM_NOMINAL := $(BUILD)/snm_nominal
+
+$(PLOT_DEPS):
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	mkdir -p $(BUILD) && touch $@
+
+plots: $(DEPS) $(PLOT_DEPS) layout-png
+	$(SIGNOFF) sim signoff/towerwordram.toml snm --corner tt --samples 0 --at temp=27 --out $(SNM_NOMINAL)
+	$(PYTHON) -m towerwordram.plots $(RUNS) doc --run "$(RUN)" \
+	  --snm-nominal $(SNM_NOMINAL)/spec/snm/tt_temp_27.0 --layout doc/core_layout.png
 
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
@@ -132,3 +143,21 @@ powerup: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- datasheet
+# The tables of doc/datasheet.md come from the sign-off run in build/signoff
+# (make signoff) and from the noise runs below. RUN names that run in the
+# datasheet and the plots: make datasheet plots RUN="the CI run of abc1234".
+.PHONY: datasheet sense-noise
+
+RUN   ?= make signoff on $(shell git describe --always --dirty --abbrev=7)
+NOISE := $(BUILD)/noise
+
+# .noise runs without KLU, which bench/block/noise.toml leaves out
+sense-noise:
+	$(SIGNOFF) sim bench/block/noise.toml sense_noise --corner tt,ss,ff,sf,fs -j $(JOBS) --out $(NOISE)
+	git describe --always --dirty --abbrev=7 > $(NOISE)/commit
+
+datasheet: sense-noise
+	$(PYTHON) -m towerwordram.datasheet --macro $(BUILD)/signoff/towerwordram/spec \
+	  --core $(BUILD)/signoff/core/spec --noise $(NOISE) --run "$(RUN)" doc/datasheet.md

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_datasheet.py  Datasheet tables from small sign-off run trees
 # ----------------------------------------------------------------------
+import json
+
 import pytest
 
 from towerwordram import datasheet
@@ -76,7 +78,12 @@ def make_tree(root, model=False):
                   log=f"split               =  {split / 1000}\nsplit_mv = {split}\nTotal iterations = 9\n")
     (core / "values.csv").write_text("row,where,value,unit,netlist\nfar_cell_split,tt,650,mV,layout\n"
                                      "far_cell_split,ss,300,mV,layout\n")
-    (root / "core" / "report.json").write_text('{"figures": {"twr_core.area_um2": 2825.86}}')
+    (root / "core" / "report.json").write_text(json.dumps({
+        "figures": {"twr_core.area_um2": 2825.86},
+        "checks": {"drc": {"status": "pass", "items": [{"name": "twr_core", "text": "no violation"}],
+                           "notes": ["antenna rules are not run"]},
+                   "lvs": {"status": "pass", "items": [{"name": "twr_core", "text": "12 devices match"}],
+                           "notes": []}}}))
 
     noise = root / "noise"
     for corner, input_uv in (("tt", 350.0), ("ss", 150.0)):
@@ -147,6 +154,10 @@ def test_core_and_noise(tmp_path):
     assert row_of(noise, "tt, 1.20 V, 27 C")[1:] == ["127", "350", "22.2", "74.0"]
     assert row_of(noise, "ss, 1.08 V, -40 C")[2] == "150"
     assert "`make sense-noise` on abc1234" in noise
+    # noisiest corner tt, 0.35 mV, against the least sense margin, 150 mV
+    assert "0.35 mV rms at tt, is 429 times below" in noise
+    assert "DRC in the PDK's KLayout decks: pass (twr_core: no violation). Note: antenna rules" in core
+    assert "LVS: pass (twr_core: 12 devices match)." in core
 
 
 def test_model_rows_shown_when_present(tmp_path):
@@ -261,3 +272,13 @@ def test_main_leaves_the_document_on_failure(tmp_path):
     assert datasheet.main(["--macro", str(macro), "--core", str(core), "--noise", str(noise),
                            "--run", "the test run", str(sheet)]) == 1
     assert sheet.read_text() == document()
+
+
+def test_report_without_lvs_fails(tmp_path):
+    macro, core, noise = make_tree(tmp_path)
+    report = core.parent / "report.json"
+    data = json.loads(report.read_text())
+    del data["checks"]["lvs"]
+    report.write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match="not a sign-off report"):
+        datasheet.regions(macro, core, noise, "the test run")

@@ -10,6 +10,7 @@ marker lines of DATASHEET, and nothing else in it is touched.
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -440,7 +441,7 @@ def mismatch_lines(benches):
     return table(["Parameter", "Unit", "Corner", "Samples", "Least", "Most", "Source"], rows)
 
 
-def core_lines(core_runs, values, area):
+def core_lines(core_runs, values, report):
     by_condition = merge(core_runs)
     netlists = {value.netlist for value in values if value.row == "far_cell_split"}
     if not netlists:
@@ -452,10 +453,11 @@ def core_lines(core_runs, values, area):
         rows.append([f"{condition.process}, {condition.vdd:.2f} V, {fmt(condition.temp)} C",
                      fmt(max(run.figure("split_mv")), ".0f"), f"core, {source}"])
     lines = table(["Corner", "Far-cell bit-line split (mV)", "Source"], rows)
-    return lines + ["", f"The drawn core measures {area:,.1f} um2 in the same run."]
+    area, drc, lvs = report
+    return lines + ["", f"In the same run the drawn core measures {area:,.1f} um2. {drc} {lvs}"]
 
 
-def noise_lines(noise_runs, commit):
+def noise_lines(noise_runs, commit, sense_runs):
     by_condition = merge(noise_runs)
     rows = []
     for condition in sorted(by_condition, key=Condition.order):
@@ -467,10 +469,17 @@ def noise_lines(noise_runs, commit):
     frequencies = {run.figure("noise_density_mhz")[0] for run in noise_runs}
     if frequencies != {100}:
         raise DatasheetError(f"the noise density is given at {sorted(frequencies)} MHz, not 100 MHz")
+    noisiest = max(by_condition.values(), key=lambda run: run.figure("noise_input_uv")[0])
+    noise_mv = noisiest.figure("noise_input_uv")[0] / 1000
+    margin_mv, _ = spread(sense_runs, "margin_mv")
+    _, base = corner_columns({"noise": by_condition})
     head = ["Corner", "Gain at 1 MHz", "Input noise, 1 MHz to 100 GHz (uV rms)",
             "Density at 100 MHz (nV/rtHz)", "Density at 1 MHz (nV/rtHz)"]
-    return [f"The estimate comes from `make sense-noise` on {commit} (bench/block/sense_noise.sp, "
-            "schematic).", ""] + table(head, rows)
+    return ([f"The estimate comes from `make sense-noise` on {commit} (bench/block/sense_noise.sp, "
+             "schematic).", ""] + table(head, rows)
+            + ["", f"The largest estimate, {fmt(noise_mv, '.2f')} mV rms at "
+                   f"{condition_label(noisiest.condition, base)}, is {fmt(margin_mv / noise_mv, '.0f')} times "
+                   f"below the least sense margin of section 8.2 ({fmt(margin_mv, '.1f')} mV)."])
 
 
 def model_lines(values):
@@ -490,14 +499,25 @@ def source_lines(run):
 
 
 # ---------------------------------------------------------------- document
-def read_area(core_spec):
-    report = Path(core_spec).parent / "report.json"
-    if not report.is_file():
-        raise DatasheetError(f"{report}: no report")
-    found = re.search(r'"twr_core\.area_um2":\s*([0-9.eE+-]+)', report.read_text())
-    if not found:
-        raise DatasheetError(f"{report}: no twr_core.area_um2")
-    return number(found.group(1), report)
+def read_report(core_spec):
+    """Area and the DRC and LVS verdicts of the core's sign-off run, as sentences."""
+    path = Path(core_spec).parent / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no report")
+    try:
+        report = json.loads(path.read_text())
+        area = number(str(report["figures"]["twr_core.area_um2"]), path)
+        sentences = []
+        for check, words in (("drc", "DRC in the PDK's KLayout decks"), ("lvs", "LVS")):
+            entry = report["checks"][check]
+            items = "; ".join(f"{item['name']}: {item['text']}" for item in entry["items"])
+            if not items:
+                raise DatasheetError(f"{path}: {check} has no item")
+            notes = "".join(f" Note: {note}." for note in entry.get("notes", []))
+            sentences.append(f"{words}: {entry['status']} ({items}).{notes}")
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: not a sign-off report ({error})") from None
+    return area, sentences[0], sentences[1]
 
 
 def read_commit(folder):
@@ -528,8 +548,8 @@ def regions(macro, core, noise, run):
         "timing": timing_lines(benches),
         "electrical": electrical_lines(benches),
         "mismatch": mismatch_lines(samples),
-        "core": core_lines(core_runs, core_values, read_area(core)),
-        "noise": noise_lines(noise_runs, read_commit(noise)),
+        "core": core_lines(core_runs, core_values, read_report(core)),
+        "noise": noise_lines(noise_runs, read_commit(noise), samples["sense"]),
         "model": model_lines(values),
     }
     return {name: "\n".join([generated] + lines) for name, lines in parts.items()}
