@@ -9,11 +9,17 @@ from towerwordram import datasheet
 from towerwordram.datasheet import DatasheetError
 
 CORNERS = {
-    "tt": "* run at tt, 1.2 V, 27 C",
-    "ss": "* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs",
-    "ss_temp_105": "* run at ss, 1.08 V, 105 C, res wcs, cap wcs, hbt wcs",
-    "ff": "* run at ff, 1.32 V, 27 C, res bcs, cap bcs, hbt bcs",
+    "tt": ("* run at tt, 1.2 V, 27 C", "typ"),
+    "ss": ("* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs", "wcs"),
+    "ss_temp_105": ("* run at ss, 1.08 V, 105 C, res wcs, cap wcs, hbt wcs", "wcs"),
+    "ff": ("* run at ff, 1.32 V, 27 C, res bcs, cap bcs, hbt bcs", "bcs"),
 }
+
+
+def deck(corner):
+    title, models = CORNERS[corner]
+    libraries = [f".lib /kit/corner{kind.upper()}.lib {kind}_{models}" for kind in ("res", "cap", "hbt")]
+    return "\n".join([title] + libraries + [".include cells.spice"]) + "\n"
 
 # access time and wake time a corner, unequal so that a wrong pick shows
 ACCESS = {"tt": 2.5, "ss": 4.6, "ss_temp_105": 4.2, "ff": 1.7}
@@ -22,7 +28,7 @@ WAKE = {"tt": 13.0, "ss": 11.0, "ff": 16.0}
 
 def write_run(folder, corner, figures, extracted=True, log=None):
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(CORNERS[corner] + "\n.include cells.spice\n")
+    (folder / "run.sp").write_text(deck(corner))
     (folder / "cells.spice").write_text("* twr_core, extracted by Magic\n" if extracted else "* schematic\n")
     if log is None:
         lines = [f"{name} = {value}" for name, values in figures.items()
@@ -163,11 +169,25 @@ def test_core_and_noise(tmp_path):
 def test_model_rows_shown_when_present(tmp_path):
     text = build(tmp_path, model=True)
     assert row_of(region(text, "model"), "ss")[1:] == ["6.25", "model"]
-    assert "not built" not in text
+    assert "Not built" not in text
 
 
 def test_model_not_built_without_rows(tmp_path):
-    assert "not built" in build(tmp_path)
+    assert "Not built. The sign-off run has no model_agreement row." in region(build(tmp_path), "model")
+
+
+def test_corner_table_names_the_passive_models(tmp_path):
+    corners = region(build(tmp_path), "corners")
+    assert row_of(corners, "ss, 105 C")[1:5] == ["ss", "1.08", "105", "wcs/wcs/wcs"]
+    assert row_of(corners, "tt")[4] == "typ/typ/typ"
+
+
+def test_deck_without_corner_line_fails(tmp_path):
+    macro, core, noise = make_tree(tmp_path)
+    run = macro / "sleep" / "ff" / "run.sp"
+    run.write_text(run.read_text().replace("* run at ff", "* ff"))
+    with pytest.raises(DatasheetError, match="does not name the corner"):
+        datasheet.regions(macro, core, noise, "the test run")
 
 
 def test_schematic_core_is_labelled_schematic(tmp_path):
@@ -281,4 +301,13 @@ def test_report_without_lvs_fails(tmp_path):
     del data["checks"]["lvs"]
     report.write_text(json.dumps(data))
     with pytest.raises(DatasheetError, match="not a sign-off report"):
+        datasheet.regions(macro, core, noise, "the test run")
+
+
+def test_two_runs_of_one_corner_must_agree(tmp_path):
+    macro, core, noise = make_tree(tmp_path)
+    figures = access_figures("ss")
+    figures["t_access_ns"] = 4.0
+    write_run(macro / "access" / "ss_temp_-40", "ss", figures)
+    with pytest.raises(DatasheetError, match="same corner, other figures"):
         datasheet.regions(macro, core, noise, "the test run")

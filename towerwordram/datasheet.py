@@ -87,7 +87,7 @@ EXTRACTED_CORE = "twr_core, extracted"
 
 MARKER = re.compile(r"^<!-- (BEGIN|END) towerwordram\.datasheet (\w+) -->$")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-RUN_LINE = re.compile(r"^\* run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C(?:, res (\w+), cap (\w+), hbt (\w+))?\s*$")
+RUN_LINE = re.compile(r"^\* run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C\b")
 
 
 # ---------------------------------------------------------------- reading
@@ -166,16 +166,23 @@ def folder_name(where):
 
 
 def read_condition(folder):
+    """Process, supply and temperature from the deck's first line, passive models from its .lib lines."""
     deck = Path(folder) / "run.sp"
     if not deck.is_file():
         raise DatasheetError(f"{deck}: no deck")
-    lines = deck.read_text(errors="replace").splitlines()
+    text = deck.read_text(errors="replace")
+    lines = text.splitlines()
     found = RUN_LINE.match(lines[0]) if lines else None
     if not found:
         raise DatasheetError(f"{deck}: the first line does not name the corner")
-    process, vdd, temp, res, cap, hbt = found.groups()
-    models = f"{res}/{cap}/{hbt}" if res else "typical"
-    return Condition(process, number(vdd, deck), number(temp, deck), models)
+    process, vdd, temp = found.group(1), found.group(2), found.group(3)
+    models = []
+    for kind in ("res", "cap", "hbt"):
+        library = re.search(rf"^\.lib \S+ {kind}_(\w+)\s*$", text, re.MULTILINE)
+        if not library:
+            raise DatasheetError(f"{deck}: no .lib line for the {kind} corner")
+        models.append(library.group(1))
+    return Condition(process, number(vdd, deck), number(temp, deck), "/".join(models))
 
 
 def read_post(path, known):
@@ -485,8 +492,7 @@ def noise_lines(noise_runs, commit, sense_runs):
 def model_lines(values):
     rows = [value for value in values if value.row == "model_agreement"]
     if not rows:
-        return ["The real-number model is not built, so its agreement with the transistors is not built "
-                "either."]
+        return ["Not built. The sign-off run has no model_agreement row."]
     body = [[value.where, fmt(value.value), NETLIST_WORDS.get(value.netlist, value.netlist)] for value in rows]
     return (["Each figure is the model's access time against the transistors at that corner, which the "
              "specification holds to 10 %."] + [""]
