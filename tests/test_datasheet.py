@@ -161,7 +161,7 @@ def test_core_and_noise(tmp_path):
     assert row_of(noise, "ss, 1.08 V, -40 C")[2] == "150"
     assert "`make sense-noise` on abc1234" in noise
     # noisiest corner tt, 0.35 mV, against the least sense margin, 150 mV
-    assert "0.35 mV rms at tt, is 429 times below" in noise
+    assert "0.35 mV rms at tt, is 429 times smaller than" in noise
     assert "DRC in the PDK's KLayout decks: pass (twr_core: no violation). Note: antenna rules" in core
     assert "LVS: pass (twr_core: 12 devices match)." in core
 

@@ -392,30 +392,29 @@ def ns(picoseconds):
 def timing_lines(benches):
     access, access_corner = worst(benches, "access", "t_access_ns")
     wake, wake_corner = worst(benches, "sleep", "wake_ns")
+
+    def source(bench, words="every corner"):
+        netlists = " and ".join(sorted({run.netlist for run in benches[bench].values()}))
+        return f"{bench}, {words}, {netlists}"
+
+    sweep = "; make r3-sweep at ff and ss"
     rows = [
         ["t_AA", "A edge to Q valid (address access time)", "",
-         fmt(typical(benches, "access", "t_access_ns")), f"{fmt(access)} ({access_corner})",
-         "access, every corner"],
+         fmt(typical(benches, "access", "t_access_ns")), f"{fmt(access)} ({access_corner})", source("access")],
         ["t_RC", "A edge to next A edge (read cycle time)", ns(stimulus.READ_PERIOD_PS), "", "",
-         "pattern and access, every corner"],
-        ["t_WP", "WE high (write pulse)", ns(stimulus.CYCLE_WRITE_PS), "", "",
-         "pattern, every corner"],
-        ["t_WL", "WE low between two writes", ns(stimulus.CYCLE_TURNAROUND_PS), "", "",
-         "pattern, every corner"],
-        ["t_AW", "A valid to WE rising", ns(-stimulus.ADDRESS_SKEW_PS), "", "",
-         "pattern, every corner"],
+         source("pattern") + "; access"],
+        ["t_WP", "WE high (write pulse)", ns(stimulus.CYCLE_WRITE_PS), "", "", source("pattern")],
+        ["t_WL", "WE low between two writes", ns(stimulus.CYCLE_TURNAROUND_PS), "", "", source("pattern")],
+        ["t_AW", "A valid to WE rising", ns(-stimulus.ADDRESS_SKEW_PS), "", "", source("pattern")],
         ["t_AS", "A valid to WE falling (address set-up)",
-         ns(stimulus.CYCLE_WRITE_PS - stimulus.ADDRESS_SKEW_PS), "", "", "pattern, every corner"],
-        ["t_AH", "WE falling to A change (address hold)", "0", "", "",
-         "pattern, every corner; make r3-sweep, ff and ss"],
-        ["t_DS", "D valid to WE falling (data set-up)", ns(stimulus.CYCLE_WRITE_PS), "", "",
-         "pattern, every corner"],
+         ns(stimulus.CYCLE_WRITE_PS - stimulus.ADDRESS_SKEW_PS), "", "", source("pattern")],
+        ["t_AH", "WE falling to A change (address hold)", "0", "", "", source("pattern") + sweep],
+        ["t_DS", "D valid to WE falling (data set-up)", ns(stimulus.CYCLE_WRITE_PS), "", "", source("pattern")],
         ["t_DH", "WE falling to D change (data hold)", ns(-stimulus.DATA_SKEW_PS), "", "",
-         "pattern, every corner; make r3-sweep, ff and ss"],
-        ["t_SL", "Last A edge to SLEEP rising", ns(stimulus.SLOW_PERIOD_PS), "", "",
-         "sleep, every corner"],
+         source("pattern") + sweep],
+        ["t_SL", "Last A edge to SLEEP rising", ns(stimulus.SLOW_PERIOD_PS), "", "", source("sleep")],
         ["t_WAKE", "SLEEP falling to READY and first read valid", "",
-         fmt(typical(benches, "sleep", "wake_ns")), f"{fmt(wake)} ({wake_corner})", "sleep, every corner"],
+         fmt(typical(benches, "sleep", "wake_ns")), f"{fmt(wake)} ({wake_corner})", source("sleep")],
     ]
     return table(["Symbol", "Parameter", "Min (ns)", "Typ (ns)", "Max (ns)", "Source"], rows)
 
@@ -486,7 +485,7 @@ def noise_lines(noise_runs, commit, sense_runs):
              "schematic).", ""] + table(head, rows)
             + ["", f"The largest estimate, {fmt(noise_mv, '.2f')} mV rms at "
                    f"{condition_label(noisiest.condition, base)}, is {fmt(margin_mv / noise_mv, '.0f')} times "
-                   f"below the least sense margin of section 8.2 ({fmt(margin_mv, '.1f')} mV)."])
+                   f"smaller than the least sense margin of section 8.2 ({fmt(margin_mv, '.1f')} mV)."])
 
 
 def model_lines(values):
