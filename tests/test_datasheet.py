@@ -94,7 +94,7 @@ def make_tree(root, model=False):
     noise = root / "noise"
     for corner, input_uv in (("tt", 350.0), ("ss", 150.0)):
         write_run(noise / "spec" / "sense_noise" / corner, corner, {}, extracted=False, log=(
-            f"oa_mv = 700\no2_mv = 730\nnoise_gain = 127\nnoise_output_mv = 44\nnoise_input_uv = {input_uv}\n"
+            f"oa_mv = 700\no2_mv = 730\nout_mv = 0.01\nnoise_gain = 127\nnoise_output_mv = 44\nnoise_input_uv = {input_uv}\n"
             "noise_density_1mhz_nv = 74\nnoise_density_nv = 22.2\nnoise_density_mhz = 100\n"))
     (noise / "commit").write_text("abc1234\n")
     return macro, core, noise
@@ -310,4 +310,12 @@ def test_two_runs_of_one_corner_must_agree(tmp_path):
     figures["t_access_ns"] = 4.0
     write_run(macro / "access" / "ss_temp_-40", "ss", figures)
     with pytest.raises(DatasheetError, match="same corner, other figures"):
+        datasheet.regions(macro, core, noise, "the test run")
+
+
+def test_noise_with_the_output_latch_undecided_fails(tmp_path):
+    macro, core, noise = make_tree(tmp_path)
+    log = noise / "spec" / "sense_noise" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("out_mv = 0.01", "out_mv = 615.7"))
+    with pytest.raises(DatasheetError, match="output latch is not cleared"):
         datasheet.regions(macro, core, noise, "the test run")

@@ -75,7 +75,7 @@ POST_FIGURES = {
 # Benches without a post script echo their figures into run.log.
 LOG_FIGURES = {
     "core":        {"split_mv"},
-    "sense_noise": {"oa_mv", "o2_mv", "noise_gain", "noise_output_mv", "noise_input_uv",
+    "sense_noise": {"oa_mv", "o2_mv", "out_mv", "noise_gain", "noise_output_mv", "noise_input_uv",
                     "noise_density_1mhz_nv", "noise_density_nv", "noise_density_mhz"},
 }
 MACRO_BENCHES = ("pattern", "access", "read_power", "sleep")
@@ -463,8 +463,14 @@ def core_lines(core_runs, values, report):
     return lines + ["", f"In the same run the drawn core measures {area:,.1f} um2. {drc} {lvs}"]
 
 
+LATCH_CLEARED_MV = 100         # the output latch must rest cleared in the operating point
+
+
 def noise_lines(noise_runs, commit, sense_runs):
     by_condition = merge(noise_runs)
+    for run in noise_runs:
+        if run.figure("out_mv")[0] > LATCH_CLEARED_MV:
+            raise DatasheetError(f"{run.folder}: the output latch is not cleared in the operating point")
     rows = []
     for condition in sorted(by_condition, key=Condition.order):
         run = by_condition[condition]

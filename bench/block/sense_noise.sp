@@ -43,11 +43,11 @@ ESLB  slb  mid diff 0 -0.5
 *----------------------------------------------------------------------
 * Amplifier and its load
 *----------------------------------------------------------------------
-XSA sl slb sense_enable equalize low sa_out vperi 0 twr_sense_amp
+* HOLD is high, which clears the output latch and acts on nothing else.
+* With HOLD low the latch settles at its metastable point in the
+* operating point, with or without a .nodeset.
+XSA sl slb sense_enable equalize high sa_out vperi 0 twr_sense_amp
 XDL sa_out latch_enable high dl_out vperi 0 twr_data_latch
-
-* output latch resting at 0, as after a read of a 0
-.nodeset v(sa_out)=0 v(xsa.out_b)={vdd}
 
 *----------------------------------------------------------------------
 * Analyses
@@ -59,8 +59,10 @@ XDL sa_out latch_enable high dl_out vperi 0 twr_data_latch
 op
 let first_stage_mv  = 1000 * v(xsa.oa)
 let second_stage_mv = 1000 * v(xsa.o2)
+let latch_mv        = 1000 * v(sa_out)
 echo "oa_mv = $&first_stage_mv"
 echo "o2_mv = $&second_stage_mv"
+echo "out_mv = $&latch_mv"
 
 noise v(xsa.o2, xsa.o2b) vdiff dec 20 1meg 100g
 setplot noise1
