@@ -5,8 +5,8 @@ towerwordram sense amplifier noise bench
 
 * The amplifier is clocked, and ngspice has no periodic noise analysis,
 * so the figures are a small-signal estimate at the sensing bias: SAE
-* high, EQ and HOLD low, both sense lines at VDDP, as the sense bench
-* takes its operating point.
+* high, EQ low, both sense lines at VDDP, as the sense bench takes its
+* operating point.
 
 *----------------------------------------------------------------------
 * Supplies
@@ -21,13 +21,11 @@ VSAE  sense_src    0 {vdd}
 VEQ   equalize_src 0 0
 VLE   latch_src    0 {vdd}
 VHIGH high_src     0 {vdd}
-VLOW  low_src      0 0
 
 XBSAE sense_enable sense_src    vbench 0 sg13g2_buf_1
 XBEQ  equalize     equalize_src vbench 0 sg13g2_buf_1
 XBLE  latch_enable latch_src    vbench 0 sg13g2_buf_1
 XBHI  high         high_src     vbench 0 sg13g2_buf_1
-XBLO  low          low_src      vbench 0 sg13g2_buf_1
 
 *----------------------------------------------------------------------
 * Sense lines
