@@ -76,7 +76,7 @@ def access_corners_plot(spec, doc, run):
     axes.bar(positions, worst, width=0.6, color="#4a7ab5", label="worst read")
     axes.plot(positions, restart, "o", color="#c8553d", markersize=5, label="worst restarted read")
     for position, value in zip(positions, worst):
-        axes.text(position, value + 0.08, f"{value:.2f}", ha="center", fontsize=8)
+        axes.text(position, value / 2, f"{value:.2f}", ha="center", color="white", fontsize=9)
     axes.axhline(5.0, color="0.2", linestyle="--", linewidth=1)
     axes.text(-0.45, 5.05, "limit at ss, 5 ns", ha="left", va="bottom", fontsize=8)
     axes.axhline(3.0, color="0.5", linestyle=":", linewidth=1)
