@@ -570,7 +570,7 @@ def fill(text, parts):
     """Replace each marked region of the document; every part needs exactly one region."""
     lines = text.splitlines()
     output, inside, seen = [], None, []
-    for number_, line in enumerate(lines, start=1):
+    for line_number, line in enumerate(lines, start=1):
         found = MARKER.match(line.strip())
         if not found:
             if inside is None:
@@ -579,17 +579,17 @@ def fill(text, parts):
         kind, name = found.groups()
         if kind == "BEGIN":
             if inside is not None:
-                raise DatasheetError(f"line {number_}: region {name} opens inside {inside}")
+                raise DatasheetError(f"line {line_number}: region {name} opens inside {inside}")
             if name not in parts:
-                raise DatasheetError(f"line {number_}: unknown region {name}")
+                raise DatasheetError(f"line {line_number}: unknown region {name}")
             if name in seen:
-                raise DatasheetError(f"line {number_}: region {name} appears twice")
+                raise DatasheetError(f"line {line_number}: region {name} appears twice")
             output += [line, parts[name]]
             inside = name
             seen.append(name)
         else:
             if inside != name:
-                raise DatasheetError(f"line {number_}: region {name} closes without opening")
+                raise DatasheetError(f"line {line_number}: region {name} closes without opening")
             output.append(line)
             inside = None
     if inside is not None:
