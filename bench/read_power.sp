@@ -12,7 +12,9 @@
 set wr_singlescale
 set wr_vecnames
 save i(vddm) a0 a4 ready xdut.act
-tran 50p 210n 0 100p
+* start from the set cells, without an operating point, which costs about
+* 35 s with 512 set nodes
+tran 50p 210n 0 100p uic
 wrdata waves.txt i(vddm) a0 a4 ready xdut.act
 rusage time totiter traniter accept rejected
 .endc
