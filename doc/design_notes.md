@@ -321,3 +321,30 @@ needs it longer. The access bench at ss gave, step by step:
 
 The WED copy path follows the OR stage and the ATD pull-ups, so that WED
 keeps its margin behind EQ.
+
+## 25. Operating point of the macro decks
+
+Each macro deck spent about 35 s of its run in the operating point, before
+the first time step, although it took only about 220 Newton iterations. A
+profile of a 25 ns pattern run at ff put a quarter of that run in one loop
+of ngspice that zeroes a matrix row for every node held by .ic, in every
+iteration of the operating point. The decks set 512 cell nodes that way.
+The four macro decks now start the transient from the set cells with uic,
+so every other node starts at 0 V under SLEEP high and powers up as the
+macro does.
+
+| Run, each alone on one core | Analysis time (s) | Iterations | Figures |
+|---|---|---|---|
+| pattern, first 100 ns at ff, operating point | 406.8 | 11,739 | every Q and READY edge the same, at 50 ps |
+| pattern, first 100 ns at ff, uic | 341.1 | 11,779 | |
+| pattern at ff, uic | 1,114.4 | 42,912 | 0 wrong bits |
+| sleep at ff, uic | 370.3 | 13,422 | sleep_ua 0.11772 uA (0.11754 before), wake_ns 12.214 ns |
+| read_power at tt, uic | 332.9 | 12,736 | energy 5.6707 pJ, idle 0.30676 uA (5.67 and 0.307 before) |
+
+This is the fourth attempt at the pattern's budget of 15 minutes a corner
+(entries 18 and 22 hold the first three). The pattern at ff still took
+18.6 minutes, since an iteration costs about 26 ms on this machine and the
+time points sit at the 50 ps cap. In the same experiments, an abstol of
+1e-10 or 1e-9, a vntol of 1e-5, a chgtol of 1e-13 and a reltol of 5e-3 each
+changed the iterations of the first 100 ns by under 3 %. The profile of the
+transient puts about 70 % of the time in the PSP model's own evaluation.
