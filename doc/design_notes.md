@@ -333,7 +333,7 @@ The four macro decks now start the transient from the set cells with uic,
 so every other node starts at 0 V under SLEEP high and powers up as the
 macro does.
 
-| Run, each alone on one core | Analysis time (s) | Iterations | Figures |
+| Run, one ngspice thread each | Analysis time (s) | Iterations | Figures |
 |---|---|---|---|
 | pattern, first 100 ns at ff, operating point | 406.8 | 11,739 | every Q and READY edge the same, at 50 ps |
 | pattern, first 100 ns at ff, uic | 341.1 | 11,779 | |
