@@ -136,7 +136,7 @@ past EQ. Each column's data latch closes on the falling edge of WE, and D
 reaches it through a delay longer than that closing path, so D may change
 with the falling edge of WE.
 
-SLEEP must be high while VDD ramps up ([powerup.md](powerup.md)), and may rise only
+SLEEP must be high while VDD ramps up (Towerwordram power-up, `make powerup`), and may rise only
 after ACT has ended with WE low. While SLEEP is high, VDDP is discharged and
 every word line is clamped low. When SLEEP falls, the header turns on in two
 stages, the sequencer counts gated CLK edges while HOLD keeps EQ on, and
@@ -192,7 +192,7 @@ The table gives the limits that the benches verify. A minimum is the value
 that every bench drove at every corner, not a swept limit, except where a
 sweep is named. A negative t_AW lets A follow the rising edge of WE, and a
 negative t_DH lets D change before the falling edge of WE. The write-edge
-sweep ([r3_sweep.md](r3_sweep.md)) also moved A and D together from 0.3 ns before to
+sweep (Write-edge sweep, `make r3-sweep`) also moved A and D together from 0.3 ns before to
 0.5 ns after WE falling at ff and ss with no wrong bit.
 
 <!-- BEGIN towerwordram.datasheet timing -->
@@ -256,7 +256,8 @@ built. The table below gives each column of the electrical tables.
 
 Block benches at the crossed corners that the supply and temperature ranges
 allow (slow and cold, fast and hot at low supply, and the skewed corners at
-both supplies) are in [crossings.md](crossings.md).
+both supplies) are in Towerwordram block benches at crossed corners
+(`make crossings`).
 
 ## 8. Electrical characteristics
 
