@@ -34,9 +34,6 @@ $(DEPS):
 $(STIMULUS): towerwordram/stimulus.py
 	$(PYTHON) -m towerwordram.stimulus $(BUILD)/stimulus
 
-$(WAKE): rtl/twr_wake.sv towerwordram/wake_netlist.py
-	$(PYTHON) -m towerwordram.wake_netlist --out $@
-
 $(GDS): layout/twr_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/twr_core.py $@
@@ -132,3 +129,23 @@ powerup: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- flow of twr_wake
+# The stock OpenROAD flow places and routes the sequencer. Its final netlist
+# is the one that the transistor benches simulate, and the flow bench reads
+# this run's reports. The stamp is written only when every step passed.
+FLOW_DIR     := $(BUILD)/flow
+FLOW_STAMP   := $(FLOW_DIR)/done
+FLOW_NETLIST := $(FLOW_DIR)/results/ihp-sg13g2/twr_wake/base/6_final.v
+FLOW_INPUTS  := rtl/twr_wake.sv flow/run.sh flow/config.mk flow/constraint.sdc \
+                flow/clock_gate.tcl flow/tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
+
+.PHONY: flow
+flow: $(FLOW_STAMP)
+
+$(FLOW_STAMP): $(FLOW_INPUTS)
+	flow/run.sh $(FLOW_DIR)
+	touch $@
+
+$(WAKE): $(FLOW_STAMP) towerwordram/wake_netlist.py
+	$(PYTHON) -m towerwordram.wake_netlist --verilog $(FLOW_NETLIST) --out $@

@@ -11,10 +11,11 @@ import pytest
 
 from towerwordram import wake_netlist
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-TINY  = CASES / "wake_tiny.json"
-CELLS = CASES / "wake_cells.sp"
+ROOT         = Path(__file__).resolve().parents[1]
+CASES        = ROOT / "tests" / "cases"
+TINY         = CASES / "wake_tiny.json"
+CELLS        = CASES / "wake_cells.sp"
+FLOW_NETLIST = ROOT / wake_netlist.NETLIST
 
 
 def tiny():
@@ -51,6 +52,73 @@ def test_continuation_lines_are_joined():
 
 
 # ----------------------------------------------------------------------
+# Flow cells
+# ----------------------------------------------------------------------
+
+def add_cell(netlist, name, cell_type, connections):
+    netlist["modules"]["twr_wake"]["cells"][name] = {
+        "hide_name": 0, "type": cell_type, "connections": connections}
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_physical_only_cells_are_left_out_with_reason(tmp_path, capsys):
+    netlist = tiny()
+    add_cell(netlist, "FILLER_0_1", "sg13g2_fill_1", {})
+    add_cell(netlist, "FILLER_0_2", "sg13g2_fill_1", {})
+    add_cell(netlist, "DECAP_0_3", "sg13g2_decap_4", {})
+    status, out, _ = convert(tmp_path, netlist, capsys)
+    assert status == 0
+    text = out.read_text()
+    assert "*      2 sg13g2_fill_1 (fill, no devices)" in text
+    assert "*      1 sg13g2_decap_4 (decap, MOS capacitors across the supply)" in text
+    assert not any(words[-1] in ("sg13g2_fill_1", "sg13g2_decap_4") for words in instances(text))
+    assert len(instances(text)) == 5
+
+
+def test_unknown_supply_only_cell_fails(tmp_path, capsys):
+    netlist = tiny()
+    add_cell(netlist, "FILLER_0_1", "sg13g2_mystery_filler", {})
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "no known reason to leave it out" in message
+
+
+def test_open_output_gets_its_own_node(tmp_path, capsys):
+    netlist = tiny()
+    add_cell(netlist, "clkload0", "sg13g2_buf_1", {"A": [8]})
+    netlist["modules"]["sg13g2_buf_1"] = {"attributes": {"blackbox": "00000000000000000000000000000001"},
+                                          "ports": {"A": {"direction": "input", "bits": [2]},
+                                                    "X": {"direction": "output", "bits": [3]}}}
+    status, out, _ = convert(tmp_path, netlist, capsys)
+    assert status == 0
+    assert ["Xclkload0", "clkload0_X_open", "sync_0", "VDD", "VSS", "sg13g2_buf_1"] \
+        in instances(out.read_text())
+
+
+def test_open_output_without_direction_fails(tmp_path, capsys):
+    netlist = tiny()
+    add_cell(netlist, "clkload0", "sg13g2_buf_1", {"A": [8]})
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "can't map port X of sg13g2_buf_1" in message
+
+
+def test_flow_net_names_never_reach_ground(tmp_path, capsys):
+    netlist = tiny()
+    netnames = netlist["modules"]["twr_wake"]["netnames"]
+    netnames["_0_"] = netnames.pop("gate_enable")
+    netnames["gnd"] = {"hide_name": 0, "bits": [7]}
+    status, out, _ = convert(tmp_path, netlist, capsys)
+    assert status == 0
+    nodes = {node for words in instances(out.read_text()) for node in words[1:-1]}
+    assert "n_0" in nodes
+    assert not nodes & {"0", "gnd"}
+
+
+# ----------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------
 
@@ -80,11 +148,12 @@ def test_missing_cell_library_fails(tmp_path, capsys):
     assert "cell library not found" in capsys.readouterr().err
 
 
-def test_missing_rtl_fails(tmp_path):
+def test_missing_flow_netlist_fails(tmp_path, capsys):
     out = tmp_path / "case.sp"
-    status = wake_netlist.main(["--rtl", str(tmp_path / "absent.sv"), "--cells", str(CELLS),
+    status = wake_netlist.main(["--verilog", str(tmp_path / "absent.v"), "--cells", str(CELLS),
                                 "--out", str(out)])
     assert status != 0
+    assert "flow netlist not found" in capsys.readouterr().err
     assert not out.exists()
 
 
@@ -99,7 +168,8 @@ def test_garbled_json_fails(tmp_path, capsys):
 
 def test_missing_yosys_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    status = wake_netlist.main(["--cells", str(CELLS), "--out", str(tmp_path / "case.sp")])
+    status = wake_netlist.main(["--verilog", str(FLOW_NETLIST), "--cells", str(CELLS),
+                                "--out", str(tmp_path / "case.sp")])
     assert status != 0
     assert "yosys not found" in capsys.readouterr().err
 
@@ -144,7 +214,24 @@ def test_clock_on_inner_pin_fails(tmp_path, capsys):
     connections["A"], connections["B"] = connections["B"], connections["A"]
     status, _, message = convert(tmp_path, netlist, capsys)
     assert status != 0
-    assert "expected a NAND2 pin A" in message
+    assert "expected sg13g2_nand2_1 pin A" in message
+
+
+def test_resized_clock_gate_fails(tmp_path, capsys):
+    netlist = tiny()
+    cell(netlist, "clock_gate")["type"] = "sg13g2_nand2_2"
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "expected sg13g2_nand2_1 pin A (clock_gate)" in message
+
+
+def test_renamed_clock_gate_fails(tmp_path, capsys):
+    netlist = tiny()
+    cells = netlist["modules"]["twr_wake"]["cells"]
+    cells["clkbuf_gate"] = cells.pop("clock_gate")
+    status, _, message = convert(tmp_path, netlist, capsys)
+    assert status != 0
+    assert "(clkbuf_gate)" in message
 
 
 def test_clock_with_two_loads_fails(tmp_path, capsys):
@@ -165,20 +252,24 @@ def test_command_line_exit_status(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Synthesis of the RTL
+# Netlist of the flow run
 # ----------------------------------------------------------------------
 
-def test_rtl_netlist_has_one_clock_gate(tmp_path):
+# The flow's own netlist, made by make all. A missing one fails here.
+def test_flow_netlist_keeps_its_clock_gate(tmp_path):
+    assert FLOW_NETLIST.is_file(), f"{FLOW_NETLIST} is missing: run make all"
     out = tmp_path / "twr_wake.sp"
     assert wake_netlist.main(["--out", str(out)]) == 0
 
     lines = out.read_text().splitlines()
-    assert lines[1].startswith("* twr_wake.sp  Generated by towerwordram.wake_netlist")
+    assert lines[1].startswith("* twr_wake.sp  Generated by towerwordram.wake_netlist from build/flow/")
     assert ".subckt twr_wake CLK SLEEP READY HOLD VDD VSS" in lines
 
-    instances = [line.split() for line in lines if line.startswith("X")]
-    clocked = [words for words in instances if "CLK" in words[1:-1]]
+    words = instances(out.read_text())
+    clocked = [line for line in words if "CLK" in line[1:-1]]
     assert len(clocked) == 1
+    assert clocked[0][0] == "Xclock_gate"
     assert clocked[0][-1] == "sg13g2_nand2_1"
     assert clocked[0][2] == "CLK"
-    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in instances) >= 3
+    assert sum(line[-1].startswith("sg13g2_dfrbp") for line in words) >= 3
+    assert not any(node in ("0", "gnd") for line in words for node in line[1:-1])

@@ -1,9 +1,9 @@
 #----------------------------------------------------------------------
-# wake_netlist.py  Synthesis of twr_wake into a kit-cell SPICE netlist
+# wake_netlist.py  The flow's twr_wake netlist as a SPICE subcircuit
 #----------------------------------------------------------------------
-"""Synthesise rtl/twr_wake.sv with Yosys and write it as one ngspice subcircuit.
+"""Write the routed twr_wake of the OpenROAD flow as one ngspice subcircuit.
 
-Run from the project root:
+Run from the project root after flow/run.sh:
 
     python3 -m towerwordram.wake_netlist --out build/spice/twr_wake.sp
 """
@@ -23,15 +23,22 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP      = "twr_wake"
 PORTS    = ("CLK", "SLEEP", "READY", "HOLD")
 SUPPLIES = ("VDD", "VSS")
-RTL      = Path("rtl/twr_wake.sv")
+NETLIST  = Path("build/flow/results/ihp-sg13g2/twr_wake/base/6_final.v")
 
 STDCELL  = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 LIBERTY  = STDCELL / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS    = STDCELL / "spice/sg13g2_stdcell.spice"
 
 CLOCK_PORT      = "CLK"
-CLOCK_GATE_TYPE = re.compile(r"sg13g2_nand2_\d+$")
+CLOCK_GATE      = "clock_gate"
+CLOCK_GATE_TYPE = "sg13g2_nand2_1"
 CLOCK_GATE_PIN  = "A"
+
+# Cells with supply pins alone are left out, each family with its reason.
+PHYSICAL_ONLY = (
+    (re.compile(r"sg13g2_fill_\d+$"),  "fill, no devices"),
+    (re.compile(r"sg13g2_decap_\d+$"), "decap, MOS capacitors across the supply"),
+)
 
 RULE = "*" + "-" * 70
 
@@ -79,32 +86,26 @@ def read_cell_ports(path):
 
 
 # ----------------------------------------------------------------------
-# Synthesis
+# Flow netlist
 # ----------------------------------------------------------------------
 
-def synthesize(rtl, liberty, workdir):
-    """Run Yosys on the RTL and return its JSON netlist."""
+def read_verilog(verilog, liberty, workdir):
+    """Read the flow's gate-level Verilog with Yosys and return it as JSON."""
     yosys = shutil.which("yosys")
     if yosys is None:
         raise NetlistError("yosys not found on PATH")
-    rtl = Path(rtl)
-    if not rtl.is_file():
-        raise NetlistError(f"RTL not found: {rtl}")
+    verilog = Path(verilog)
+    if not verilog.is_file():
+        raise NetlistError(f"flow netlist not found: {verilog}")
 
+    # The cell library stays in the JSON, which gives the pin directions.
     workdir = Path(workdir)
     json_path = workdir / f"{TOP}.json"
     script = workdir / f"{TOP}.ys"
     script.write_text("\n".join([
         f"read_liberty -lib {liberty}",
-        f"read_slang {rtl}",
+        f"read_verilog {verilog}",
         f"hierarchy -check -top {TOP}",
-        f"synth -top {TOP} -flatten",
-        f"dfflibmap -liberty {liberty}",
-        "opt -purge",
-        f"abc -liberty {liberty}",
-        "opt_clean -purge",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean -purge",
         "check -assert",
         f"write_json {json_path}",
         "",
@@ -133,24 +134,34 @@ def read_json(path):
 # ----------------------------------------------------------------------
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "n"
+    """A SPICE node name. One that starts with a digit gets a prefix, since
+    the flow's nets _0_ and _2_ would otherwise become 0, which is ground."""
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") or "n"
+    return "n_" + name if name[0].isdigit() else name
+
+
+# The supplies and ngspice's names for ground are never given to a net.
+RESERVED = {"vdd", "vss", "0", "gnd"}
+
+
+def fresh_name(names, name):
+    """NAME, or NAME with a suffix where a net already holds it."""
+    taken = RESERVED | {value.lower() for value in names.values()}
+    unique, index = name, 1
+    while unique.lower() in taken:
+        unique = f"{name}_{index}"
+        index += 1
+    return unique
 
 
 def net_names(module):
     """Name every bit of the module, ports first, then public wires."""
     names = {}
-    taken = {supply.lower() for supply in SUPPLIES}
 
     def claim(bit, name):
         if bit in names or isinstance(bit, str):
             return
-        name = spice_name(name)
-        unique, index = name, 1
-        while unique.lower() in taken:
-            unique = f"{name}_{index}"
-            index += 1
-        taken.add(unique.lower())
-        names[bit] = unique
+        names[bit] = fresh_name(names, spice_name(name))
 
     for port in PORTS:
         bit = module["ports"][port]["bits"][0]
@@ -182,7 +193,7 @@ def node(bit, names):
     if isinstance(bit, str):
         raise NetlistError(f"undefined constant {bit!r} in the netlist")
     if bit not in names:
-        names[bit] = f"n{bit}"
+        names[bit] = fresh_name(names, f"n{bit}")
     return names[bit]
 
 
@@ -206,7 +217,7 @@ def top_module(netlist):
 
 
 def check_clock_gate(module):
-    """CLK must reach one pin of one cell, input A of a NAND2."""
+    """CLK must reach one pin of one cell, input A of the kit NAND2 clock_gate."""
     clock = module["ports"][CLOCK_PORT]["bits"][0]
     loads = [(name, cell["type"], pin)
              for name, cell in module["cells"].items()
@@ -215,9 +226,25 @@ def check_clock_gate(module):
     if len(loads) != 1:
         raise NetlistError(f"{CLOCK_PORT} reaches {len(loads)} cell pins, expected one")
     name, cell_type, pin = loads[0]
-    if not CLOCK_GATE_TYPE.match(cell_type) or pin != CLOCK_GATE_PIN:
+    if (name, cell_type, pin) != (CLOCK_GATE, CLOCK_GATE_TYPE, CLOCK_GATE_PIN):
         raise NetlistError(f"{CLOCK_PORT} reaches {cell_type} pin {pin} ({name}),"
-                           f" expected a NAND2 pin {CLOCK_GATE_PIN}")
+                           f" expected {CLOCK_GATE_TYPE} pin {CLOCK_GATE_PIN} ({CLOCK_GATE})")
+
+
+def physical_only(cell_type, pins):
+    """Reason to leave a cell out, or None for a cell that stays."""
+    if any(pin not in SUPPLIES for pin in pins):
+        return None
+    for pattern, reason in PHYSICAL_ONLY:
+        if pattern.match(cell_type):
+            return reason
+    raise NetlistError(f"{cell_type} has supply pins alone and no known reason to leave it out")
+
+
+def output_pin(netlist, cell_type, pin):
+    """True where the netlist's own copy of the cell library calls the pin an output."""
+    library = netlist.get("modules", {}).get(cell_type, {})
+    return library.get("ports", {}).get(pin, {}).get("direction") == "output"
 
 
 # ----------------------------------------------------------------------
@@ -229,6 +256,8 @@ def to_spice(netlist, cells, title):
     names = net_names(module)
 
     instances = []
+    left_out = {}
+    taken = set()
     serial = 0
     for cell_name, cell in module["cells"].items():
         cell_type = cell["type"]
@@ -241,21 +270,41 @@ def to_spice(netlist, cells, title):
         if extra:
             raise NetlistError(f"{cell_type} has no port {', '.join(extra)} ({cell_name})")
 
-        nodes = []
-        for pin in pins:
-            if pin in SUPPLIES and pin not in connections:
-                nodes.append(pin)
-                continue
-            bits = connections.get(pin)
-            if bits is None or len(bits) != 1:
-                raise NetlistError(f"can't map port {pin} of {cell_type} ({cell_name})")
-            nodes.append(node(bits[0], names))
+        reason = physical_only(cell_type, pins)
+        if reason:
+            left_out.setdefault((cell_type, reason), 0)
+            left_out[(cell_type, reason)] += 1
+            continue
 
         if cell.get("hide_name", 0):
             serial += 1
             instance = f"XU{serial}"
         else:
             instance = "X" + spice_name(cell_name)
+        unique, index = instance, 1
+        while unique.lower() in taken:
+            unique = f"{instance}_{index}"
+            index += 1
+        instance = unique
+        taken.add(instance.lower())
+
+        # An output that the flow left open (a clock tree's dummy load)
+        # gets a node of its own.
+        nodes = []
+        for pin in pins:
+            if pin in SUPPLIES and pin not in connections:
+                nodes.append(pin)
+                continue
+            bits = connections.get(pin)
+            if bits is None and output_pin(netlist, cell_type, pin):
+                open_node = fresh_name(names, f"{instance[1:]}_{pin}_open")
+                names[(cell_name, pin)] = open_node
+                nodes.append(open_node)
+                continue
+            if bits is None or len(bits) != 1:
+                raise NetlistError(f"can't map port {pin} of {cell_type} ({cell_name})")
+            nodes.append(node(bits[0], names))
+
         instances.append((instance, nodes, cell_type))
 
     width = max((len(instance) for instance, _, _ in instances), default=0)
@@ -263,6 +312,15 @@ def to_spice(netlist, cells, title):
         RULE,
         f"* {title}",
         RULE,
+        "",
+    ]
+    if left_out:
+        lines.append("* Physical-only cells left out:")
+        lines += [f"*   {count:4d} {cell_type} ({reason})"
+                  for (cell_type, reason), count in sorted(left_out.items())]
+    else:
+        lines.append("* The netlist holds no physical-only cells.")
+    lines += [
         "",
         f".subckt {TOP} {' '.join(PORTS + SUPPLIES)}",
     ]
@@ -276,12 +334,21 @@ def to_spice(netlist, cells, title):
 # Command line
 # ----------------------------------------------------------------------
 
+def display_path(path):
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.name
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m towerwordram.wake_netlist",
-                                     description="Netlist twr_wake for ngspice.")
+                                     description="Netlist the flow's twr_wake for ngspice.")
     parser.add_argument("--out", required=True, type=Path, help="SPICE file to write")
-    parser.add_argument("--rtl", type=Path, default=ROOT / RTL, help="SystemVerilog source")
-    parser.add_argument("--json", type=Path, help="convert this Yosys JSON, skip synthesis")
+    parser.add_argument("--verilog", type=Path, default=ROOT / NETLIST,
+                        help="final Verilog netlist of the flow")
+    parser.add_argument("--json", type=Path, help="convert this Yosys JSON instead")
     parser.add_argument("--cells", type=Path, help="SPICE library of the cells")
     args = parser.parse_args(argv)
 
@@ -289,12 +356,13 @@ def main(argv=None):
         cells = read_cell_ports(args.cells or pdk_path(CELLS))
         if args.json:
             netlist = read_json(args.json)
+            source = args.json.name
         else:
             with tempfile.TemporaryDirectory() as workdir:
-                netlist = synthesize(args.rtl, pdk_path(LIBERTY), workdir)
+                netlist = read_verilog(args.verilog, pdk_path(LIBERTY), workdir)
+            source = display_path(args.verilog)
 
         check_clock_gate(top_module(netlist))
-        source = args.json.name if args.json else RTL.as_posix()
         title = f"{args.out.name}  Generated by towerwordram.wake_netlist from {source}"
         text = to_spice(netlist, cells, title)
     except NetlistError as error:
