@@ -130,7 +130,7 @@ powerup: all
 clean:
 	rm -rf $(BUILD)
 
-# ---------------------------------------------------------------- flow of twr_wake
+# ---------------------------------------------------------------- logic of twr_wake
 # The stock OpenROAD flow places and routes the sequencer. Its final netlist
 # is the one that the transistor benches simulate, and the flow bench reads
 # this run's reports. The stamp is written only when every step passed.
@@ -140,8 +140,12 @@ FLOW_NETLIST := $(FLOW_DIR)/results/ihp-sg13g2/twr_wake/base/6_final.v
 FLOW_INPUTS  := rtl/twr_wake.sv flow/run.sh flow/config.mk flow/constraint.sdc \
                 flow/clock_gate.tcl flow/tracks.tcl flow/fastroute.tcl flow/corner_slack.tcl
 
-.PHONY: flow
+.PHONY: flow logic
 flow: $(FLOW_STAMP)
+
+# reset test and the testbench around the model, as the logic bench runs them
+logic: $(FLOW_STAMP)
+	$(PYTHON) -m towerwordram.logic_bench
 
 $(FLOW_STAMP): $(FLOW_INPUTS)
 	flow/run.sh $(FLOW_DIR)

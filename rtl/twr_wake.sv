@@ -21,6 +21,7 @@ module twr_wake #(
     logic                  stop;
     logic [1:0]            sync;
     logic [COUNT_BITS-1:0] count;
+    logic                  reset;
 
     // ------------------------------------------------------------------
     // Clock gate
@@ -39,14 +40,24 @@ module twr_wake #(
     );
 
     // ------------------------------------------------------------------
+    // Reset
+    // ------------------------------------------------------------------
+
+    // The registers take SLEEP through always_comb, which a simulator runs
+    // once at time zero after every always_ff has started. A SLEEP that is
+    // high from time zero then resets them too, where a bare posedge SLEEP
+    // left READY and HOLD unknown in Icarus. Synthesis makes it a wire.
+    always_comb reset = SLEEP;
+
+    // ------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------
 
     // The enable rises as SLEEP falls, so a gated edge can be a runt that
     // coincides with the reset release. Only sync[0] has a D input that
     // differs from its reset value at that edge.
-    always_ff @(negedge gated_clock_b or posedge SLEEP)
-        if (SLEEP) sync <= '0;
+    always_ff @(negedge gated_clock_b or posedge reset)
+        if (reset) sync <= '0;
         else       sync <= {sync[0], 1'b1};
 
     // ------------------------------------------------------------------
@@ -55,8 +66,8 @@ module twr_wake #(
 
     // With three edges the count holds no state of its own and synthesis
     // folds it into READY.
-    always_ff @(negedge gated_clock_b or posedge SLEEP)
-        if (SLEEP) begin
+    always_ff @(negedge gated_clock_b or posedge reset)
+        if (reset) begin
             count <= '0;
             READY <= 1'b0;
         end else if (sync[1] && !READY) begin
@@ -72,8 +83,8 @@ module twr_wake #(
 
     // READY is taken on the falling CLK edge so that the enable drops while
     // CLK is low and the last gated pulse keeps its full width.
-    always_ff @(posedge gated_clock_b or posedge SLEEP)
-        if (SLEEP) stop <= 1'b0;
+    always_ff @(posedge gated_clock_b or posedge reset)
+        if (reset) stop <= 1'b0;
         else       stop <= READY;
 
 endmodule
