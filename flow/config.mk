@@ -18,13 +18,16 @@ export CORNERS          = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
 # ---------------------------------------------------------------- clock gate
-# The NAND2 on CLK is the macro's static clock gate. A port buffer or a
-# resized gate on CLK would switch at 200 MHz in sleep, so ports are left
-# unbuffered and the gate and the CLK net are marked dont_touch.
+# The NAND2 on CLK is the macro's static clock gate. A port buffer on CLK
+# would switch at 200 MHz in sleep, and resizing or pin swapping would
+# change the gate that the RTL chose, so ports are left unbuffered and the
+# gate and the CLK net are marked dont_touch.
 export DONT_BUFFER_PORTS = 1
 export POST_SYNTH_TCL    = $(FLOW_CONFIG_DIR)/clock_gate.tcl
 
 # ---------------------------------------------------------------- floorplan
+# At 20 % the core was 35 um wide, too narrow for the platform's TopMetal
+# stripes (PDN-0185), so the few cells are spread over a larger core.
 export CORE_UTILIZATION = 5
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_CONFIG_DIR)/tracks.tcl
