@@ -54,17 +54,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | read_path_read1 | read_path_read2 | read_path_read3 | read_path_read4 | read_path_q_hold (mV) | Commit |
 |---|---|---|---|---|---|---|
-| ss_cold | 1 | 1 | 0 | 0 | 0.19334 | 6204663-dirty |
-| ff_hot_low | 1 | 1 | 0 | 0 | 0.2303 | 40ffa69 |
-| ff_cold_high | 1 | 1 | 0 | 0 | 0.19411 | 40ffa69 |
-| sf_cold_low | 1 | 1 | 0 | 0 | 0.13504 | 40ffa69 |
-| sf_hot_low | 1 | 1 | 0 | 0 | 0.12702 | 40ffa69 |
-| sf_cold_high | 1 | 1 | 0 | 0 | 0.23831 | 40ffa69 |
-| sf_hot_high | 1 | 1 | 0 | 0 | 0.24988 | 40ffa69 |
-| fs_cold_low | 1 | 1 | 0 | 0 | 0.15643 | 40ffa69 |
-| fs_hot_low | 1 | 1 | 0 | 0 | 0.15004 | 40ffa69 |
-| fs_cold_high | 1 | 1 | 0 | 0 | 0.29537 | 40ffa69 |
-| fs_hot_high | 1 | 1 | 0 | 0 | 0.29604 | 40ffa69 |
+| ss_cold | 1 | 1 | 0 | 0 | 0.19334 | 81f00af-dirty |
+| ff_hot_low | 1 | 1 | 0 | 0 | 0.2303 | 81f00af-dirty |
+| ff_cold_high | 1 | 1 | 0 | 0 | 0.19411 | 81f00af-dirty |
+| sf_cold_low | 1 | 1 | 0 | 0 | 0.13504 | 81f00af-dirty |
+| sf_hot_low | 1 | 1 | 0 | 0 | 0.12702 | 81f00af-dirty |
+| sf_cold_high | 1 | 1 | 0 | 0 | 0.23831 | 81f00af-dirty |
+| sf_hot_high | 1 | 1 | 0 | 0 | 0.24988 | 81f00af-dirty |
+| fs_cold_low | 1 | 1 | 0 | 0 | 0.15643 | 81f00af-dirty |
+| fs_hot_low | 1 | 1 | 0 | 0 | 0.15004 | 81f00af-dirty |
+| fs_cold_high | 1 | 1 | 0 | 0 | 0.29537 | 81f00af-dirty |
+| fs_hot_high | 1 | 1 | 0 | 0 | 0.29604 | 81f00af-dirty |
 
 ### 3.2 Wake-up (wake_tt)
 
@@ -72,17 +72,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | wake_ready (ns) | wake_vddp (ns) | wake_inrush (mA) | Commit |
 |---|---|---|---|---|
-| ss_cold | 10.635 | 2.9907 | 2.0219 | 6204663-dirty |
-| ff_hot_low | 10.424 | 2.1821 | 2.5311 | 40ffa69 |
-| ff_cold_high | 10.303 | 1.3735 | 4.9599 | 40ffa69 |
-| sf_cold_low | 10.506 | 2.5645 | 2.0416 | 40ffa69 |
-| sf_hot_low | 10.5 | 2.6456 | 2.0081 | 40ffa69 |
-| sf_cold_high | 10.343 | 1.6024 | 4.15 | 40ffa69 |
-| sf_hot_high | 10.366 | 1.8221 | 3.6343 | 40ffa69 |
-| fs_cold_low | 10.534 | 2.4067 | 2.5634 | 40ffa69 |
-| fs_hot_low | 10.534 | 2.5535 | 2.3779 | 40ffa69 |
-| fs_cold_high | 10.36 | 1.5413 | 4.7893 | 40ffa69 |
-| fs_hot_high | 10.388 | 1.7849 | 4.0793 | 40ffa69 |
+| ss_cold | 10.757 | 2.9906 | 2.0222 | 81f00af-dirty |
+| ff_hot_low | 10.498 | 2.1821 | 2.5311 | 81f00af-dirty |
+| ff_cold_high | 10.354 | 1.3735 | 4.965 | 81f00af-dirty |
+| sf_cold_low | 10.598 | 2.5646 | 2.0407 | 81f00af-dirty |
+| sf_hot_low | 10.592 | 2.6456 | 2.0064 | 81f00af-dirty |
+| sf_cold_high | 10.404 | 1.6023 | 4.1563 | 81f00af-dirty |
+| sf_hot_high | 10.432 | 1.8221 | 3.6372 | 81f00af-dirty |
+| fs_cold_low | 10.635 | 2.4068 | 2.5635 | 81f00af-dirty |
+| fs_hot_low | 10.634 | 2.5535 | 2.3787 | 81f00af-dirty |
+| fs_cold_high | 10.425 | 1.5413 | 4.7852 | 81f00af-dirty |
+| fs_hot_high | 10.458 | 1.7849 | 4.09 | 81f00af-dirty |
 
 ### 3.3 Cell (snm, nominal)
 
@@ -90,17 +90,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | snm_nominal (mV) | Commit |
 |---|---|---|
-| ss_cold | 257.32 | 6204663-dirty |
-| ff_hot_low | 166.95 | 40ffa69 |
-| ff_cold_high | 243.2 | 40ffa69 |
-| sf_cold_low | 257.2 | 40ffa69 |
-| sf_hot_low | 219.84 | 40ffa69 |
-| sf_cold_high | 297.17 | 40ffa69 |
-| sf_hot_high | 249.8 | 40ffa69 |
-| fs_cold_low | 215.71 | 40ffa69 |
-| fs_hot_low | 170.47 | 40ffa69 |
-| fs_cold_high | 250.89 | 40ffa69 |
-| fs_hot_high | 193.5 | 40ffa69 |
+| ss_cold | 257.32 | 81f00af-dirty |
+| ff_hot_low | 166.95 | 81f00af-dirty |
+| ff_cold_high | 243.2 | 81f00af-dirty |
+| sf_cold_low | 257.2 | 81f00af-dirty |
+| sf_hot_low | 219.84 | 81f00af-dirty |
+| sf_cold_high | 297.17 | 81f00af-dirty |
+| sf_hot_high | 249.8 | 81f00af-dirty |
+| fs_cold_low | 215.71 | 81f00af-dirty |
+| fs_hot_low | 170.47 | 81f00af-dirty |
+| fs_cold_high | 250.89 | 81f00af-dirty |
+| fs_hot_high | 193.5 | 81f00af-dirty |
 
 ### 3.4 Sense path (sense, nominal)
 
@@ -108,17 +108,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | sense_margin_nominal (mV) | sense_split_nominal (mV) | sense_wrong_way_nominal | sense_read_errors_nominal | Commit |
 |---|---|---|---|---|---|
-| ss_cold | 247 | 247 | 0 | 0 | 6204663-dirty |
-| ff_hot_low | 469.5 | 469.5 | 0 | 0 | 40ffa69 |
-| ff_cold_high | 677.1 | 677.1 | 0 | 0 | 40ffa69 |
-| sf_cold_low | 341.7 | 341.7 | 0 | 0 | 40ffa69 |
-| sf_hot_low | 351.4 | 351.4 | 0 | 0 | 40ffa69 |
-| sf_cold_high | 613.6 | 613.6 | 0 | 0 | 40ffa69 |
-| sf_hot_high | 620.8 | 620.8 | 0 | 0 | 40ffa69 |
-| fs_cold_low | 342.2 | 342.2 | 0 | 0 | 40ffa69 |
-| fs_hot_low | 370.7 | 370.7 | 0 | 0 | 40ffa69 |
-| fs_cold_high | 586.8 | 586.8 | 0 | 0 | 40ffa69 |
-| fs_hot_high | 613 | 613 | 0 | 0 | 40ffa69 |
+| ss_cold | 247 | 247 | 0 | 0 | 81f00af-dirty |
+| ff_hot_low | 469.5 | 469.5 | 0 | 0 | 81f00af-dirty |
+| ff_cold_high | 677.1 | 677.1 | 0 | 0 | 81f00af-dirty |
+| sf_cold_low | 341.7 | 341.7 | 0 | 0 | 81f00af-dirty |
+| sf_hot_low | 351.4 | 351.4 | 0 | 0 | 81f00af-dirty |
+| sf_cold_high | 613.6 | 613.6 | 0 | 0 | 81f00af-dirty |
+| sf_hot_high | 620.8 | 620.8 | 0 | 0 | 81f00af-dirty |
+| fs_cold_low | 342.2 | 342.2 | 0 | 0 | 81f00af-dirty |
+| fs_hot_low | 370.7 | 370.7 | 0 | 0 | 81f00af-dirty |
+| fs_cold_high | 586.8 | 586.8 | 0 | 0 | 81f00af-dirty |
+| fs_hot_high | 613 | 613 | 0 | 0 | 81f00af-dirty |
 
 ### 3.5 Control blocks (control_tt)
 
@@ -126,17 +126,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | control_wrong_row | control_write_order (ns) | Commit |
 |---|---|---|---|
-| ss_cold | 1 | 0.33183 | 40ffa69 |
-| ff_hot_low | 1 | 0.20575 | 40ffa69 |
-| ff_cold_high | 1 | 0.14014 | 40ffa69-dirty |
-| sf_cold_low | 1 | 0.26294 | 40ffa69-dirty |
-| sf_hot_low | 1 | 0.25932 | 40ffa69-dirty |
-| sf_cold_high | 1 | 0.16326 | 40ffa69-dirty |
-| sf_hot_high | 1 | 0.18113 | 40ffa69-dirty |
-| fs_cold_low | 1 | 0.25582 | 40ffa69-dirty |
-| fs_hot_low | 1 | 0.25511 | 40ffa69-dirty |
-| fs_cold_high | 1 | 0.16144 | 40ffa69-dirty |
-| fs_hot_high | 1 | 0.17759 | 40ffa69-dirty |
+| ss_cold | 1 | 0.33183 | 81f00af-dirty |
+| ff_hot_low | 1 | 0.20575 | 81f00af-dirty |
+| ff_cold_high | 1 | 0.14014 | 81f00af-dirty |
+| sf_cold_low | 1 | 0.26294 | 81f00af-dirty |
+| sf_hot_low | 1 | 0.25932 | 81f00af-dirty |
+| sf_cold_high | 1 | 0.16326 | 81f00af-dirty |
+| sf_hot_high | 1 | 0.18113 | 81f00af-dirty |
+| fs_cold_low | 1 | 0.25582 | 81f00af-dirty |
+| fs_hot_low | 1 | 0.25511 | 81f00af-dirty |
+| fs_cold_high | 1 | 0.16144 | 81f00af-dirty |
+| fs_hot_high | 1 | 0.17759 | 81f00af-dirty |
 
 ## 4. CPU time
 
@@ -144,17 +144,17 @@ Each signoff run took the CPU time below, ngspice included.
 
 | Corner | blocks (s) | control (s) |
 |---|---|---|
-| ss_cold | 87 | 91 |
-| ff_hot_low | 79 | 82 |
-| ff_cold_high | 91 | 83 |
-| sf_cold_low | 87 | 87 |
-| sf_hot_low | 94 | 88 |
-| sf_cold_high | 105 | 66 |
-| sf_hot_high | 97 | 59 |
-| fs_cold_low | 100 | 72 |
-| fs_hot_low | 94 | 74 |
-| fs_cold_high | 99 | 72 |
-| fs_hot_high | 94 | 66 |
+| ss_cold | 72 | 66 |
+| ff_hot_low | 72 | 55 |
+| ff_cold_high | 76 | 59 |
+| sf_cold_low | 80 | 56 |
+| sf_hot_low | 79 | 59 |
+| sf_cold_high | 79 | 55 |
+| sf_hot_high | 80 | 51 |
+| fs_cold_low | 85 | 61 |
+| fs_hot_low | 80 | 59 |
+| fs_cold_high | 85 | 57 |
+| fs_hot_high | 85 | 65 |
 
 ## 5. Misses
 

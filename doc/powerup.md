@@ -36,8 +36,8 @@ The table below gives each row's figure at each corner.
 
 | Corner | powerup_vddp (mV) | powerup_ready (mV) | powerup_ready_share (%) | powerup_hold_onset (mV) | powerup_hold (mV) | powerup_current (uA) | Commit |
 |---|---|---|---|---|---|---|---|
-| ss | 15.812 | 165.63 | 22.354 | 843.8 | 6.87 | 0.0053642 | e26d92d |
-| ff | 13.881 | 143.64 | 26.046 | 678.09 | 4.795 | 0.032511 | e26d92d |
+| ss | 15.812 | 171.88 | 22.49 | 852.6 | 6.87 | 0.005385 | 81f00af |
+| ff | 13.881 | 152.98 | 26.377 | 686.78 | 4.795 | 0.03888 | 81f00af |
 
 ## 4. CPU time
 
@@ -45,8 +45,8 @@ Each signoff run took the CPU time below, ngspice included.
 
 | Corner | all (s) |
 |---|---|
-| ss | 66 |
-| ff | 66 |
+| ss | 79 |
+| ff | 93 |
 
 ## 5. Misses
 
