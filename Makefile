@@ -132,3 +132,16 @@ powerup: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- model record, outside CI
+# Seeded reads, writes, restarts and wake-ups on the real-number model,
+# checked against a reference memory. doc/model_record.md takes the result,
+# failures too.
+MODEL_RECORD_SEED       ?= 1
+MODEL_RECORD_OPERATIONS ?= 12000
+
+.PHONY: model-record
+
+model-record:
+	$(PYTHON) -m towerwordram.model_record --seed $(MODEL_RECORD_SEED) --operations $(MODEL_RECORD_OPERATIONS) \
+	  --out $(BUILD)/model_record doc/model_record.md

@@ -127,7 +127,7 @@ def terms():
 
 def test_deck_times_are_read_from_its_parameters():
     assert TIMES["hold_at"] == pytest.approx(1e-9)
-    assert TIMES["read_at"] == pytest.approx(13e-9)
+    assert TIMES["read_at"] == pytest.approx(15.5e-9)
     assert TIMES["restart_at"] - TIMES["second_at"] == pytest.approx(5e-9)
 
 

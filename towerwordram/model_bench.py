@@ -129,6 +129,11 @@ def simulate(run, deck, outputs):
     for name in outputs:
         if not (run.folder / name).is_file():
             raise BenchError(f"{deck}: wrote no {name}")
+
+    # run.log gathers every deck's log, so the rusage lines of the whole
+    # bench add up where the cost table of CI reads them
+    with open(run.folder / "run.log", "a") as gathered:
+        gathered.write(log)
     cost.analysis_s = rusage_value(log, "Total analysis time (seconds)")
     cost.points = rusage_value(log, "Accepted timepoints", int)
     cost.iterations = rusage_value(log, "Total iterations", int)
@@ -624,13 +629,14 @@ def error_percent(model, transistors):
 def bench(run):
     figures_out = {}
     run.folder.mkdir(parents=True, exist_ok=True)
+    (run.folder / "run.log").unlink(missing_ok=True)
     bit_line, word_line = write_setup(run)
 
     log = simulate(run, "cell.sp", [])
     c_bl_ff, i_cell_ua = cell_terms(echoed(log, CELL_FIGURES, "cell.sp"), run.vdd)
 
     simulate(run, "read_path.sp", ["read_path_waves.txt"])
-    times = deck_parameters((run.root / DECKS / "read_path.sp").read_text())
+    times = deck_parameters((run.folder / "read_path.sp").read_text())
     terms = read_path_terms(Waves.load(run.folder / "read_path_waves.txt"), times, run.vdd)
 
     simulate(run, "sleep.sp", ["sleep_waves.txt"])
@@ -657,6 +663,8 @@ def bench(run):
     figures_out["t_access_blocks_ns"] = terms["access"] / NS
     figures_out["act_width_model_ns"] = model[0]["act_width"]
     figures_out["act_width_macro_ns"] = transistors[0]["act_width"] / NS
+    figures_out["pulse_ratio_model"] = model[0]["act_width"] / figures_out["t_access_model_ns"]
+    figures_out["pulse_ratio_macro"] = transistors[0]["act_width"] / NS / figures_out["t_access_macro_ns"]
     energies = [t["energy"] for t in transistors if t["energy"] is not None]
     if energies:
         figures_out["energy_macro_pj"] = max(energies) * 1e12
@@ -681,8 +689,10 @@ def main(argv=None):
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     for cost in run.costs:
-        print(f"# {cost.deck}: {cost.cpu_s:.1f} s CPU, {cost.analysis_s:.1f} s analysis, "
-              f"{cost.points} points, {cost.iterations} iterations", file=sys.stderr)
+        line = f"# {cost.deck}: {cost.cpu_s:.2f} s CPU"
+        if cost.iterations:
+            line += f", {cost.analysis_s:.1f} s analysis, {cost.points} points, {cost.iterations} iterations"
+        print(line, file=sys.stderr)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -30,16 +30,18 @@ VOUT    vout   0 {vdd}
 * Stimulus
 *----------------------------------------------------------------------
 * HOLD falls at 1 ns, which reads word 10. Reads from idle move A from
-* 10 to 5 at 13 ns and back to 10 at 24.5 ns, and 5 ns later, at the
+* 10 to 5 at 15.5 ns and back to 10 at 27 ns, and 5 ns later, at the
 * read cycle and with that read's bit lines discharged, A moves to 5
-* again (same section, inverse data). WE rises at 41 ns and writes a 1
+* again (same section, inverse data). WE rises at 43.5 ns and writes a 1
 * into bit 0 of word 5. Every read from idle and the write start after
-* the ACT before has ended and the precharge is back on at ss.
+* the ACT before has ended and the precharge is back on at ss. The first
+* read waits 3.5 ns more, so that the idle current before it has settled
+* at ss.
 .param hold_at    = 1n
-.param read_at    = 13n
-.param second_at  = 24.5n
-.param restart_at = 29.5n
-.param write_at   = 41n
+.param read_at    = 15.5n
+.param second_at  = 27n
+.param restart_at = 32n
+.param write_at   = 43.5n
 .param edge       = 50p
 
 VA0  a0_src    0 PWL(0 0 {read_at} 0 {read_at+edge} {vdd} {second_at} {vdd} {second_at+edge} 0
@@ -190,7 +192,7 @@ CLE    LE      0 14f   ; estimate: seven data latches of three gates
 set wr_singlescale
 set wr_vecnames
 option abstol=1e-10
-tran 50p 44.53n uic
+tran 50p 47.03n uic
 wrdata read_path_waves.txt v(A0) v(WE) v(HOLD) v(ATD) v(EQ) v(ACT) v(SAE) v(LE) v(SEC_B0) v(PRE_B0) v(swl5) v(swl10) v(bl0) v(blb0) v(sa_out) v(q) v(xcell5.q) i(VHEADER) i(VBIT) i(VARR) i(VOUT) v(VDDP)
 rusage time totiter traniter accept rejected
 .endc
