@@ -10,9 +10,14 @@ towerwordram model bench, whole macro
 .include macro_top.inc
 .include macro_stimulus.inc
 
+* The run starts from zero (uic) with the array set. The macro starts in
+* power-down, where VDDP and the periphery sit at 0 V anyway, and the
+* operating point of the whole macro took about 30 s. The reads come after
+* the wake-up, and at sf they matched a run from the operating point
+* within 0.1 ps.
 .save v(a0) v(a1) v(a2) v(a3) v(a4) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(ready) v(xdut.act) i(vddm)
-.tran 50p {stop_time}
+.tran 50p {stop_time} uic
 
 .control
 set wr_singlescale
