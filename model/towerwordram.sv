@@ -185,13 +185,11 @@ module towerwordram (
         return maximum(t_eq_ns, t_decode_ns);
     endfunction
 
+    // From idle, t_ATD + max(t_EQ, t_decode) + t_SWL + C_BL dV_sense / I_cell
+    // + t_sense + t_out: ATD at the edge plus t_ATD, EQ released after
+    // max(t_EQ, t_decode), then the word line to Q.
     function automatic real word_line_to_q_ns();
         return t_swl_ns + split_ns() + t_sense_ns + t_out_ns;
-    endfunction
-
-    // t_ATD + max(t_EQ, t_decode) + t_SWL + C_BL dV_sense / I_cell + t_sense + t_out
-    function automatic real idle_access_ns();
-        return t_atd_ns + equalize_ns() + word_line_to_q_ns();
     endfunction
 
     // ------------------------------------------------------------------
