@@ -3,11 +3,7 @@
 # ----------------------------------------------------------------------
 """Run as the model bench's command: python3 -m towerwordram.model_bench.
 
-The block decks of bench/model run in $SIGNOFF_DIR at the corner. Their
-figures make the model's parameter file there, the model reads a few
-reads in Icarus, the whole macro reads them in ngspice, and the figures
-are printed as "name = value". Any failed run or unread figure ends the
-command with a non-zero status.
+Works in $SIGNOFF_DIR and prints each figure as "name = value".
 """
 
 import math
