@@ -182,3 +182,16 @@ $(FLOW_STAMP): $(FLOW_INPUTS)
 
 $(WAKE): $(FLOW_STAMP) towerwordram/wake_netlist.py
 	$(PYTHON) -m towerwordram.wake_netlist --verilog $(FLOW_NETLIST) --out $@
+
+# ---------------------------------------------------------------- model record, outside CI
+# Seeded reads, writes, restarts and wake-ups on the real-number model,
+# checked against a reference memory. doc/model_record.md takes the result,
+# failures too.
+MODEL_RECORD_SEED       ?= 1
+MODEL_RECORD_OPERATIONS ?= 12000
+
+.PHONY: model-record
+
+model-record:
+	$(PYTHON) -m towerwordram.model_record --seed $(MODEL_RECORD_SEED) --operations $(MODEL_RECORD_OPERATIONS) \
+	  --out $(BUILD)/model_record doc/model_record.md
