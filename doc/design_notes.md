@@ -348,3 +348,42 @@ time points sit at the 50 ps cap. In the same experiments, an abstol of
 1e-10 or 1e-9, a vntol of 1e-5, a chgtol of 1e-13 and a reltol of 5e-3 each
 changed the iterations of the first 100 ns by under 3 %. The profile of the
 transient puts about 70 % of the time in the PSP model's own evaluation.
+
+## 26. Sequencer unknown in Icarus with SLEEP high from time zero
+
+The reset test drove SLEEP high from time zero and never raised it again.
+The registers of twr_wake reset on the rising edge of SLEEP, and Icarus saw
+no such edge, so READY and HOLD stayed unknown in 8,780 of 11,130 samples of
+the RTL. The flow's gate-level netlist reset correctly, since its
+flip-flops take the reset as a level. The registers now take SLEEP through
+an always_comb copy, which the simulator evaluates once at time zero, and
+that evaluation is the edge. Synthesis makes it a wire, and the flow's final
+netlist came out the same as before the change.
+
+## 27. Flow netlist nets named as ground
+
+The flow's final Verilog names some internal nets `_0_`, `_1_` and so on.
+Written into SPICE as they were, such a net would become node 0, which is
+ground, and short the cell output that drives it. The netlist writer puts a
+prefix on every such name, and its test holds a net of that form.
+
+## 28. Model's bit-line term short of the circuit
+
+The model's access time is 2.2 to 4.6 % short of the transistors' at every
+corner (model bench, five corners), mostly in the bit-line term. The
+equation divides C_BL x dV_sense by the cell's full read current from the
+moment the section word line crosses half the supply, while the word line is
+still rising. In the read-path deck the 100 mV split took 0.111 ns at tt and
+0.233 ns at ss, against 0.044 and 0.081 ns from the equation. The term is
+kept as the plan states it, because the error stays inside the
+specification's 10 %. The block deck also times bit 0 alone, about 1.1 to
+1.5 % faster than the macro's slowest bit.
+
+## 29. Read-path deck of the model stalled behind the header
+
+The model bench feeds VDDP through the real header, because with an ideal
+VDDP the block access time was 4 % short of the macro's (VDDP droops about
+50 mV during a read at tt). With the header in, ngspice took 23 Newton
+iterations a time point at the default current tolerance, which the low
+impedance of the header's supply node made hard to meet. That deck sets an
+abstol of 1e-10 A.
