@@ -69,8 +69,11 @@ of the sign-off configuration.
    * - R6
      - The model's access equation left out the equalize time.
      - Serious
-     - t_ATD + max(t_EQ, t_decode) + t_SWL + split + sense + output.
-     - Covered when the model lands (pending).
+     - t_ATD + max(t_EQ, t_decode) + t_SWL + split + sense + output, each
+       term from a block deck of the model bench at the same corner.
+     - tests/test_model.py: the budget terms give 3.5 ns in Icarus, and a
+       copy of the model without t_EQ gives 3.3 ns and fails; model bench at
+       every corner (row model_agreement, @MODEL@).
    * - R7
      - The pattern run and CI may not fit their time.
      - Serious
@@ -284,7 +287,9 @@ review showed.
      - Accepted, since the restarted reads set the access time. The model
        must take the EQ term as the later of t_EQ and the input delay plus
        the compare.
-     - access at ss. The model is not built yet.
+     - access at ss; the model's EQ term is the later of t_EQ and
+       t_decode, which holds the latch input delay and the compare (model
+       bench, row model_agreement).
    * - C4
      - Wake figures of the control branch predated the latch clears of L3.
      - Minor

@@ -50,7 +50,36 @@ def sense_figures(margin, offset):
             "latch_dip_mv": 3, "le_delay_needed_ps": 0, "wrong_output_min_mv": 850}
 
 
-def make_tree(root, model=False):
+MODEL_LOG = """# macro.sp: 73.16 s CPU, 66.2 s analysis, 518 points, 2428 iterations
+access_error_pct = {error}
+t_access_model_ns = 2.572
+t_access_macro_ns = 2.65811
+act_width_model_ns = 5.3698
+act_width_macro_ns = 5.4403
+pulse_ratio_model = 2.08779
+model_t_atd_ns = 0.253431
+model_t_eq_ns = 0.728054
+model_t_decode_ns = 1.00792
+model_t_swl_ns = 0.46404
+model_c_bl_ff = 26.0037
+model_dv_sense_mv = 100
+model_i_cell_ua = 59.0097
+model_t_sense_ns = 0.530932
+model_t_out_ns = 0.272107
+model_t_restart_ns = 0.0221227
+model_e_access_pj = 6.20258
+model_i_idle_ua = 0.395576
+model_i_sleep_ua = 0.0390197
+cpu_s = 136.595
+"""
+
+
+def write_model_run(folder, error):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(MODEL_LOG.format(error=error))
+
+
+def make_tree(root, model=False, logic=False):
     """A macro, core and noise run tree whose values.csv agrees with its run folders."""
     macro = root / "towerwordram" / "spec"
     rows = ["row,where,value,unit,netlist"]
@@ -76,6 +105,11 @@ def make_tree(root, model=False):
         rows.append(f"read_snm,ss temp=105 sample {sample},{snm},mV,configured")
     if model:
         rows += ["model_agreement,tt,3.5,%,model", "model_agreement,ss,6.25,%,model"]
+        for corner, error in (("tt", 3.5), ("ss", 6.25)):
+            write_model_run(macro / "model" / corner, error)
+    if logic:
+        rows += ["logic_bench,tt,0,,model", "logic_reset,tt,0,,model", "flow_violations,tt,0,,configured",
+                 "flow_slack_slow,tt,0.2807,ns,configured", "flow_slack_fast,tt,0.1179,ns,configured"]
     (macro / "values.csv").write_text("\n".join(rows) + "\n")
 
     core = root / "core" / "spec"
@@ -101,7 +135,7 @@ def make_tree(root, model=False):
 
 
 def document():
-    names = ["source", "corners", "timing", "electrical", "mismatch", "core", "noise", "model"]
+    names = ["source", "corners", "timing", "electrical", "mismatch", "core", "noise", "logic", "model"]
     lines = ["# Datasheet", "", "Hand-written text stays."]
     for name in names:
         lines += [f"<!-- BEGIN towerwordram.datasheet {name} -->", "old text",
@@ -167,9 +201,46 @@ def test_core_and_noise(tmp_path):
 
 
 def test_model_rows_shown_when_present(tmp_path):
-    text = build(tmp_path, model=True)
-    assert row_of(region(text, "model"), "ss")[1:] == ["6.25", "model"]
+    text = build(tmp_path, model=True, logic=True)
+    assert row_of(region(text, "model"), "Model error")[1:] == ["%", "3.50", "6.25"]
+    assert row_of(region(text, "model"), "t_EQ, decode timer")[1:] == ["ns", "0.728", "0.728"]
     assert "Not built" not in text
+
+
+def test_model_row_without_its_run_fails(tmp_path):
+    macro, core, noise = make_tree(tmp_path, model=True)
+    (macro / "model" / "ss" / "command.log").unlink()
+    with pytest.raises(DatasheetError, match="no command.log"):
+        datasheet.regions(macro, core, noise, "the test run")
+
+
+def test_model_row_against_another_run_fails(tmp_path):
+    macro, core, noise = make_tree(tmp_path, model=True)
+    (macro / "model" / "ss" / "command.log").write_text(MODEL_LOG.format(error=4.0))
+    with pytest.raises(DatasheetError, match="access_error_pct is 4.0"):
+        datasheet.regions(macro, core, noise, "the test run")
+
+
+def test_model_log_with_a_garbled_line_fails(tmp_path):
+    macro, core, noise = make_tree(tmp_path, model=True)
+    log = macro / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("t_access_model_ns = 2.572", "t_access_model_ns = 2.5x"))
+    with pytest.raises(DatasheetError, match="not a number|line not read"):
+        datasheet.regions(macro, core, noise, "the test run")
+
+
+def test_logic_rows_shown_when_present(tmp_path):
+    logic = region(build(tmp_path, logic=True), "logic")
+    assert row_of(logic, "Worst setup or hold slack, slow corner, 5 % derate, 200 MHz")[1:] == ["ns", "0.281"]
+    assert "Not built. The sign-off run has no logic or flow row." in region(build(tmp_path / "bare"), "logic")
+
+
+def test_logic_rows_in_part_fail(tmp_path):
+    macro, core, noise = make_tree(tmp_path, logic=True)
+    values = macro / "values.csv"
+    values.write_text(values.read_text().replace("flow_slack_fast,tt,0.1179,ns,configured\n", ""))
+    with pytest.raises(DatasheetError, match="no flow_slack_fast row"):
+        datasheet.regions(macro, core, noise, "the test run")
 
 
 def test_model_not_built_without_rows(tmp_path):

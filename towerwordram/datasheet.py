@@ -43,6 +43,7 @@ MACRO_ROWS = {
     "read_snm":          ("snm", "read_snm_mv"),
     "sense_margin":      ("sense", "margin_mv"),
     "model_agreement":   ("model", "access_error_pct"),
+    "model_pulse_ratio": ("model", "pulse_ratio_model"),
     "logic_bench":       ("logic", "failures"),
     "logic_reset":       ("logic", "reset_unknowns"),
     "flow_violations":   ("flow", "violations"),
@@ -494,14 +495,125 @@ def noise_lines(noise_runs, commit, sense_runs):
                    f"smaller than the least sense margin of section 8.2 ({fmt(margin_mv, '.1f')} mV)."])
 
 
-def model_lines(values):
+# Figures of the model bench's command.log that the datasheet shows; the
+# bench prints more, and every line must still read as a figure.
+MODEL_TIMES = [
+    ("t_access_model_ns",  "Access time, model", "ns", ".3f"),
+    ("t_access_macro_ns",  "Access time, whole-macro run", "ns", ".3f"),
+    ("access_error_pct",   "Model error", "%", ".2f"),
+    ("act_width_model_ns", "ACT width, model", "ns", ".3f"),
+    ("act_width_macro_ns", "ACT width, whole-macro run", "ns", ".3f"),
+    ("pulse_ratio_model",  "ACT width over access time, model", "", ".2f"),
+]
+MODEL_PARAMETERS = [
+    ("model_t_atd_ns",     "t_ATD, pin to ATD", "ns", ".3f"),
+    ("model_t_eq_ns",      "t_EQ, decode timer", "ns", ".3f"),
+    ("model_t_decode_ns",  "t_decode, latch input delay and compare", "ns", ".3f"),
+    ("model_t_swl_ns",     "t_SWL, EQ falling to section word line", "ns", ".3f"),
+    ("model_c_bl_ff",      "C_BL, bit line", "fF", ".1f"),
+    ("model_dv_sense_mv",  "dV_sense, split handed to the amplifier", "mV", ".0f"),
+    ("model_i_cell_ua",    "I_cell, cell read current", "uA", ".1f"),
+    ("model_t_sense_ns",   "t_sense, sense amplifier", "ns", ".3f"),
+    ("model_t_out_ns",     "t_out, data latch and output driver", "ns", ".3f"),
+    ("model_t_restart_ns", "t_restart, added by a restarted read", "ns", ".3f"),
+    ("model_e_access_pj",  "Energy per access", "pJ", ".2f"),
+    ("model_i_idle_ua",    "Idle current", "uA", ".3f"),
+    ("model_i_sleep_ua",   "Power-down current", "uA", ".3f"),
+]
+
+
+def read_command_log(path, known):
+    """Figures that a command bench printed; '#' lines are its cost notes."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no command.log")
+    figures = {}
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        found = FIGURE_LINE.match(line.strip())
+        if not found:
+            raise DatasheetError(f"{path}:{index}: line not read: {line.strip()}")
+        name, text = found.groups()
+        if name in figures:
+            raise DatasheetError(f"{path}:{index}: {name} printed twice")
+        figures[name] = number(text, f"{path}:{index}")
+    missing = sorted(known - set(figures))
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_model_runs(spec, corners):
+    """Model bench figures by corner, each corner's condition taken from a macro bench."""
+    base = Path(spec) / "model"
+    if not base.is_dir():
+        return {}
+    known = {name for name, *_ in MODEL_TIMES + MODEL_PARAMETERS}
+    runs = {}
+    for folder in sorted(path for path in base.iterdir() if path.is_dir()):
+        if folder.name not in corners:
+            raise DatasheetError(f"{folder}: corner {folder.name} is not run by the macro benches")
+        runs[folder.name] = read_command_log(folder / "command.log", known)
+    return runs
+
+
+def model_lines(values, model_runs, corners):
     rows = [value for value in values if value.row == "model_agreement"]
     if not rows:
         return ["Not built. The sign-off run has no model_agreement row."]
-    body = [[value.where, fmt(value.value), NETLIST_WORDS.get(value.netlist, value.netlist)] for value in rows]
-    return (["Each figure is the model's access time against the transistors at that corner, which the "
-             "specification holds to 10 %."] + [""]
-            + table(["Corner", "Access time error (%)", "Source"], body))
+    for value in rows:
+        run = model_runs.get(folder_name(value.where))
+        if run is None:
+            raise DatasheetError(f"model_agreement at {value.where} has no model bench run")
+        if not math.isclose(run["access_error_pct"], value.value, rel_tol=1e-4, abs_tol=1e-9):
+            raise DatasheetError(f"model at {value.where}: access_error_pct is {run['access_error_pct']}, "
+                                 f"values.csv has {value.value}")
+    order = [corner for corner in PROCESS_ORDER if corner in model_runs]
+    head = ["Parameter", "Unit"] + [f"{corner}, {fmt(corners[corner].vdd, '.2f')} V, {fmt(corners[corner].temp)} C"
+                                    for corner in order]
+
+    def body(entries):
+        return [[words, unit] + [fmt(model_runs[corner][name], style) for corner in order]
+                for name, words, unit, style in entries]
+
+    return (["The model bench runs the block decks of bench/model/ at each corner, writes the model's "
+             "parameters, runs the model in Icarus on two reads from idle and runs the same two reads on the "
+             "whole macro (extracted core, capacitance only, with the periphery from schematics). The error "
+             "is the larger of the two reads' differences. The access times and ACT widths below are the "
+             "model's and the whole-macro run's.", ""]
+            + table(head, body(MODEL_TIMES))
+            + ["", "The model's parameters at each corner, as the same runs measured them, are given below. "
+                   "Their sum by the access equation is the model's access time from idle.", ""]
+            + table(head, body(MODEL_PARAMETERS)))
+
+
+LOGIC_ROWS = [
+    ("logic_bench",     "Failed checks of the testbench around the model", "", "d"),
+    ("logic_reset",     "Unknown outputs of twr_wake after reset, RTL and flow netlist", "", "d"),
+    ("flow_violations", "DRC and routing violations after the OpenROAD flow", "", "d"),
+    ("flow_slack_slow", "Worst setup or hold slack, slow corner, 5 % derate, 200 MHz", "ns", ".3f"),
+    ("flow_slack_fast", "Worst setup or hold slack, fast corner, 5 % derate, 200 MHz", "ns", ".3f"),
+]
+
+
+def logic_lines(values):
+    found = {value.row: value for value in values if value.row in dict((row, 0) for row, *_ in LOGIC_ROWS)}
+    if not found:
+        return ["Not built. The sign-off run has no logic or flow row."]
+    body = []
+    for row, words, unit, style in LOGIC_ROWS:
+        if row not in found:
+            raise DatasheetError(f"values.csv has no {row} row beside the other logic rows")
+        body.append([words, unit, fmt(found[row].value, style)])
+    return table(["Figure", "Unit", "Value"], body)
+
+
+def model_corners(benches):
+    """Condition of each sign-off corner, from the pattern bench, which runs at every corner."""
+    corners = {}
+    for condition in benches["pattern"]:
+        corners.setdefault(condition.process, condition)
+    return corners
 
 
 def source_lines(run):
@@ -561,7 +673,8 @@ def regions(macro, core, noise, run):
         "mismatch": mismatch_lines(samples),
         "core": core_lines(core_runs, core_values, read_report(core)),
         "noise": noise_lines(noise_runs, read_commit(noise), samples["sense"]),
-        "model": model_lines(values),
+        "logic": logic_lines(values),
+        "model": model_lines(values, read_model_runs(macro, model_corners(benches)), model_corners(benches)),
     }
     return {name: "\n".join([generated] + lines) for name, lines in parts.items()}
 

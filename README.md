@@ -14,11 +14,15 @@ and automatic power down of the 256 kbit CMOS RAM of Sakurai et al.
 IEEE Journal of Solid-State Circuits, 1984, section III).
 
 All circuits are hand-written SPICE subcircuits on the PDK's devices. The
-wake-up sequencer is SystemVerilog, synthesised to sg13g2_stdcell and
-simulated as the kit's transistor-level cells. The core (the 16 x 16 array
-with its section gates and precharge) is drawn, and every macro bench
+wake-up sequencer is SystemVerilog, placed and routed in sg13g2_stdcell by
+the kit's stock OpenROAD flow, and the macro benches simulate the flow's
+final netlist as the kit's transistor-level cells. The core (the 16 x 16
+array with its section gates and precharge) is drawn, and every macro bench
 simulates its extracted netlist. The periphery is simulated from its
-schematics with estimated wire loads.
+schematics with estimated wire loads. A real-number SystemVerilog model
+(model/towerwordram.sv) gives firmware teams the macro's timing, energy and
+currents, with its parameters taken from block benches at each corner. The
+datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -268,10 +272,18 @@ the Python packages that they use (NumPy, pytest, klayout) with pip first.
 | Command | What it does |
 |---|---|
 | `make pattern` | Simulates the whole macro at the typical corner and prints the read-back of every checked read |
-| `make test` | Builds the generated views and the core's GDS, runs the Icarus test of the sequencer and the pytest tests |
+| `make test` | Builds the generated views (the sequencer through the OpenROAD flow, about 40 s, and the core's GDS), runs the Icarus test of the sequencer and the pytest tests |
 
-`make signoff` runs the whole sign-off, as CI does. `make gds` draws the
-core into build/gds.
+Further targets are listed below.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | The whole sign-off, as CI runs it |
+| `make flow` | The sequencer through the stock OpenROAD flow into build/flow |
+| `make logic` | The reset test and the testbench around the model |
+| `make model-record` | 12,000 seeded operations on the model against a reference memory |
+| `make datasheet`, `make plots` | Tables and plots of the datasheet from the sign-off run in build/signoff (plots install matplotlib) |
+| `make crossings`, `make powerup`, `make r3-sweep`, `make m1-probe` | The runs outside CI of section 4.1 |
 
 ## 7. Repository
 
@@ -280,16 +292,17 @@ The folders hold one kind of source each.
 | Folder | Content |
 |---|---|
 | spice/ | One block a file, top level towerwordram.sp |
-| rtl/ | twr_wake.sv |
+| rtl/, model/ | twr_wake.sv, the real-number model and its budget parameters |
+| flow/ | The OpenROAD flow script, configuration and constraints of twr_wake |
 | layout/ | The core's klayout.db script and its picture |
-| bench/ | Whole-macro, cell, sense and core benches, block benches in bench/block/ |
-| tb/ | Icarus testbench of twr_wake |
-| towerwordram/ | Python: stimulus, waveform figures, SNM, sense, probes, run tables, netlist generators |
+| bench/ | Whole-macro, cell, sense and core benches, model decks in bench/model/, block benches in bench/block/ |
+| tb/ | Icarus testbenches of twr_wake and of the model, the reset test and the model record |
+| towerwordram/ | Python: stimulus, waveform figures, SNM, sense, model bench, logic and flow reports, probes, run tables, datasheet, netlist generators |
 | signoff/ | Configurations, locked limits, pending list |
 | tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
-| doc/ | Design review table, design notes, run tables, plots |
+| doc/ | Datasheet, model description and record, design review table, design notes, run tables, plots |
 
 The tools are those of the machine: ngspice 45, Yosys with read_slang,
-Icarus Verilog 13, KLayout, Magic and Netgen (through signoff), Python 3
-with NumPy, pytest and klayout. CI installs make, NumPy, pytest and klayout
-itself.
+OpenROAD with the flow scripts in $FLOW_HOME, Icarus Verilog 13, KLayout,
+Magic and Netgen (through signoff), Python 3 with NumPy, pytest and
+klayout. CI installs make, NumPy, pytest and klayout itself.
