@@ -112,14 +112,16 @@ read of the address at the pins.
 ## 4. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of the
-sources as committed with "Precharge probe rerun: no overlap at sf or fs",
-with an empty HOME and CI=true. It took 36.5 minutes on eight cores and
-ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro. The macro benches simulate the extracted core
-(capacitance only) with the schematics of the periphery, so signoff labels
-their rows "met on the schematic". The sense bench is one bit's read path
-from schematics, with the drawn core's extracted bit-line wiring (11.8 fF)
-as a load. The table gives each row of the specification, its limit, the
-corners it is judged at and the figures of that run.
+sources as committed with "Merge the integrated model, logic and datasheet"
+(88ca711), with an empty HOME and CI=true. It took 32.7 minutes on eight
+cores and 220.9 CPU-minutes, and ended SIGNOFF PASS for the core and for
+the macro. The macro benches simulate the extracted core (capacitance
+only) with the schematics of the periphery and the OpenROAD flow's netlist
+of the sequencer, so signoff labels their rows "met on the schematic". The
+sense bench is one bit's read path from schematics, with the drawn core's
+extracted bit-line wiring (11.8 fF) as a load. The table gives each row of
+the specification, its limit, the corners it is judged at and the figures
+of that run.
 
 | Row | Limit | Corners | Figure (bench, corner) | Status |
 |---|---|---|---|---|
@@ -129,16 +131,19 @@ corners it is judged at and the figures of that run.
 | pulse_ratio | 1.5 to 2.5 | every corner | 1.87 to 2.04 (access, every corner) | met |
 | access_typical (stretch) | at most 3 ns | tt | 2.74 ns (access, tt) | met |
 | read_energy | at most 12 pJ | tt | 5.67 pJ (read_power, tt) | met |
-| idle_current | at most 5 uA | ff | 0.62 uA (read_power, ff) | met |
-| sleep_current | at most 1 uA | ff | 0.118 uA (sleep, ff), pin currents included | met |
-| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.36 uA (sleep, ff 105 C) | met |
-| wake_time | at most 25 ns | every corner | 12.2 to 15.4 ns, ss the longest (sleep) | met |
+| idle_current | at most 5 uA | ff | 0.63 uA (read_power, ff) | met |
+| sleep_current | at most 1 uA | ff | 0.123 uA (sleep, ff), pin currents included | met |
+| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.43 uA (sleep, ff 105 C) | met |
+| wake_time | at most 25 ns | every corner | 12.2 to 15.6 ns, ss the longest (sleep) | met |
 | retention | 0 wrong bits | every corner | 0 at every corner (sleep) | met |
 | read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | met |
 | sense_margin | at least 0 mV | ss, 40 samples | 170.5 mV least, 247.1 mV most (sense, ss) | met |
-| model_agreement | at most 10 % | every corner | not built | pending |
-| logic_bench, logic_reset | 0 | tt | not built | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | tt | not built | pending |
+| model_agreement | at most 10 % | every corner | 2.23 % (ff) to 4.55 % (ss) (model) | met |
+| logic_bench | 0 failures | tt | 0 (logic) | met |
+| logic_reset | 0 unknown outputs | tt | 0 (logic) | met |
+| flow_violations | 0 | tt | 0 (flow) | met |
+| flow_slack_slow | at least 0 ns | tt | 0.281 ns, hold (flow, slow Liberty corner) | met |
+| flow_slack_fast | at least 0 ns | tt | 0.118 ns, hold (flow, fast Liberty corner) | met |
 
 Every access figure is the worst of every checked read of the access
 bench, each timed from its own last address edge: reads from idle,
@@ -146,7 +151,17 @@ restarted reads at the 5 ns read cycle, their read-backs and the glitch
 reads. At ss the worst is a restarted read-back, which meets the design
 target of 4.5 ns at both temperatures. The pattern and access decks use a
 truncation tolerance (trtol) of 20 with their 50 ps step cap, which moved
-the access figures at ss by under 10 ps (design notes, section 22).
+the access figures at ss by under 10 ps (design notes, section 22). The
+macro decks start from the set cells without an operating point (design
+notes, section 25).
+
+The model's figure is its access time against a short run of the whole
+macro (two reads from idle) at the same corner, with its parameters measured
+by the model bench's block decks at that corner. The model is 2.2 to 4.6 %
+fast at every corner, mostly in its bit-line term (design notes, section
+28). The flow's DRC runs the platform's KLayout deck with its chip-level
+density rules off, since the sequencer is a block inside the macro. The
+datasheet gives the model's parameters at every corner.
 
 The project adds rows of its own, each judged at every corner of the bench
 that prints it unless the table says otherwise.
@@ -160,6 +175,7 @@ that prints it unless the table says otherwise.
 | wake_output | 0 extra output edges | 0 at every corner (sleep) | met |
 | sense_wrong_way | 0 reads | 0 in 40 samples at ss (sense) | met |
 | sense_read_errors | 0 reads | 0 in 40 samples at ss (sense) | met |
+| model_pulse_ratio | 1.5 to 2.5 | 1.98 to 2.12, the model's ACT width over its access time (model) | met |
 | far_cell_split (core.toml) | at least 100 mV | 305 mV at ss, 687 mV at tt, 1117 mV at ff (core) | met |
 
 The sense bench also prints the amplifier's offset, -47.5 to +38.1 mV over
@@ -173,14 +189,17 @@ The core is DRC clean in the PDK's KLayout decks (density and antenna rules
 not run), matches its schematic in LVS (1,744 devices, 56 ports), and
 measures 2,825.9 um2, which is 11.04 um2 a bit. The cell alone is 3.21 by
 2.60 um. Its extracted wiring is 11.1 to 11.8 fF a bit line, 8.7 to 9.2 fF
-a section word line and 3.6 to 3.7 fF a main word line. The layout below is
-drawn by `make layout-png`.
+a section word line and 3.6 to 3.7 fF a main word line. The sequencer
+after the flow is 17 cells in 288 um2. The layout below is drawn by `make
+layout-png`.
 
 ![Drawn core](doc/core_layout.png)
 
-The plots below come from the schematic runs of the earlier sign-off run at
-tt and are not redrawn yet. The first shows a read of word 31 after word 0,
-the second the wake-up.
+The plots below are drawn by `make plots` from the waveforms of the same CI
+run at tt. The first shows a read of word 31 after word 0, the second the
+wake-up. The datasheet (doc/datasheet.md) holds the electrical tables at
+every corner, the timing table, the supply current through a read, the
+butterfly curves and the sense amplifier's noise estimate.
 
 ![Read access at tt](doc/access_tt.png)
 
@@ -188,8 +207,8 @@ the second the wake-up.
 
 ### 4.1 Runs outside CI
 
-Four make targets run sweeps that CI does not hold. Each writes its table
-into doc/, failures too.
+Six make targets run sweeps and records that CI does not hold. Each writes
+its table into doc/, failures too.
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -197,72 +216,84 @@ into doc/, failures too.
 | `make powerup` | header and sequencer while VDD ramps from 0 V under SLEEP, ss and ff | every row met (doc/powerup.md) |
 | `make r3-sweep` | A and D edges from -0.3 to +0.5 ns around WE falling, ff and ss | 0 wrong bits (doc/r3_sweep.md) |
 | `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | no overlap; at most 98 mV on a word line at sf and 53 mV at fs while precharge is on (doc/m1_probe.md) |
+| `make model-record` | 12,000 seeded writes, reads, restarts and wake-ups on the model, budget parameters | 0 failures in 8,938 checks (doc/model_record.md) |
+| `make sense-noise` | .noise of the sense amplifier at the five corners, an estimate | 149 to 444 uV rms input noise (datasheet, section 8.4) |
 
-The crossings, the power-up runs and the R3 sweep name the commit that each
-ran on. The crossings, the R3 sweep and the precharge probe ran on the
-circuits of the recorded CI run. Where a crossing names a commit marked
-dirty, the files changed beside it were the README, signoff/pending and
-doc/r3_sweep.md, not circuits or benches. The power-up runs are older and
-cover the header and the sequencer, which have not changed since.
+The crossings and the power-up runs were rerun on the flow's netlist of the
+sequencer, on "Merge the sequencer's flow, logic bench and reset test"
+(81f00af). They name that commit marked dirty, because the power-up table
+had just been rewritten beside it; no circuit or bench differed. The R3
+sweep and the precharge probe ran on the circuits of the CI run of
+6204663, whose periphery has not changed since; they simulated the
+sequencer's earlier Yosys netlist, which differs from the flow's by four
+clock-tree buffers on a clock that is static during writes and reads.
 
 ### 4.2 Simulation time
 
-The table gives each bench's cost at each corner in the same run, as
+The table gives each bench's cost at each corner in the CI run, as
 ngspice's rusage prints it (analysis time, accepted time points and Newton
-iterations), with eight runs sharing eight cores. The macro's benches took
-248.9 minutes, against 200 minutes for the whole of `.ci/run`, and the
-pattern 18.4 to 22.4 minutes a corner, against 15. Both stand in
-`signoff/pending`. Against the run before (on "One reader of the bench
-run's folder and supply for the post scripts", 188.3 minutes), the pattern
-took 10 % fewer iterations and the access bench 7 % fewer, but each
-iteration took about 40 % longer on this machine on that day. A 120 ns test
-deck of the pattern ran 8 % slower alone than it had with six others beside
-it earlier the same day. The access bench runs twice at ss, -40 C, because
-the corner ss of pulse_ratio and the -40 C of access_time are separate
-points.
+iterations), with eight runs sharing eight cores. The model bench's line
+adds its four decks. The sign-off's benches took 198.1 minutes of analysis
+and the planted faults 10.8 more (the model bench again at five corners,
+7.9, and the sense bench's 40 samples, 2.9). The whole of `.ci/run` took
+220.9 CPU-minutes, against 200, and the pattern 14.8 to 17.2 minutes a
+corner, against 15. Both stand in `signoff/pending` (design notes, sections
+18, 22 and 25). The access bench runs twice at ss, -40 C, because the
+corner ss of pulse_ratio and the -40 C of access_time are separate points.
 
 | Bench | Corner | Runs | Analysis time (min) | Accepted points | Iterations |
 |---|---|---|---|---|---|
-| access | ff | 1 | 14.0 | 4812 | 25196 |
-| access | fs | 1 | 12.6 | 4770 | 21618 |
-| access | sf | 1 | 12.5 | 4772 | 22553 |
-| access | ss | 1 | 11.9 | 4776 | 21896 |
-| access | ss_temp_-40 | 1 | 10.9 | 4776 | 21896 |
-| access | ss_temp_105 | 1 | 10.8 | 4771 | 21125 |
-| access | tt | 1 | 11.5 | 4783 | 22772 |
-| pattern | ff | 1 | 22.4 | 7859 | 43094 |
-| pattern | fs | 1 | 18.4 | 7795 | 37115 |
-| pattern | sf | 1 | 19.7 | 7795 | 39137 |
-| pattern | ss | 1 | 18.9 | 7795 | 37911 |
-| pattern | tt | 1 | 20.1 | 7828 | 39754 |
-| read_power | ff | 1 | 8.0 | 2639 | 13447 |
-| read_power | tt | 1 | 7.9 | 2519 | 12917 |
-| sense | ss | 40 | 4.3 | 26880 | 146335 |
-| sleep | ff | 1 | 8.2 | 2937 | 13592 |
-| sleep | ff_temp_105 | 1 | 7.8 | 2906 | 13308 |
-| sleep | fs | 1 | 6.9 | 2742 | 12442 |
-| sleep | sf | 1 | 7.5 | 2792 | 13094 |
-| sleep | ss | 1 | 6.9 | 2739 | 12623 |
-| sleep | tt | 1 | 7.6 | 2856 | 13420 |
-| snm | ss_temp_105 | 40 | 0.1 | DC | 84162 |
-| all | | 100 | 248.9 | | |
+| access | ff | 1 | 10.5 | 4819 | 25061 |
+| access | fs | 1 | 8.9 | 4776 | 21575 |
+| access | sf | 1 | 9.3 | 4779 | 22432 |
+| access | ss | 1 | 9.2 | 4782 | 21882 |
+| access | ss_temp_-40 | 1 | 8.6 | 4782 | 21882 |
+| access | ss_temp_105 | 1 | 8.2 | 4777 | 21071 |
+| access | tt | 1 | 8.9 | 4791 | 22694 |
+| model | ff | 1 | 1.6 | 2557 | 12232 |
+| model | fs | 1 | 1.6 | 2623 | 11224 |
+| model | sf | 1 | 1.8 | 2632 | 13093 |
+| model | ss | 1 | 1.8 | 2714 | 12276 |
+| model | tt | 1 | 1.8 | 2596 | 14114 |
+| pattern | ff | 1 | 17.2 | 7866 | 42962 |
+| pattern | fs | 1 | 14.8 | 7801 | 37078 |
+| pattern | sf | 1 | 15.7 | 7802 | 39026 |
+| pattern | ss | 1 | 15.1 | 7801 | 37901 |
+| pattern | tt | 1 | 15.9 | 7836 | 39689 |
+| read_power | ff | 1 | 5.7 | 2653 | 13342 |
+| read_power | tt | 1 | 5.4 | 2534 | 12829 |
+| sense | ss | 40 | 2.9 | 26880 | 146335 |
+| sleep | ff | 1 | 5.8 | 2956 | 13616 |
+| sleep | ff_temp_105 | 1 | 5.7 | 2927 | 13455 |
+| sleep | fs | 1 | 5.0 | 2753 | 12568 |
+| sleep | sf | 1 | 5.4 | 2802 | 13243 |
+| sleep | ss | 1 | 5.3 | 2750 | 12840 |
+| sleep | tt | 1 | 5.7 | 2874 | 13510 |
+| snm | ss_temp_105 | 40 | 0.0 | DC | 84162 |
+| all | | 105 | 198.1 | | |
+
+The core's bench took 0.5 minutes at each of its three corners, the flow
+about 40 s on two threads, and the logic bench under a second.
 
 ## 5. Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it: CI runs
 `signoff run` on each configuration in `signoff/`. Only a run whose last
-line is SIGNOFF PASS is signed off. The core's configuration ends SIGNOFF
-PASS. The macro's ends SIGNOFF OPEN, since every item that it fails stands
-in `signoff/pending`: the model, the logic bench and the flow, which are not
-built, their two planted faults, spare-row redundancy, which the
-specification defers, and the figures of the simulation budget and the
-restart target given above, and the miss of the precharge probe at sf.
+line is SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS
+in the CI run. The items of `signoff/pending` are the project's own and
+outside signoff's checks: spare-row redundancy, which the specification
+defers, and the two figures of the simulation budget above, which four
+recorded attempts have not met.
 
-Two planted faults are [[fault]] entries. In the core's configuration a bit
-line contact left out of two cells of column 3 is caught by LVS. In the
-macro's, the read multiplexer device of BLB in section 0 gated by the other
-section's select is caught by sense_margin (-37.6 mV in a two-sample trial
-at ss).
+Four planted faults are [[fault]] entries, each caught in the CI run. In
+the core's configuration a bit line contact left out of two cells of
+column 3 is caught by LVS. In the macro's, the read multiplexer device of
+BLB in section 0 gated by the other section's select is caught by
+sense_margin (-66 to -18.6 mV over the 40 samples in the CI run), the six
+replica gate loads of the timing block drawn at 0.6 um instead of 1.6 um
+are caught by model_pulse_ratio (1.20 to 1.27 at the five corners), and a
+wake count that takes READY one CLK edge early is caught by logic_bench
+(14 failures).
 
 ## 6. Use
 

@@ -348,6 +348,9 @@ time points sit at the 50 ps cap. In the same experiments, an abstol of
 1e-10 or 1e-9, a vntol of 1e-5, a chgtol of 1e-13 and a reltol of 5e-3 each
 changed the iterations of the first 100 ns by under 3 %. The profile of the
 transient puts about 70 % of the time in the PSP model's own evaluation.
+In the CI run of 88ca711, with uic, the pattern took 14.8 to 17.2 minutes a
+corner (37,078 to 42,962 iterations) and the whole of .ci/run 220.9
+CPU-minutes, so both figures stay in the pending list.
 
 ## 26. Sequencer unknown in Icarus with SLEEP high from time zero
 
