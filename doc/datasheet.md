@@ -472,6 +472,6 @@ The following is not covered yet.
 | Item | State |
 |---|---|
 | Periphery layout and macro area | Not drawn. The periphery is simulated from schematics with estimated wire loads |
-| Timing limits | Verified at the values the benches drive. t_WP, t_AS, t_DS and t_RC were not swept for their minimum |
+| Timing limits | Simulated at the values the benches drive, at every corner. t_WP, t_AS, t_DS and t_RC were not swept for their minimum |
 | Input pin capacitance, Q transition times | Not measured |
 | Spare-row redundancy | Deferred by the specification |
