@@ -390,3 +390,13 @@ VDDP the block access time was 4 % short of the macro's (VDDP droops about
 iterations a time point at the default current tolerance, which the low
 impedance of the header's supply node made hard to meet. That deck sets an
 abstol of 1e-10 A.
+
+## 30. Icarus and command-bench behaviour met by the model
+
+Three behaviours of Icarus Verilog 13 shaped the model and its testbenches:
+a `case` on a string did not select the matching item, so the parameter
+names are looked up in a loop; task arguments passed into a fork and
+join_none were read after the caller had moved on, so each forked read
+takes copies of its own; and `release` is a keyword, so no signal is named
+that. The model bench's netlist from signoff holds only the listed cells,
+so its decks take the kit buffers from the PDK's standard-cell SPICE.
