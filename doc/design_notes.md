@@ -393,10 +393,7 @@ abstol of 1e-10 A.
 
 ## 30. Icarus and command-bench behaviour met by the model
 
-Three behaviours of Icarus Verilog 13 shaped the model and its testbenches:
-a `case` on a string did not select the matching item, so the parameter
-names are looked up in a loop; task arguments passed into a fork and
-join_none were read after the caller had moved on, so each forked read
-takes copies of its own; and `release` is a keyword, so no signal is named
-that. The model bench's netlist from signoff holds only the listed cells,
-so its decks take the kit buffers from the PDK's standard-cell SPICE.
+In Icarus Verilog 13 a `case` on a string did not select the matching item,
+so the model looks its parameter names up in a loop. The model bench's
+netlist from signoff holds only the listed cells, so its decks take the kit
+buffers from the PDK's standard-cell SPICE.
