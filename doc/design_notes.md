@@ -380,7 +380,12 @@ still rising. In the read-path deck the 100 mV split took 0.111 ns at tt and
 0.233 ns at ss, against 0.044 and 0.081 ns from the equation. The term is
 kept as the plan states it, because the error stays inside the
 specification's 10 %. The block deck also times bit 0 alone, about 1.1 to
-1.5 % faster than the macro's slowest bit.
+1.5 % faster than the macro's slowest bit. The restart term is measured in
+the same deck (0.02 to 0.04 ns) and is not compared with a restarted read
+of the whole macro, because the model bench's macro run reads from idle
+only. In the access bench at ss a restarted read-back was the slowest read
+(4.34 ns at -40 C, 4.43 ns at 105 C), so the restart term is the model's
+least tested one.
 
 ## 29. Read-path deck of the model stalled behind the header
 
