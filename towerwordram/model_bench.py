@@ -456,8 +456,7 @@ def model_access_ns(parameters):
 # ---------------------------------------------------------------- whole macro
 def initial_word(address):
     """Word that the macro benches' array state holds: the inverse checkerboard."""
-    row, section = address & 15, address >> 4
-    return sum((1 - (row + bit + 8 * section) % 2) << bit for bit in range(8))
+    return stimulus.checkerboard(address) ^ 0xFF
 
 
 def macro_sequence(parameters):
