@@ -144,14 +144,18 @@ def spice_name(name):
 RESERVED = {"vdd", "vss", "0", "gnd"}
 
 
-def fresh_name(names, name):
-    """NAME, or NAME with a suffix where a net already holds it."""
-    taken = RESERVED | {value.lower() for value in names.values()}
+def suffixed(name, taken):
+    """NAME, or NAME with the first free suffix where TAKEN (lower case) holds it."""
     unique, index = name, 1
     while unique.lower() in taken:
         unique = f"{name}_{index}"
         index += 1
     return unique
+
+
+def fresh_name(names, name):
+    """NAME, or NAME with a suffix where a net already holds it."""
+    return suffixed(name, RESERVED | {value.lower() for value in names.values()})
 
 
 def net_names(module):
@@ -272,8 +276,7 @@ def to_spice(netlist, cells, title):
 
         reason = physical_only(cell_type, pins)
         if reason:
-            left_out.setdefault((cell_type, reason), 0)
-            left_out[(cell_type, reason)] += 1
+            left_out[(cell_type, reason)] = left_out.get((cell_type, reason), 0) + 1
             continue
 
         if cell.get("hide_name", 0):
@@ -281,11 +284,7 @@ def to_spice(netlist, cells, title):
             instance = f"XU{serial}"
         else:
             instance = "X" + spice_name(cell_name)
-        unique, index = instance, 1
-        while unique.lower() in taken:
-            unique = f"{instance}_{index}"
-            index += 1
-        instance = unique
+        instance = suffixed(instance, taken)
         taken.add(instance.lower())
 
         # An output that the flow left open (a clock tree's dummy load)
