@@ -402,3 +402,19 @@ In Icarus Verilog 13 a `case` on a string did not select the matching item,
 so the model looks its parameter names up in a loop. The model bench's
 netlist from signoff holds only the listed cells, so its decks take the kit
 buffers from the PDK's standard-cell SPICE.
+
+## 31. Flow power grid on a narrow core
+
+At the flow's usual 20 % utilisation the sequencer's core was 35 um wide,
+too narrow for the platform's TopMetal power stripes, and the power grid
+step stopped (PDN-0185). The seventeen cells are now spread at 5 %
+utilisation, which leaves the stripes room and changes no timing path.
+
+## 32. Noise bench latch at its metastable point
+
+In the first .noise deck of the sense amplifier, the output latch came out
+of the operating point at about 0.62 V, its metastable point, and a
+.nodeset did not move it. The noise then read the latch's own gain. The
+deck now holds HOLD high, which clears the latch and acts on nothing else
+in the amplifier, and the datasheet generator refuses a run whose latch
+output did not settle cleared.
