@@ -414,6 +414,6 @@ utilisation, which leaves the stripes room and changes no timing path.
 
 In the first .noise deck of the sense amplifier, the output latch came out
 of the operating point at about 0.62 V, its metastable point, and a
-.nodeset did not move it. The deck now holds HOLD high, which clears the latch and acts on nothing else
-in the amplifier, and the datasheet generator refuses a run whose latch
-output did not settle cleared.
+.nodeset did not move it. The deck now holds HOLD high, which clears the
+latch and acts on nothing else in the amplifier, and the datasheet
+generator refuses a run whose latch output did not settle cleared.
