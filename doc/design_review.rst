@@ -73,7 +73,7 @@ of the sign-off configuration.
        term from a block deck of the model bench at the same corner.
      - tests/test_model.py: the budget terms give 3.5 ns in Icarus, and a
        copy of the model without t_EQ gives 3.3 ns and fails; model bench at
-       every corner (row model_agreement, 2.2 to 4.6 % in the CI run of 88ca711).
+       every corner (row model_agreement, 2.2 to 4.6 % in the CI run of 3d4d45b).
    * - R7
      - The pattern run and CI may not fit their time.
      - Serious
@@ -201,14 +201,15 @@ the one named in the README's results.
        and read-power benches cap their step at 100 ps, the control path
        has 769 devices instead of 828, and the pattern and access decks
        use a truncation tolerance of 20.
-     - Not met: in the CI run of 88ca711 (32.7 minutes on eight cores)
-       the whole of .ci/run took 220.9 CPU-minutes, 198.1 of them ngspice
-       analysis in the sign-off's benches and 10.8 in its faults, and the
-       pattern 14.8 to 17.2 minutes a corner. The macro decks now start
-       without an operating point, which saved about 35 s a run (pending,
-       pattern_cpu_time and ci_cpu_time, with four recorded attempts in
-       design notes, sections 18, 22 and 25). Each bench's cost is in the
-       README.
+     - Not met: in the CI run of 3d4d45b (36.5 minutes on eight cores)
+       the whole of .ci/run took 247.1 CPU-minutes, 220.3 of them ngspice
+       analysis in the sign-off's benches and 12.9 in its faults, and the
+       pattern 17.2 to 19.7 minutes a corner. The run of 88ca711 made the
+       same iterations in 220.9 CPU-minutes, the pattern in 14.8 to 17.2.
+       The macro decks now start without an operating point, which saved
+       about 35 s a run (pending, pattern_cpu_time and ci_cpu_time, with
+       four recorded attempts in design notes, sections 18, 22 and 25).
+       Each bench's cost is in the README.
    * - L5
      - A 0.3 ns glitch on A3 at ss, 105 C left the latches closed on the
        glitch's word.

@@ -112,16 +112,18 @@ read of the address at the pins.
 ## 4. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of the
-sources as committed with "Merge the integrated model, logic and datasheet"
-(88ca711), with an empty HOME and CI=true. It took 32.7 minutes on eight
-cores and 220.9 CPU-minutes, and ended SIGNOFF PASS for the core and for
-the macro. The macro benches simulate the extracted core (capacitance
-only) with the schematics of the periphery and the OpenROAD flow's netlist
-of the sequencer, so signoff labels their rows "met on the schematic". The
-sense bench is one bit's read path from schematics, with the drawn core's
-extracted bit-line wiring (11.8 fF) as a load. The table gives each row of
-the specification, its limit, the corners it is judged at and the figures
-of that run.
+sources as committed with "Design note 32 rewrapped" (3d4d45b), with an
+empty HOME and CI=true. It took 36.5 minutes on eight cores and 247.1 CPU-
+minutes, and ended SIGNOFF PASS for the core and for the macro. An earlier
+run on 88ca711, which differs only in documents, tests and Python that does
+not change what is simulated, printed the same figures and Newton
+iterations in 32.7 minutes and 220.9 CPU-minutes. The macro benches
+simulate the extracted core (capacitance only) with the schematics of the
+periphery and the OpenROAD flow's netlist of the sequencer, so signoff
+labels their rows "met on the schematic". The sense bench is one bit's read
+path from schematics, with the drawn core's extracted bit-line wiring (11.8
+fF) as a load. The table gives each row of the specification, its limit,
+the corners it is judged at and the figures of that run.
 
 | Row | Limit | Corners | Figure (bench, corner) | Status |
 |---|---|---|---|---|
@@ -195,11 +197,11 @@ layout-png`.
 
 ![Drawn core](doc/core_layout.png)
 
-The plots below are drawn by `make plots` from the waveforms of the same CI
-run at tt. The first shows a read of word 31 after word 0, the second the
-wake-up. The datasheet (doc/datasheet.md) holds the electrical tables at
-every corner, the timing table, the supply current through a read, the
-butterfly curves and the sense amplifier's noise estimate.
+The plots below are drawn by `make plots` from the waveforms of the CI run
+of 3d4d45b at tt. The first shows a read of word 31 after word 0, the
+second the wake-up. The datasheet (doc/datasheet.md) holds the electrical
+tables at every corner, the timing table, the supply current through a
+read, the butterfly curves and the sense amplifier's noise estimate.
 
 ![Read access at tt](doc/access_tt.png)
 
@@ -230,47 +232,51 @@ clock-tree buffers on a clock that is static during writes and reads.
 
 ### 4.2 Simulation time
 
-The table gives each bench's cost at each corner in the CI run, as
-ngspice's rusage prints it (analysis time, accepted time points and Newton
-iterations), with eight runs sharing eight cores. The model bench's line
-adds its four decks. The sign-off's benches took 198.1 minutes of analysis
-and the planted faults 10.8 more (the model bench again at five corners,
-7.9, and the sense bench's 40 samples, 2.9). The whole of `.ci/run` took
-220.9 CPU-minutes, against 200, and the pattern 14.8 to 17.2 minutes a
-corner, against 15. Both stand in `signoff/pending` (design notes, sections
-18, 22 and 25). The access bench runs twice at ss, -40 C, because the
-corner ss of pulse_ratio and the -40 C of access_time are separate points.
+The table gives each bench's cost at each corner in the CI run of 3d4d45b,
+as ngspice's rusage prints it (analysis time, accepted time points and
+Newton iterations), with eight runs sharing eight cores. The model bench's
+line adds its four decks. The sign-off's benches took 220.3 minutes of
+analysis and the planted faults 12.9 more (the model bench again at five
+corners, 9.5, and the sense bench's 40 samples, 3.4). The whole of
+`.ci/run` took 247.1 CPU-minutes, against 200, and the pattern 17.2 to
+19.7 minutes a corner, against 15. The run of 88ca711 made the same
+iterations in 198.1 and 10.8 minutes, 220.9 CPU-minutes in all, with the
+pattern at 14.8 to 17.2 minutes, so the cost of an iteration moved by
+about 11 % between the two runs on this machine. Both figures stand in
+`signoff/pending` (design notes, sections 18, 22 and 25). The access bench
+runs twice at ss, -40 C, because the corner ss of pulse_ratio and the
+-40 C of access_time are separate points.
 
 | Bench | Corner | Runs | Analysis time (min) | Accepted points | Iterations |
 |---|---|---|---|---|---|
-| access | ff | 1 | 10.5 | 4819 | 25061 |
-| access | fs | 1 | 8.9 | 4776 | 21575 |
-| access | sf | 1 | 9.3 | 4779 | 22432 |
-| access | ss | 1 | 9.2 | 4782 | 21882 |
-| access | ss_temp_-40 | 1 | 8.6 | 4782 | 21882 |
-| access | ss_temp_105 | 1 | 8.2 | 4777 | 21071 |
-| access | tt | 1 | 8.9 | 4791 | 22694 |
-| model | ff | 1 | 1.6 | 2557 | 12232 |
-| model | fs | 1 | 1.6 | 2623 | 11224 |
-| model | sf | 1 | 1.8 | 2632 | 13093 |
-| model | ss | 1 | 1.8 | 2714 | 12276 |
-| model | tt | 1 | 1.8 | 2596 | 14114 |
-| pattern | ff | 1 | 17.2 | 7866 | 42962 |
-| pattern | fs | 1 | 14.8 | 7801 | 37078 |
-| pattern | sf | 1 | 15.7 | 7802 | 39026 |
-| pattern | ss | 1 | 15.1 | 7801 | 37901 |
-| pattern | tt | 1 | 15.9 | 7836 | 39689 |
-| read_power | ff | 1 | 5.7 | 2653 | 13342 |
-| read_power | tt | 1 | 5.4 | 2534 | 12829 |
-| sense | ss | 40 | 2.9 | 26880 | 146335 |
-| sleep | ff | 1 | 5.8 | 2956 | 13616 |
-| sleep | ff_temp_105 | 1 | 5.7 | 2927 | 13455 |
-| sleep | fs | 1 | 5.0 | 2753 | 12568 |
-| sleep | sf | 1 | 5.4 | 2802 | 13243 |
-| sleep | ss | 1 | 5.3 | 2750 | 12840 |
-| sleep | tt | 1 | 5.7 | 2874 | 13510 |
-| snm | ss_temp_105 | 40 | 0.0 | DC | 84162 |
-| all | | 105 | 198.1 | | |
+| access | ff | 1 | 11.0 | 4819 | 25061 |
+| access | fs | 1 | 9.3 | 4776 | 21575 |
+| access | sf | 1 | 9.8 | 4779 | 22432 |
+| access | ss | 1 | 9.8 | 4782 | 21882 |
+| access | ss_temp_-40 | 1 | 10.4 | 4782 | 21882 |
+| access | ss_temp_105 | 1 | 10.1 | 4777 | 21071 |
+| access | tt | 1 | 10.7 | 4791 | 22694 |
+| model | ff | 1 | 1.7 | 2557 | 12232 |
+| model | fs | 1 | 1.8 | 2623 | 11224 |
+| model | sf | 1 | 2.1 | 2632 | 13093 |
+| model | ss | 1 | 2.1 | 2714 | 12276 |
+| model | tt | 1 | 2.1 | 2596 | 14114 |
+| pattern | ff | 1 | 19.7 | 7866 | 42962 |
+| pattern | fs | 1 | 17.2 | 7801 | 37078 |
+| pattern | sf | 1 | 18.0 | 7802 | 39026 |
+| pattern | ss | 1 | 17.3 | 7801 | 37901 |
+| pattern | tt | 1 | 18.3 | 7836 | 39689 |
+| read_power | ff | 1 | 5.9 | 2653 | 13342 |
+| read_power | tt | 1 | 5.5 | 2534 | 12829 |
+| sense | ss | 40 | 3.1 | 26880 | 146335 |
+| sleep | ff | 1 | 5.9 | 2956 | 13616 |
+| sleep | ff_temp_105 | 1 | 5.8 | 2927 | 13455 |
+| sleep | fs | 1 | 5.4 | 2753 | 12568 |
+| sleep | sf | 1 | 5.8 | 2802 | 13243 |
+| sleep | ss | 1 | 5.5 | 2750 | 12840 |
+| sleep | tt | 1 | 5.9 | 2874 | 13510 |
+| snm | ss_temp_105 | 40 | 0.1 | DC | 84162 |
+| all | | 105 | 220.3 | | |
 
 The core's bench took 0.5 minutes at each of its three corners, the flow
 about 40 s on two threads, and the logic bench under a second.
@@ -289,7 +295,7 @@ Four planted faults are [[fault]] entries, each caught in the CI run. In
 the core's configuration a bit line contact left out of two cells of
 column 3 is caught by LVS. In the macro's, the read multiplexer device of
 BLB in section 0 gated by the other section's select is caught by
-sense_margin (-66 to -18.6 mV over the 40 samples in the CI run), the six
+sense_margin (-66 to -18.6 mV over the 40 samples), the six
 replica gate loads of the timing block drawn at 0.6 um instead of 1.6 um
 are caught by model_pulse_ratio (1.20 to 1.27 at the five corners), and a
 wake count that takes READY one CLK edge early is caught by logic_bench

@@ -350,7 +350,8 @@ changed the iterations of the first 100 ns by under 3 %. The profile of the
 transient puts about 70 % of the time in the PSP model's own evaluation.
 In the CI run of 88ca711, with uic, the pattern took 14.8 to 17.2 minutes a
 corner (37,078 to 42,962 iterations) and the whole of .ci/run 220.9
-CPU-minutes, so both figures stay in the pending list.
+CPU-minutes. The run of 3d4d45b made the same iterations in 17.2 to 19.7
+minutes and 247.1 CPU-minutes, so both figures stay in the pending list.
 
 ## 26. Sequencer unknown in Icarus with SLEEP high from time zero
 
