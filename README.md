@@ -113,8 +113,8 @@ read of the address at the pins.
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of the
 sources as committed with "Design note 32 rewrapped" (3d4d45b), with an
-empty HOME and CI=true. It took 36.5 minutes on eight cores and 247.1 CPU-
-minutes, and ended SIGNOFF PASS for the core and for the macro. An earlier
+empty HOME and CI=true. It took 36.5 minutes on eight cores and 247.1
+CPU-minutes, and ended SIGNOFF PASS for the core and for the macro. An earlier
 run on 88ca711, which differs only in documents, tests and Python that does
 not change what is simulated, printed the same figures and Newton
 iterations in 32.7 minutes and 220.9 CPU-minutes. The macro benches
