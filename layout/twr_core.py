@@ -350,11 +350,59 @@ def draw_supply_buses(pen):
         pen.cut("Via1", x, vdd_y)
 
 
-def draw_bit_line_labels(pen):
+# ---------------------------------------------------------------- bit-line channel
+# The eight read paths sit side by side on the column pitch, centred below
+# the core, so that both columns of a bit (one in each section, 34.85 um
+# apart) run the same 17.1 um across to their inputs. A net comes down from
+# its column in Metal2, crosses on a Metal3 track and goes on down to its
+# read path in Metal4, so every net has the same vertical length. Each
+# track carries a section 0 net to the right and the same bit's section 1
+# net to the left. BL and BLB of a column sit on neighbouring tracks with
+# equal runs, and a VSS track on either side of each pair gives both the
+# same neighbours, as the shield lines do in the array.
+READ_PATH_X     = 18.67
+READ_PATH_PINS  = {("BL", 0): 0.30, ("BL", 1): 1.00, ("BLB", 0): 2.20, ("BLB", 1): 2.90}
+CHANNEL_TOP     = -2.60
+TRACK_PITCH     = 0.70
+TRACKS          = 3 * COLUMNS_PER_SECTION + 1
+CHANNEL_BOTTOM  = CHANNEL_TOP - (TRACKS + 0.5) * TRACK_PITCH
+CHANNEL_SHIELDS = (SECTION0_X + SHIELD_X - CELL_WIDTH, SECTION1_X + SHIELD_X + (COLUMNS_PER_SECTION - 1) * CELL_WIDTH)
+
+
+def track_y(track):
+    return CHANNEL_TOP - (track + 0.5) * TRACK_PITCH
+
+
+def channel_nets():
+    """(name, track, column x, read-path input x) of every bit line."""
+    nets = []
     for column in range(2 * COLUMNS_PER_SECTION):
-        x0 = column_x(column)
-        pen.label("Metal2", f"BL{column}", x0 + BL_X, -0.5)
-        pen.label("Metal2", f"BLB{column}", x0 + BLB_X, -0.5)
+        section, bit = divmod(column, COLUMNS_PER_SECTION)
+        base = READ_PATH_X + bit * CELL_WIDTH
+        for index, (side, offset) in enumerate((("BL", BL_X), ("BLB", BLB_X))):
+            nets.append((f"{side}{column}", 3 * bit + 1 + index, column_x(column) + offset,
+                         base + READ_PATH_PINS[(side, section)]))
+    return nets
+
+
+def draw_bit_line_channel(pen):
+    for name, track, x_column, x_input in channel_nets():
+        y = track_y(track)
+        pen.box("Metal2", x_column - 0.10, y - 0.145, x_column + 0.10, -1.07)
+        pen.cut("Via2", x_column, y)
+        pen.box("Metal3", min(x_column, x_input) - 0.145, y - 0.10, max(x_column, x_input) + 0.145, y + 0.10)
+        pen.cut("Via3", x_input, y)
+        pen.box("Metal4", x_input - 0.10, CHANNEL_BOTTOM, x_input + 0.10, y + 0.145)
+        pen.label("Metal4", name, x_input, CHANNEL_BOTTOM + 0.10)
+
+    # VSS shields, tied to the outer shield lines of the array
+    for track in range(0, TRACKS, 3):
+        y = track_y(track)
+        pen.box("Metal3", CHANNEL_SHIELDS[0] - 0.145, y - 0.10, CHANNEL_SHIELDS[1] + 0.145, y + 0.10)
+        for x in CHANNEL_SHIELDS:
+            pen.cut("Via2", x, y)
+    for x in CHANNEL_SHIELDS:
+        pen.box("Metal2", x - 0.10, track_y(TRACKS - 1) - 0.145, x + 0.10, -1.07)
 
 
 def shield_lines():
@@ -383,7 +431,7 @@ def build():
     draw_gate_column(pen)
     draw_precharge_row(pen)
     draw_supply_buses(pen)
-    draw_bit_line_labels(pen)
+    draw_bit_line_channel(pen)
     return layout
 
 
