@@ -12,7 +12,7 @@ WAKE     := $(BUILD)/spice/twr_wake.sp
 GDS      := $(BUILD)/gds/twr_core.gds
 
 .PHONY: all deps gds layout-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
-.PHONY: crossings crossings-blocks crossings-control crossings-doc powerup
+.PHONY: crossings crossings-blocks crossings-control crossings-restart crossings-doc powerup
 
 all: $(STIMULUS) $(WAKE) $(GDS)
 
@@ -101,6 +101,7 @@ m1-probe: $(DEPS) all
 CROSSINGS        := bench/block/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ff_cold_high sf_cold_low sf_hot_low sf_cold_high sf_hot_high \
                     fs_cold_low fs_hot_low fs_cold_high fs_hot_high
+RESTART_CORNERS  := sf_cold_low sf_hot_low fs_cold_low fs_hot_low
 JOBS             ?= 2
 
 # One signoff run per corner, so that each table.md holds that corner's
@@ -118,7 +119,7 @@ define corner_runs
 	done
 endef
 
-crossings: crossings-blocks crossings-control crossings-doc
+crossings: crossings-blocks crossings-control crossings-restart crossings-doc
 
 crossings-blocks: all
 	$(call corner_runs,$(CROSSINGS),read_path_tt wake_tt snm sense,$(CROSSING_CORNERS),$(BUILD)/crossings,/blocks)
@@ -126,6 +127,11 @@ crossings-blocks: all
 # the control blocks run last, on whatever the branch holds by then
 crossings-control: all
 	$(call corner_runs,$(CROSSINGS),control_tt,$(CROSSING_CORNERS),$(BUILD)/crossings,/control)
+
+# The access bench's restarts into inverse data in one section, on the whole
+# macro at 1.08 V where the precharge is weakest against the NMOS chain
+crossings-restart: all
+	$(call corner_runs,$(CROSSINGS),access,$(RESTART_CORNERS),$(BUILD)/crossings,/restart)
 
 crossings-doc:
 	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS) $(BUILD)/crossings doc/crossings.md

@@ -91,3 +91,16 @@ def test_unknown_corner_fails(tmp_path):
     config = tmp_path / "powerup.toml"
     config.write_text(CONFIG)
     assert run_tables.main(["powerup", str(config), str(tmp_path), str(tmp_path / "out.md"), "--corners", "nocorner"]) == 1
+
+
+def test_group_of_some_corners_leaves_the_others_out(tmp_path, monkeypatch):
+    config = tmp_path / "powerup.toml"
+    config.write_text(CONFIG)
+    runs = tmp_path / "runs"
+    write_run(runs, "fast", 7.25, 0.5)
+    monkeypatch.setitem(run_tables.GROUPS, "powerup", [(None, "Header and sequencer", ("powerup",), ("fast",))])
+    output = tmp_path / "powerup.md"
+    assert run_tables.write_document("powerup", config, runs, output) == []
+    text = output.read_text()
+    assert "| fast | 7.25 | 0.5 | abc1234 |" in text
+    assert "| slow | no value" not in text

@@ -131,16 +131,21 @@ def miss_list(misses):
 
 
 # ---------------------------------------------------------------- documents
+# Each group: its run folder, title, benches and, where it runs at some of
+# the corners only, those corners.
+RESTART_CORNERS = ("sf_cold_low", "sf_hot_low", "fs_cold_low", "fs_hot_low")
+
 GROUPS = {
     "crossings": [
-        ("blocks", "Read path (read_path_tt)", ("read_path_tt",)),
-        ("blocks", "Wake-up (wake_tt)", ("wake_tt",)),
-        ("blocks", "Cell (snm, nominal)", ("snm",)),
-        ("blocks", "Sense path (sense, nominal)", ("sense",)),
-        ("control", "Control blocks (control_tt)", ("control_tt",)),
+        ("blocks", "Read path (read_path_tt)", ("read_path_tt",), None),
+        ("blocks", "Wake-up (wake_tt)", ("wake_tt",), None),
+        ("blocks", "Cell (snm, nominal)", ("snm",), None),
+        ("blocks", "Sense path (sense, nominal)", ("sense",), None),
+        ("control", "Control blocks (control_tt)", ("control_tt",), None),
+        ("restart", "Restarted reads into inverse data, whole macro (access)", ("access",), RESTART_CORNERS),
     ],
     "powerup": [
-        (None, "Header and sequencer", ("powerup",)),
+        (None, "Header and sequencer", ("powerup",), None),
     ],
 }
 
@@ -198,16 +203,18 @@ def write_document(kind, config_path, runs, output, corners_wanted=None):
         "Each run is judged by signoff sim against the rows below, which belong to this configuration alone.",
         "",
     ]
-    all_specs = [spec for spec in config.get("spec", []) if spec["figure"].split(".")[0] in {b for g in GROUPS[kind] for b in g[2]}]
+    named = {bench for group in GROUPS[kind] for bench in group[2]}
+    all_specs = [spec for spec in config.get("spec", []) if spec["figure"].split(".")[0] in named]
     parts += [row_table(all_specs), "", "## 3. Results", "",
               "A figure marked missed failed its row, and no value means that the run failed or was not made.", ""]
     misses = []
-    for index, (group, label, benches) in enumerate(GROUPS[kind], start=1):
-        specs = [spec for spec in all_specs if spec["figure"].split(".")[0] in benches]
-        text, group_misses = group_section(f"3.{index}", label, group, names, specs, Path(runs))
+    for index, (group, label, benches, group_corners) in enumerate(GROUPS[kind], start=1):
+        specs = [spec for spec in all_specs if spec["figure"].split(".")[0] in named]
+        run_corners = [name for name in names if group_corners is None or name in group_corners]
+        text, group_misses = group_section(f"3.{index}", label, group, run_corners, specs, Path(runs))
         parts.append(text)
         misses += group_misses
-    groups = list(dict.fromkeys(group for group, _label, _benches in GROUPS[kind]))
+    groups = list(dict.fromkeys(group for group, _label, _benches, _corners in GROUPS[kind]))
     parts += ["## 4. CPU time", "", "Each signoff run took the CPU time below, ngspice included.", "",
               time_table(groups, names, Path(runs)), "", "## 5. Misses", "", miss_list(misses), ""]
     Path(output).write_text("\n".join(parts))
