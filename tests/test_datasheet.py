@@ -168,7 +168,7 @@ def test_tables_take_each_corner_and_the_worst(tmp_path):
 
     access = row_of(text, "Access time, worst read")
     assert access[2:6] == ["2.50", "4.60", "4.20", "1.70"]
-    assert "extracted core (C), schematic periphery" in access[-1]
+    assert "extracted core (C), other blocks from schematics" in access[-1]
 
     # worst access at ss (-40 C) over ss 105 C, worst wake at ff over tt
     assert row_of(text, "t_AA")[3:5] == ["2.5", "4.6 (ss)"]
@@ -266,7 +266,7 @@ def test_schematic_core_is_labelled_schematic(tmp_path):
     (macro / "access" / "tt" / "cells.spice").write_text("* schematic\n")
     text = datasheet.fill(document(), datasheet.regions(macro, core, noise, "the test run"))
     assert row_of(text, "Access time, worst read")[-1] == (
-        "access, extracted core (C), schematic periphery and schematic")
+        "access, extracted core (C), other blocks from schematics and schematic")
 
 
 # ---------------------------------------------------------------- inputs that must stop it
@@ -390,3 +390,14 @@ def test_noise_with_the_output_latch_undecided_fails(tmp_path):
     log.write_text(log.read_text().replace("out_mv = 0.01", "out_mv = 615.7"))
     with pytest.raises(DatasheetError, match="output latch is not cleared"):
         datasheet.regions(macro, core, noise, "the test run")
+
+
+def test_every_extracted_block_is_named(tmp_path):
+    macro, core, noise = make_tree(tmp_path)
+    for folder in (macro / "access").iterdir():
+        (folder / "cells.spice").write_text(
+            "* The cells of bench access\n* twr_core, extracted by Magic\n* twr_read_path, extracted by Magic\n"
+            "* twr_row_decoder, extracted by Magic\n* twr_atd\n")
+    text = datasheet.fill(document(), datasheet.regions(macro, core, noise, "the test run"))
+    assert row_of(text, "Access time, worst read")[-1] == (
+        "access, extracted core, read paths and row decoder (C), other blocks from schematics")

@@ -84,7 +84,8 @@ PROCESS_ORDER = ("tt", "ss", "ff", "sf", "fs")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_WORDS = {"layout": "extracted layout", "schematic": "schematic", "configured": "schematic",
                  "model": "model"}
-EXTRACTED_CORE = "twr_core, extracted"
+EXTRACTED = re.compile(r"^\* (\w+), extracted", re.MULTILINE)
+DRAWN_BLOCKS = {"twr_core": "core", "twr_read_path": "read paths", "twr_row_decoder": "row decoder"}
 
 MARKER = re.compile(r"^<!-- (BEGIN|END) towerwordram\.datasheet (\w+) -->$")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
@@ -235,9 +236,11 @@ def netlist_of(bench, folder):
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{cells}: no cells.spice")
-    if EXTRACTED_CORE in cells.read_text(errors="replace"):
-        return "extracted core (C), schematic periphery"
-    return "schematic"
+    names = [DRAWN_BLOCKS.get(name, name) for name in EXTRACTED.findall(cells.read_text(errors="replace"))]
+    if not names:
+        return "schematic"
+    listed = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    return f"extracted {listed} (C), other blocks from schematics"
 
 
 def read_runs(spec, bench):
