@@ -351,58 +351,79 @@ def draw_supply_buses(pen):
 
 
 # ---------------------------------------------------------------- bit-line channel
-# The eight read paths sit side by side on the column pitch, centred below
-# the core, so that both columns of a bit (one in each section, 34.85 um
-# apart) run the same 17.1 um across to their inputs. A net comes down from
-# its column in Metal2, crosses on a Metal3 track and goes on down to its
-# read path in Metal4, so every net has the same vertical length. Each
-# track carries a section 0 net to the right and the same bit's section 1
-# net to the left. BL and BLB of a column sit on neighbouring tracks with
-# equal runs, and a VSS track on either side of each pair gives both the
-# same neighbours, as the shield lines do in the array.
-READ_PATH_X     = 18.67
-READ_PATH_PINS  = {("BL", 0): 0.30, ("BL", 1): 1.00, ("BLB", 0): 2.20, ("BLB", 1): 2.90}
+# Each bit's two columns, one in each section and 34.85 um apart, run down
+# to the inputs of its read path. The eight read paths sit side by side
+# below the core at READ_PATH_PITCH. A net comes down from its column in
+# Metal2, crosses on a Metal3 track and goes on down to its read path in
+# Metal4, so every net has the same vertical length. BL and BLB of a column
+# share a pair of neighbouring tracks with equal runs, since their inputs
+# are as far apart as their columns, and a VSS track on either side of
+# each pair gives both the same neighbours, as the shield lines do in the
+# array. Pairs whose runs do not overlap share a pair of tracks.
+READ_PATH_X     = 0.30
+READ_PATH_PITCH = 7.80
+READ_PATH_PINS  = {("BL", 0): 1.00, ("BL", 1): 1.95, ("BLB", 0): 2.90, ("BLB", 1): 3.85}
 CHANNEL_TOP     = -2.60
 TRACK_PITCH     = 0.70
-TRACKS          = 3 * COLUMNS_PER_SECTION + 1
-CHANNEL_BOTTOM  = CHANNEL_TOP - (TRACKS + 0.5) * TRACK_PITCH
+RUN_SPACE       = 0.60
 CHANNEL_SHIELDS = (SECTION0_X + SHIELD_X - CELL_WIDTH, SECTION1_X + SHIELD_X + (COLUMNS_PER_SECTION - 1) * CELL_WIDTH)
+
+
+def channel_pairs():
+    """[(BL net, BLB net)] for each column, a net being (name, column x, input x)."""
+    pairs = []
+    for column in range(2 * COLUMNS_PER_SECTION):
+        section, bit = divmod(column, COLUMNS_PER_SECTION)
+        base = READ_PATH_X + bit * READ_PATH_PITCH
+        pairs.append(tuple((f"{side}{column}", column_x(column) + offset, base + READ_PATH_PINS[(side, section)])
+                           for side, offset in (("BL", BL_X), ("BLB", BLB_X))))
+    return pairs
+
+
+def channel_slots():
+    """Pair slot of each column: the first slot whose runs end before this pair's begins."""
+    ends, slots = [], {}
+    pairs = channel_pairs()
+    for column in sorted(range(len(pairs)), key=lambda index: min(x for net in pairs[index] for x in net[1:])):
+        left = min(x for net in pairs[column] for x in net[1:])
+        right = max(x for net in pairs[column] for x in net[1:])
+        slot = next((index for index, end in enumerate(ends) if end + RUN_SPACE < left), len(ends))
+        if slot == len(ends):
+            ends.append(right)
+        ends[slot] = right
+        slots[column] = slot
+    return slots, len(ends)
 
 
 def track_y(track):
     return CHANNEL_TOP - (track + 0.5) * TRACK_PITCH
 
 
-def channel_nets():
-    """(name, track, column x, read-path input x) of every bit line."""
-    nets = []
-    for column in range(2 * COLUMNS_PER_SECTION):
-        section, bit = divmod(column, COLUMNS_PER_SECTION)
-        base = READ_PATH_X + bit * CELL_WIDTH
-        for index, (side, offset) in enumerate((("BL", BL_X), ("BLB", BLB_X))):
-            nets.append((f"{side}{column}", 3 * bit + 1 + index, column_x(column) + offset,
-                         base + READ_PATH_PINS[(side, section)]))
-    return nets
+def channel_bottom():
+    return track_y(3 * channel_slots()[1]) - 0.5 * TRACK_PITCH
 
 
 def draw_bit_line_channel(pen):
-    for name, track, x_column, x_input in channel_nets():
-        y = track_y(track)
-        pen.box("Metal2", x_column - 0.10, y - 0.145, x_column + 0.10, -1.07)
-        pen.cut("Via2", x_column, y)
-        pen.box("Metal3", min(x_column, x_input) - 0.145, y - 0.10, max(x_column, x_input) + 0.145, y + 0.10)
-        pen.cut("Via3", x_input, y)
-        pen.box("Metal4", x_input - 0.10, CHANNEL_BOTTOM, x_input + 0.10, y + 0.145)
-        pen.label("Metal4", name, x_input, CHANNEL_BOTTOM + 0.10)
+    slots, count = channel_slots()
+    bottom = channel_bottom()
+    for column, pair in enumerate(channel_pairs()):
+        for index, (name, x_column, x_input) in enumerate(pair):
+            y = track_y(3 * slots[column] + 1 + index)
+            pen.box("Metal2", x_column - 0.10, y - 0.145, x_column + 0.10, -1.07)
+            pen.cut("Via2", x_column, y)
+            pen.box("Metal3", min(x_column, x_input) - 0.145, y - 0.10, max(x_column, x_input) + 0.145, y + 0.10)
+            pen.cut("Via3", x_input, y)
+            pen.box("Metal4", x_input - 0.10, bottom, x_input + 0.10, y + 0.145)
+            pen.label("Metal4", name, x_input, bottom + 0.10)
 
     # VSS shields, tied to the outer shield lines of the array
-    for track in range(0, TRACKS, 3):
-        y = track_y(track)
+    for slot in range(count + 1):
+        y = track_y(3 * slot)
         pen.box("Metal3", CHANNEL_SHIELDS[0] - 0.145, y - 0.10, CHANNEL_SHIELDS[1] + 0.145, y + 0.10)
         for x in CHANNEL_SHIELDS:
             pen.cut("Via2", x, y)
     for x in CHANNEL_SHIELDS:
-        pen.box("Metal2", x - 0.10, track_y(TRACKS - 1) - 0.145, x + 0.10, -1.07)
+        pen.box("Metal2", x - 0.10, track_y(3 * count) - 0.145, x + 0.10, -1.07)
 
 
 def shield_lines():
