@@ -39,8 +39,8 @@ top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
 top.insert(pya.DCellInstArray(decoder.cell_index(), pya.DTrans(-decoder.dbbox().right, 0)))
 path_top = read_path.dbbox().top
 for bit in range(BITS):
-    x = twr_core.READ_PATH_X + bit * twr_core.CELL_WIDTH
-    top.insert(pya.DCellInstArray(read_path.cell_index(), pya.DTrans(x, twr_core.CHANNEL_BOTTOM - path_top)))
+    x = twr_core.READ_PATH_X + bit * twr_core.READ_PATH_PITCH
+    top.insert(pya.DCellInstArray(read_path.cell_index(), pya.DTrans(x, twr_core.channel_bottom() - path_top)))
 
 view = pya.LayoutView()
 index = view.create_layout(True)
