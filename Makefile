@@ -10,13 +10,14 @@ BUILD    := build
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 GDS      := $(BUILD)/gds/twr_core.gds
+DECODER  := $(BUILD)/gds/twr_row_decoder.gds
 
 .PHONY: all deps gds layout-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
 .PHONY: crossings crossings-blocks crossings-control crossings-doc powerup
 
-all: $(STIMULUS) $(WAKE) $(GDS)
+all: $(STIMULUS) $(WAKE) $(GDS) $(DECODER)
 
-gds: $(GDS)
+gds: $(GDS) $(DECODER)
 
 # ---------------------------------------------------------------- Python packages
 # pip takes the packages that the tests and post scripts import, so the two
@@ -37,6 +38,10 @@ $(STIMULUS): towerwordram/stimulus.py
 $(GDS): layout/twr_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/twr_core.py $@
+
+$(DECODER): layout/twr_row_decoder.py layout/pen.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/twr_row_decoder.py $@
 
 # ---------------------------------------------------------------- tests
 test: $(DEPS) all rtl-test
@@ -80,6 +85,7 @@ plots: $(DEPS) $(PLOT_DEPS) layout-png
 
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/row_decoder.toml
 	$(SIGNOFF) run signoff/towerwordram.toml
 
 # ---------------------------------------------------------------- probes outside CI

@@ -67,114 +67,103 @@ XMNI13  PD1_3   PD1_3_B VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
 * Main word-line drivers
 *----------------------------------------------------------------------
 * MWL_B r is low for row r = 4 AL3:AL2 + AL1:AL0. The selected line
-* falls through the NMOS stack, which sets the start of the SWL.
+* falls through the NMOS stack, which sets the start of the SWL. Each
+* NMOS is one finger, because the drawn gates lie along the row.
 
 * row 0
 XMPW0A MWL_B0 PD0_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW0B MWL_B0 PD1_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW0A MWL_B0 PD0_0 NW0  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW0B NW0    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW0A MWL_B0 PD0_0 NW0  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW0B NW0    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 1
 XMPW1A MWL_B1 PD0_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW1B MWL_B1 PD1_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW1A MWL_B1 PD0_1 NW1  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW1B NW1    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW1A MWL_B1 PD0_1 NW1  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW1B NW1    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 2
 XMPW2A MWL_B2 PD0_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW2B MWL_B2 PD1_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW2A MWL_B2 PD0_2 NW2  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW2B NW2    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW2A MWL_B2 PD0_2 NW2  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW2B NW2    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 3
 XMPW3A MWL_B3 PD0_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW3B MWL_B3 PD1_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW3A MWL_B3 PD0_3 NW3  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW3B NW3    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW3A MWL_B3 PD0_3 NW3  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW3B NW3    PD1_0 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 4
 XMPW4A MWL_B4 PD0_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW4B MWL_B4 PD1_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW4A MWL_B4 PD0_0 NW4  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW4B NW4    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW4A MWL_B4 PD0_0 NW4  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW4B NW4    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 5
 XMPW5A MWL_B5 PD0_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW5B MWL_B5 PD1_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW5A MWL_B5 PD0_1 NW5  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW5B NW5    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW5A MWL_B5 PD0_1 NW5  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW5B NW5    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 6
 XMPW6A MWL_B6 PD0_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW6B MWL_B6 PD1_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW6A MWL_B6 PD0_2 NW6  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW6B NW6    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW6A MWL_B6 PD0_2 NW6  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW6B NW6    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 7
 XMPW7A MWL_B7 PD0_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW7B MWL_B7 PD1_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW7A MWL_B7 PD0_3 NW7  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW7B NW7    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW7A MWL_B7 PD0_3 NW7  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW7B NW7    PD1_1 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 8
 XMPW8A MWL_B8 PD0_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW8B MWL_B8 PD1_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW8A MWL_B8 PD0_0 NW8  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW8B NW8    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW8A MWL_B8 PD0_0 NW8  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW8B NW8    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 9
 XMPW9A MWL_B9 PD0_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW9B MWL_B9 PD1_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW9A MWL_B9 PD0_1 NW9  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW9B NW9    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW9A MWL_B9 PD0_1 NW9  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW9B NW9    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 10
 XMPW10A MWL_B10 PD0_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW10B MWL_B10 PD1_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW10A MWL_B10 PD0_2 NW10 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW10B NW10    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW10A MWL_B10 PD0_2 NW10 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW10B NW10    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 11
 XMPW11A MWL_B11 PD0_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW11B MWL_B11 PD1_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW11A MWL_B11 PD0_3 NW11 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW11B NW11    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW11A MWL_B11 PD0_3 NW11 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW11B NW11    PD1_2 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 12
 XMPW12A MWL_B12 PD0_0 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW12B MWL_B12 PD1_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW12A MWL_B12 PD0_0 NW12 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW12B NW12    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW12A MWL_B12 PD0_0 NW12 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW12B NW12    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 13
 XMPW13A MWL_B13 PD0_1 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW13B MWL_B13 PD1_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW13A MWL_B13 PD0_1 NW13 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW13B NW13    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW13A MWL_B13 PD0_1 NW13 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW13B NW13    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 14
 XMPW14A MWL_B14 PD0_2 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW14B MWL_B14 PD1_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW14A MWL_B14 PD0_2 NW14 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW14B NW14    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
+XMNW14A MWL_B14 PD0_2 NW14 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW14B NW14    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 * row 15
 XMPW15A MWL_B15 PD0_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; releases a deselected row
 XMPW15B MWL_B15 PD1_3 VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW15A MWL_B15 PD0_3 NW15 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; stack of two into two NOR inputs and the MWL wire
-XMNW15B NW15    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2 ; as above
-
-*----------------------------------------------------------------------
-* Predecode wires
-*----------------------------------------------------------------------
-CPD0_0 PD0_0 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD0_1 PD0_1 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD0_2 PD0_2 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD0_3 PD0_3 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD1_0 PD1_0 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD1_1 PD1_1 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD1_2 PD1_2 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
-CPD1_3 PD1_3 VSS 6f ; estimate: 30 um Metal2 along the drivers at 0.2 fF/um
+XMNW15A MWL_B15 PD0_3 NW15 VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; stack of two into two NOR inputs and the MWL wire
+XMNW15B NW15    PD1_3 VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=1 ; as above
 
 .ends twr_row_decoder
