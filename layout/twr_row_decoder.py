@@ -61,6 +61,7 @@ PREDECODE = ["PD0_0", "PD0_1", "PD0_2", "PD0_3", "PD1_0", "PD1_1", "PD1_2", "PD1
 ADDRESS   = ["AL0", "ALB0", "AL1", "ALB1", "AL2", "ALB2", "AL3", "ALB3"]
 PREDECODE_X = {name: -7.30 - 0.50 * index for index, name in enumerate(PREDECODE)}
 ADDRESS_X   = {name: -20.60 - 0.50 * index for index, name in enumerate(ADDRESS)}
+SHIELD_X    = (-6.80, -11.30, -20.10, -24.60)
 
 # Supply straps over the top row
 VSS_STRAP_Y  = TOP + 0.50
@@ -234,25 +235,35 @@ def draw_supplies(pen):
     """Metal2 rails over the strips, joined by Metal1 straps above row 15."""
     vss_rails = (NAND_VSS_X, INVERTER_VSS_X, DRIVER_VSS_X)
     vddp_rails = (SLICE_VDDP_X, DRIVER_VDDP_X)
+    strap_left = min(SHIELD_X) - 0.25
     for x in vss_rails:
         pen.box("Metal2", x - 0.15, -0.40, x + 0.15, VSS_STRAP_Y + 0.15)
         pen.cut("Via1", x, VSS_STRAP_Y)
     for x in vddp_rails:
         pen.box("Metal2", x - 0.15, -0.40, x + 0.15, VDDP_STRAP_Y + 0.15)
         pen.cut("Via1", x, VDDP_STRAP_Y)
-    pen.box("Metal1", min(vss_rails) - 0.25, VSS_STRAP_Y - 0.15, max(vss_rails) + 0.25, VSS_STRAP_Y + 0.15)
+    pen.box("Metal1", strap_left, VSS_STRAP_Y - 0.15, max(vss_rails) + 0.25, VSS_STRAP_Y + 0.15)
     pen.box("Metal1", min(vddp_rails) - 0.25, VDDP_STRAP_Y - 0.15, max(vddp_rails) + 0.25, VDDP_STRAP_Y + 0.15)
     pen.label("Metal1", "VSS", -10.0, VSS_STRAP_Y)
     pen.label("Metal1", "VDDP", -10.0, VDDP_STRAP_Y)
 
 
 def draw_tracks(pen):
-    """Predecode lines span every row alike; address lines enter at the bottom."""
+    """Predecode lines span every row alike; address lines enter at the bottom.
+
+    A VSS line at the pitch beside each bundle gives the outer tracks the
+    same neighbours as the inner ones, so every PD line carries the same
+    wire load.
+    """
     for x in PREDECODE_X.values():
         pen.box("Metal2", x - 0.10, 0.20, x + 0.10, TOP - 0.20)
     for name, x in ADDRESS_X.items():
         pen.box("Metal2", x - 0.10, -0.60, x + 0.10, SLICES * ROW_HEIGHT - 0.20)
         pen.label("Metal2", name, x, -0.50)
+    for x in SHIELD_X:
+        bottom = -0.60 if x < NAND_GATE_X else 0.20
+        pen.box("Metal2", x - 0.10, bottom, x + 0.10, VSS_STRAP_Y + 0.15)
+        pen.cut("Via1", x, VSS_STRAP_Y)
 
 
 # ---------------------------------------------------------------- top
