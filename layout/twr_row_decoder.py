@@ -61,7 +61,7 @@ PREDECODE = ["PD0_0", "PD0_1", "PD0_2", "PD0_3", "PD1_0", "PD1_1", "PD1_2", "PD1
 ADDRESS   = ["AL0", "ALB0", "AL1", "ALB1", "AL2", "ALB2", "AL3", "ALB3"]
 PREDECODE_X = {name: -7.30 - 0.50 * index for index, name in enumerate(PREDECODE)}
 ADDRESS_X   = {name: -20.60 - 0.50 * index for index, name in enumerate(ADDRESS)}
-SHIELD_X    = (-6.80, -11.30, -20.10, -24.60)
+SHIELD_X    = (-6.80, -11.30, -20.10, -24.60)     # VSS, one each side of a bundle
 
 # Supply straps over the top row
 VSS_STRAP_Y  = TOP + 0.50
@@ -188,7 +188,7 @@ def draw_predecoder(pen, slice_index):
     input_line(pen, NAND_GATE_X, INPUT_A_Y, ADDRESS_X[first])
     input_line(pen, NAND_GATE_X, INPUT_B_Y, ADDRESS_X[second])
 
-    # NAND2 output to the inverter gate; VDDP rows run through
+    # NAND2 output to the inverter gate, VDDP rows through
     contact_row_span(pen, NAND_PMOS[1] - 0.20, INVERTER_BAR[1] - 0.02, MIDDLE_Y)
     for y in (BOTTOM_Y, TOP_Y):
         contact_row_span(pen, NAND_PMOS[1] - 0.20, INVERTER_PMOS[0] + 0.20, y)
@@ -249,7 +249,7 @@ def draw_supplies(pen):
 
 
 def draw_tracks(pen):
-    """Predecode lines span every row alike; address lines enter at the bottom.
+    """Predecode lines span every row alike, address lines enter at the bottom.
 
     A VSS line at the pitch beside each bundle gives the outer tracks the
     same neighbours as the inner ones, so every PD line carries the same
