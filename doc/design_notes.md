@@ -418,3 +418,33 @@ of the operating point at about 0.62 V, its metastable point, and a
 .nodeset did not move it. The deck now holds HOLD high, which clears the
 latch and acts on nothing else in the amplifier, and the datasheet
 generator refuses a run whose latch output did not settle cleared.
+
+## 33. Bit-line channel to the read paths
+
+Each bit reads one column in each section, and the two columns are 34.85 um
+apart, so every bit line needs a drawn wire from the bottom of the core to
+its read path. The first channel gave each net its own Metal3 track in
+column order and left the pair's tracks with different neighbours: the
+bit lines came out at 13.1 to 22.8 fF (the core alone has 11.1 to 11.8 fF),
+with up to 2.1 fF between BL and BLB of one column (BL7 22.45 fF, BLB7
+20.39 fF), because the outer tracks had one neighbour and the inner ones
+two. A VSS track now sits on either side of every BL and BLB pair, the
+inputs of a pair are as far apart as its columns so that both runs have the
+same length, and pairs whose runs do not overlap share tracks (nine pair
+slots for sixteen columns). The extracted bit lines are 13.5 to 20.3 fF,
+with at most 0.8 fF between the two lines of a pair. A channel that
+centred the read paths on the column pitch gave 16.5 to 18.7 fF but
+needed a read path 3.21 um wide and about 140 um tall, and was not drawn.
+In a run of the access bench at ss, 105 C on the first channel, the access
+time moved from 4.43 to 4.51 ns.
+
+## 34. Predecode lines of the decoder loaded unequally
+
+In the first drawing of the row decoder the two outer predecode tracks had
+12.2 and 13.3 fF against 17.3 to 17.9 fF for the inner ones, because they
+had one switching neighbour, so rows 0 to 3 and 12 to 15 would have seen a
+faster predecode edge than the others. A VSS Metal2 line at the track pitch
+now runs beside each bundle of predecode and address lines, and the
+predecode lines are within 5 % of each other (17.0 to 17.9 fF, against the
+6 fF estimate that the schematic carried). The driver NMOS devices are one
+2.0 um finger each, as drawn along the row, where the schematic had two.
