@@ -12,7 +12,7 @@ WAKE     := $(BUILD)/spice/twr_wake.sp
 GDS      := $(BUILD)/gds/twr_core.gds
 DECODER  := $(BUILD)/gds/twr_row_decoder.gds
 
-.PHONY: all deps gds layout-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
+.PHONY: all deps gds layout-png floorplan-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
 .PHONY: crossings crossings-blocks crossings-control crossings-restart crossings-doc powerup
 
 all: $(STIMULUS) $(WAKE) $(GDS) $(DECODER)
@@ -35,7 +35,7 @@ $(DEPS):
 $(STIMULUS): towerwordram/stimulus.py
 	$(PYTHON) -m towerwordram.stimulus $(BUILD)/stimulus
 
-$(GDS): layout/twr_core.py
+$(GDS): layout/twr_core.py layout/pen.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/twr_core.py $@
 
@@ -66,6 +66,10 @@ pattern: $(DEPS) all
 # picture of the drawn core for the datasheet
 layout-png: $(GDS)
 	klayout -zz -r layout/core_png.py -rd gds=$(GDS) -rd png=doc/core_layout.png
+
+# the core with the decoder and read paths placed as the top level will abut them
+floorplan-png: gds
+	klayout -zz -r layout/floorplan_png.py -rd gds=$(BUILD)/gds -rd png=doc/floorplan.png
 
 # Datasheet plots, after a sign-off run. The nominal butterfly curve is
 # simulated here, and the layout picture is stored with a palette to keep
