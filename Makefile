@@ -109,6 +109,7 @@ m1-probe: $(DEPS) all
 
 # ---------------------------------------------------------------- crossed corners, outside CI
 CROSSINGS        := bench/block/crossings.toml
+CROSSINGS_MACRO  := bench/block/crossings_macro.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ff_cold_high sf_cold_low sf_hot_low sf_cold_high sf_hot_high \
                     fs_cold_low fs_hot_low fs_cold_high fs_hot_high
 RESTART_CORNERS  := sf_cold_low sf_hot_low fs_cold_low fs_hot_low
@@ -141,10 +142,10 @@ crossings-control: all
 # The access bench's restarts into inverse data in one section, on the whole
 # macro at 1.08 V where the precharge is weakest against the NMOS chain
 crossings-restart: all
-	$(call corner_runs,$(CROSSINGS),access,$(RESTART_CORNERS),$(BUILD)/crossings,/restart)
+	$(call corner_runs,$(CROSSINGS_MACRO),access,$(RESTART_CORNERS),$(BUILD)/crossings,/restart)
 
 crossings-doc:
-	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS) $(BUILD)/crossings doc/crossings.md
+	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS_MACRO) $(BUILD)/crossings doc/crossings.md
 
 # ---------------------------------------------------------------- power-up, outside CI
 POWERUP         := bench/block/powerup.toml

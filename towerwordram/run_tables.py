@@ -154,7 +154,9 @@ INTRODUCTION = {
         "# Towerwordram block benches at crossed corners",
         "Each block's shortest bench runs once at the corners that the specification's ranges allow beyond the "
         "sign-off corners, outside CI (`make crossings`). The cell and sense benches run nominal, without mismatch. "
-        "Resistors, capacitors and bipolars run against the MOS corner.",
+        "Resistors, capacitors and bipolars run against the MOS corner. The access bench of the whole macro, whose "
+        "restarts read into inverse data in the same section, runs at sf and fs at 1.08 V and both temperature ends, "
+        "where the PMOS precharge is weakest against the NMOS control chain.",
     ),
     "powerup": (
         "# Towerwordram power-up",
