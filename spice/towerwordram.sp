@@ -27,44 +27,13 @@ XCORE MWL_B0 MWL_B1 MWL_B2 MWL_B3 MWL_B4 MWL_B5 MWL_B6 MWL_B7 MWL_B8 MWL_B9 MWL_
 *----------------------------------------------------------------------
 * one read and write path a bit
 *----------------------------------------------------------------------
-XCOLUMN0 BL0 BLB0 BL8 BLB8 D0 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL0 SLB0 VDDP VSS twr_column
-XSENSE0 SL0 SLB0 SAE EQ HOLD SENSE0 VDDP VSS twr_sense_amp
-XLATCH0 SENSE0 LE READY LATCH0 VDDP VSS twr_data_latch
-XOUT0 LATCH0 READY Q0 VDD VSS twr_output_driver
-
-XCOLUMN1 BL1 BLB1 BL9 BLB9 D1 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL1 SLB1 VDDP VSS twr_column
-XSENSE1 SL1 SLB1 SAE EQ HOLD SENSE1 VDDP VSS twr_sense_amp
-XLATCH1 SENSE1 LE READY LATCH1 VDDP VSS twr_data_latch
-XOUT1 LATCH1 READY Q1 VDD VSS twr_output_driver
-
-XCOLUMN2 BL2 BLB2 BL10 BLB10 D2 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL2 SLB2 VDDP VSS twr_column
-XSENSE2 SL2 SLB2 SAE EQ HOLD SENSE2 VDDP VSS twr_sense_amp
-XLATCH2 SENSE2 LE READY LATCH2 VDDP VSS twr_data_latch
-XOUT2 LATCH2 READY Q2 VDD VSS twr_output_driver
-
-XCOLUMN3 BL3 BLB3 BL11 BLB11 D3 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL3 SLB3 VDDP VSS twr_column
-XSENSE3 SL3 SLB3 SAE EQ HOLD SENSE3 VDDP VSS twr_sense_amp
-XLATCH3 SENSE3 LE READY LATCH3 VDDP VSS twr_data_latch
-XOUT3 LATCH3 READY Q3 VDD VSS twr_output_driver
-
-XCOLUMN4 BL4 BLB4 BL12 BLB12 D4 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL4 SLB4 VDDP VSS twr_column
-XSENSE4 SL4 SLB4 SAE EQ HOLD SENSE4 VDDP VSS twr_sense_amp
-XLATCH4 SENSE4 LE READY LATCH4 VDDP VSS twr_data_latch
-XOUT4 LATCH4 READY Q4 VDD VSS twr_output_driver
-
-XCOLUMN5 BL5 BLB5 BL13 BLB13 D5 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL5 SLB5 VDDP VSS twr_column
-XSENSE5 SL5 SLB5 SAE EQ HOLD SENSE5 VDDP VSS twr_sense_amp
-XLATCH5 SENSE5 LE READY LATCH5 VDDP VSS twr_data_latch
-XOUT5 LATCH5 READY Q5 VDD VSS twr_output_driver
-
-XCOLUMN6 BL6 BLB6 BL14 BLB14 D6 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL6 SLB6 VDDP VSS twr_column
-XSENSE6 SL6 SLB6 SAE EQ HOLD SENSE6 VDDP VSS twr_sense_amp
-XLATCH6 SENSE6 LE READY LATCH6 VDDP VSS twr_data_latch
-XOUT6 LATCH6 READY Q6 VDD VSS twr_output_driver
-
-XCOLUMN7 BL7 BLB7 BL15 BLB15 D7 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SL7 SLB7 VDDP VSS twr_column
-XSENSE7 SL7 SLB7 SAE EQ HOLD SENSE7 VDDP VSS twr_sense_amp
-XLATCH7 SENSE7 LE READY LATCH7 VDDP VSS twr_data_latch
-XOUT7 LATCH7 READY Q7 VDD VSS twr_output_driver
+XPATH0 BL0 BLB0 BL8 BLB8 D0 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q0 VDD VDDP VSS twr_read_path
+XPATH1 BL1 BLB1 BL9 BLB9 D1 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q1 VDD VDDP VSS twr_read_path
+XPATH2 BL2 BLB2 BL10 BLB10 D2 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q2 VDD VDDP VSS twr_read_path
+XPATH3 BL3 BLB3 BL11 BLB11 D3 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q3 VDD VDDP VSS twr_read_path
+XPATH4 BL4 BLB4 BL12 BLB12 D4 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q4 VDD VDDP VSS twr_read_path
+XPATH5 BL5 BLB5 BL13 BLB13 D5 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q5 VDD VDDP VSS twr_read_path
+XPATH6 BL6 BLB6 BL14 BLB14 D6 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q6 VDD VDDP VSS twr_read_path
+XPATH7 BL7 BLB7 BL15 BLB15 D7 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY Q7 VDD VDDP VSS twr_read_path
 
 .ends towerwordram

@@ -12,9 +12,6 @@ XPRB0 BLB0 RSEL_B0 SLB VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; passes a 150 mV 
 XPR1  BL1  RSEL_B1 SL  VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; passes a 150 mV split with little loss
 XPRB1 BLB1 RSEL_B1 SLB VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; passes a 150 mV split with little loss
 
-CSL   SL  VSS 4f ; estimate: 20 um Metal2 at 0.2 fF/um
-CSLB  SLB VSS 4f ; estimate: 20 um Metal2 at 0.2 fF/um
-
 *----------------------------------------------------------------------
 * Write enable buffer
 *----------------------------------------------------------------------
