@@ -9,7 +9,7 @@ BUILD    := build
 
 STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
-GDS      := $(BUILD)/gds/twr_core.gds
+GDS      := $(BUILD)/gds/twr_core.gds $(BUILD)/gds/twr_read_path.gds
 
 .PHONY: all deps gds layout-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
 .PHONY: crossings crossings-blocks crossings-control crossings-doc powerup
@@ -34,9 +34,13 @@ $(DEPS):
 $(STIMULUS): towerwordram/stimulus.py
 	$(PYTHON) -m towerwordram.stimulus $(BUILD)/stimulus
 
-$(GDS): layout/twr_core.py
+$(BUILD)/gds/twr_core.gds: layout/twr_core.py layout/pen.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/twr_core.py $@
+
+$(BUILD)/gds/twr_read_path.gds: layout/twr_read_path.py layout/pen.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/twr_read_path.py $@
 
 # ---------------------------------------------------------------- tests
 test: $(DEPS) all rtl-test
@@ -59,8 +63,8 @@ pattern: $(DEPS) all
 	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
 
 # picture of the drawn core for the datasheet
-layout-png: $(GDS)
-	klayout -zz -r layout/core_png.py -rd gds=$(GDS) -rd png=doc/core_layout.png
+layout-png: $(BUILD)/gds/twr_core.gds
+	klayout -zz -r layout/core_png.py -rd gds=$< -rd png=doc/core_layout.png
 
 # Datasheet plots, after a sign-off run. The nominal butterfly curve is
 # simulated here, and the layout picture is stored with a palette to keep
@@ -80,6 +84,7 @@ plots: $(DEPS) $(PLOT_DEPS) layout-png
 
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/read_path.toml
 	$(SIGNOFF) run signoff/towerwordram.toml
 
 # ---------------------------------------------------------------- probes outside CI

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pen import Pen  # noqa: E402
 
 WIDTH  = 7.80
-HEIGHT = 57.45
+HEIGHT = 57.50
 TOP_VSS = HEIGHT - 5.85
 
 # Contacts and gates sit on vertical tracks 0.42 um apart, so a Metal2
