@@ -158,26 +158,28 @@ CBLB1   blb1 0 11.8f ; wiring of the drawn core, most of any extracted bit line
 *----------------------------------------------------------------------
 * Read path
 *----------------------------------------------------------------------
-XCOL  bl0 blb0 bl1 blb1 low low rsel_b high low low sl slb vperi 0 twr_column
-XSA   sl slb sense_enable equalize low sa_out vperi 0 twr_sense_amp
-XDL   sa_out latch_enable high dl_out vperi 0 twr_data_latch
-XOD   dl_out high q vperi 0 twr_output_driver
+* The drawn read path of bit 0, extracted, with its output driver on the
+* same supply as the rest of it.
+XPATH bl0 blb0 bl1 blb1 low low rsel_b high low low sense_enable equalize low latch_enable high q
++ vperi vperi 0 twr_read_path
 XLOAD q_load q vbench 0 sg13g2_inv_1
 CQ    q 0 20f ; estimate: output wire
 
 *----------------------------------------------------------------------
 * Offset sweep
 *----------------------------------------------------------------------
-* The sense lines are forced through 1 mOhm for the DC sweep, with the
-* multiplexer and the sense-line equalizer off, and left on 1 TOhm for
-* the transients. The common mode stays at VDDP, the level at which SAE
-* opens.
+* The sense lines lie inside the drawn cell, so the DC sweep forces the
+* bit lines of section 0 through 1 mOhm with the multiplexer on and the
+* precharge and sense-line equalizer off. No current flows through the
+* multiplexer in DC, so the sense lines take the forced levels. The
+* sources are left on 1 TOhm for the transients. The common mode stays
+* at VDDP, the level at which SAE opens.
 VMID   mid       0   {vdd}
 VDIFF  diff      0   0
-ESL    force_sl  mid diff 0  0.5
-ESLB   force_slb mid diff 0 -0.5
-RSL    force_sl  sl  1e12
-RSLB   force_slb slb 1e12
+ESL    force_bl  mid diff 0  0.5
+ESLB   force_blb mid diff 0 -0.5
+RSL    force_bl  bl0  1e12
+RSLB   force_blb blb0 1e12
 
 *----------------------------------------------------------------------
 * Initial state
@@ -202,14 +204,17 @@ RSLB   force_slb slb 1e12
 .ic v(xcell12.q)={(1-bit)*vdd} v(xcell12.qb)={bit*vdd}
 .ic v(xcell13.q)={(1-bit)*vdd} v(xcell13.qb)={bit*vdd}
 .ic v(xcell14.q)={(1-bit)*vdd} v(xcell14.qb)={bit*vdd}
-.ic v(sa_out)={(1-bit)*vdd}    v(xsa.out_b)={bit*vdd}
-.ic v(xdl.lb)={bit*vdd}        v(dl_out)={(1-bit)*vdd}
+.ic v(xpath.sense)={(1-bit)*vdd}        v(xpath.xsense.out_b)={bit*vdd}
+.ic v(xpath.xlatch.lb)={bit*vdd}        v(xpath.latch)={(1-bit)*vdd}
 
 *----------------------------------------------------------------------
 * Analyses
 *----------------------------------------------------------------------
-.save v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out)
-+ v(xsa.oa) v(xsa.ob) v(xsa.o2) v(xsa.o2b) v(xsa.ta)
+* The inner nets of the drawn cell are copied to short names for the
+* wave files.
+.save v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(xpath.sl) v(xpath.slb) v(xpath.sense)
++ v(xpath.latch) v(xpath.xsense.oa) v(xpath.xsense.ob) v(xpath.xsense.o2) v(xpath.xsense.o2b) v(xpath.xsense.ta)
++ v(xpath.xsense.tb) v(xpath.xsense.ma) v(xpath.xsense.mb) v(vperi)
 
 .control
 set wr_singlescale
@@ -217,61 +222,62 @@ set wr_vecnames
 
 * read of a 1, then of a 0
 tran 5p 10.6n 0 20p
-wrdata sense_read_1.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out) v(xsa.o2) v(xsa.o2b)
+let sl = v(xpath.sl)
+let slb = v(xpath.slb)
+let sa_out = v(xpath.sense)
+let dl_out = v(xpath.latch)
+let sa_o2 = v(xpath.xsense.o2)
+let sa_o2b = v(xpath.xsense.o2b)
+wrdata sense_read_1.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) sl slb sa_out dl_out sa_o2 sa_o2b
 alterparam bit = 0
 reset
 tran 5p 10.6n 0 20p
-wrdata sense_read_0.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) v(sl) v(slb) v(sa_out) v(dl_out) v(xsa.o2) v(xsa.o2b)
+let sl = v(xpath.sl)
+let slb = v(xpath.slb)
+let sa_out = v(xpath.sense)
+let dl_out = v(xpath.latch)
+let sa_o2 = v(xpath.xsense.o2)
+let sa_o2b = v(xpath.xsense.o2b)
+wrdata sense_read_0.txt v(swl) v(sense_enable) v(latch_enable) v(bl0) v(blb0) sl slb sa_out dl_out sa_o2 sa_o2b
 
 * First-stage operating point with both inputs at VDDP, in the same
-* sample. vsat is the device's Vds less its saturation voltage.
+* sample. The devices of the extracted cell are renumbered, so it is read
+* from the nodes: the least drain-source voltage of the input pairs and
+* the mirrors' source-gate voltage.
 let supply = @vhigh[dc]
 alter veq  dc = 0
 alter vsae dc = $&supply
 alter vpre dc = $&supply
+alter vrsel dc = 0
 alter rsl  = 1m
 alter rslb = 1m
 op
-let na1 = @n.xsa.xna1.nsg13_lv_nmos[vsat]
-let na2 = @n.xsa.xna2.nsg13_lv_nmos[vsat]
-let nb1 = @n.xsa.xnb1.nsg13_lv_nmos[vsat]
-let nb2 = @n.xsa.xnb2.nsg13_lv_nmos[vsat]
-let pa1 = @n.xsa.xpa1.nsg13_lv_pmos[vsat]
-let pb2 = @n.xsa.xpb2.nsg13_lv_pmos[vsat]
-let nat = @n.xsa.xnat.nsg13_lv_nmos[vsat]
-let nbt = @n.xsa.xnbt.nsg13_lv_nmos[vsat]
-let pair = na1
-if na2 < pair
-  let pair = na2
+let pair = v(xpath.xsense.oa) - v(xpath.xsense.ta)
+if v(xpath.xsense.ma) - v(xpath.xsense.ta) < pair
+  let pair = v(xpath.xsense.ma) - v(xpath.xsense.ta)
 end
-if nb1 < pair
-  let pair = nb1
+if v(xpath.xsense.ob) - v(xpath.xsense.tb) < pair
+  let pair = v(xpath.xsense.ob) - v(xpath.xsense.tb)
 end
-if nb2 < pair
-  let pair = nb2
+if v(xpath.xsense.mb) - v(xpath.xsense.tb) < pair
+  let pair = v(xpath.xsense.mb) - v(xpath.xsense.tb)
 end
-let mirror = pa1
-if pb2 < mirror
-  let mirror = pb2
-end
-let tail = nat
-if nbt < tail
-  let tail = nbt
-end
-let pair_vsat_mv   = 1000 * pair
-let mirror_vsat_mv = 1000 * mirror
-let tail_vsat_mv   = 1000 * tail
-let tail_ua        = 1e6 * @n.xsa.xnat.nsg13_lv_nmos[ids]
-let common_mv      = 1000 * v(xsa.ta)
-echo "pair_vsat_mv = $&pair_vsat_mv"
-echo "mirror_vsat_mv = $&mirror_vsat_mv"
-echo "tail_vsat_mv = $&tail_vsat_mv"
-echo "tail_ua = $&tail_ua"
+let pair_vds_mv   = 1000 * pair
+let mirror_vsg_mv = 1000 * (v(vperi) - v(xpath.xsense.ma))
+let common_mv     = 1000 * v(xpath.xsense.ta)
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "mirror_vsg_mv = $&mirror_vsg_mv"
 echo "tail_node_mv = $&common_mv"
 
 * offset sweep
 dc vdiff -0.15 0.15 0.001
-wrdata sense_offset.txt v(sl) v(slb) v(xsa.oa) v(xsa.ob) v(xsa.o2) v(xsa.o2b)
+let sl = v(xpath.sl)
+let slb = v(xpath.slb)
+let sa_oa = v(xpath.xsense.oa)
+let sa_ob = v(xpath.xsense.ob)
+let sa_o2 = v(xpath.xsense.o2)
+let sa_o2b = v(xpath.xsense.o2b)
+wrdata sense_offset.txt sl slb sa_oa sa_ob sa_o2 sa_o2b
 rusage time totiter traniter accept rejected
 .endc
 

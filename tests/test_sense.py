@@ -9,7 +9,7 @@ from towerwordram.waves import WaveError, Waves
 
 VDD = 1.0
 STEP = 5e-12
-COLUMNS = ["swl", "sense_enable", "latch_enable", "bl0", "blb0", "sl", "slb", "sa_out", "dl_out", "xsa.o2", "xsa.o2b"]
+COLUMNS = ["swl", "sense_enable", "latch_enable", "bl0", "blb0", "sl", "slb", "sa_out", "dl_out", "sa_o2", "sa_o2b"]
 
 
 def ramp(time, start, low, high, width=20e-12):
@@ -34,8 +34,8 @@ def read_waves(bit, split=0.2, latch_start=None, latch_glitch=False):
         "bl0": sl, "blb0": slb, "sl": sl, "slb": slb,
         "sa_out": latch.copy(), "dl_out": latch,
         # the output of the value read falls to 0.3, the other dips to 0.8
-        "xsa.o2": np.where(time > 1.8e-9, 0.3 if bit else 0.8, VDD),
-        "xsa.o2b": np.where(time > 1.8e-9, 0.8 if bit else 0.3, VDD),
+        "sa_o2": np.where(time > 1.8e-9, 0.3 if bit else 0.8, VDD),
+        "sa_o2b": np.where(time > 1.8e-9, 0.8 if bit else 0.3, VDD),
     }
     return Waves(time, columns)
 
@@ -56,8 +56,8 @@ def write_offset(folder, offset, gain=50.0):
     output = np.clip(0.5 - gain * (difference - offset), 0, 1)
     write_table(folder / sense.OFFSET_FILE, difference, {
         "sl": 1 + difference / 2, "slb": 1 - difference / 2,
-        "xsa.oa": 0.5 - 4 * difference, "xsa.ob": 0.5 + 4 * difference,
-        "xsa.o2": output, "xsa.o2b": 1 - output,
+        "sa_oa": 0.5 - 4 * difference, "sa_ob": 0.5 + 4 * difference,
+        "sa_o2": output, "sa_o2b": 1 - output,
     })
 
 
@@ -138,7 +138,7 @@ def test_missing_read_fails(tmp_path, monkeypatch):
 
 def test_garbled_sweep_fails(tmp_path, monkeypatch):
     write_reads(tmp_path)
-    (tmp_path / sense.OFFSET_FILE).write_text("v-sweep v(sl) v(slb) v(xsa.o2)\n0 1 nan? 1\n1 1 1 1\n2 1 1 1\n")
+    (tmp_path / sense.OFFSET_FILE).write_text("v-sweep v(sl) v(slb) sa_o2\n0 1 nan? 1\n1 1 1 1\n2 1 1 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert sense.main() == 1

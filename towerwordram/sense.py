@@ -52,8 +52,8 @@ def load_offset(path):
     difference = waves.column("sl") - waves.column("slb")
     order = np.argsort(difference, kind="stable")
     difference = difference[order]
-    offset = balance_point(difference, waves.column("xsa.o2")[order], waves.column("xsa.o2b")[order])
-    first_stage = (waves.column("xsa.ob") - waves.column("xsa.oa"))[order]
+    offset = balance_point(difference, waves.column("sa_o2")[order], waves.column("sa_o2b")[order])
+    first_stage = (waves.column("sa_ob") - waves.column("sa_oa"))[order]
     return offset, slope_at(difference, first_stage, offset)
 
 
@@ -107,7 +107,7 @@ def measure_reads(waves, bit, vdd):
 
         # O2 falling sets the amplifier's output latch and O2B falling resets
         # it, so the output of the wrong value must stay above the detector.
-        wrong_output = waves.column("xsa.o2b" if bit else "xsa.o2")[inside]
+        wrong_output = waves.column("sa_o2b" if bit else "sa_o2")[inside]
         wrong_output_min = float(np.min(wrong_output))
 
         late_by = 0.0

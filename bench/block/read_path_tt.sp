@@ -8,12 +8,12 @@ towerwordram read path, bit 0
 * Supplies
 *----------------------------------------------------------------------
 * The bench buffers sit on VBENCH, so every other source carries only
-* its own blocks.
+* its own blocks. VBIT feeds the drawn read path but its output driver,
+* which is on VOUT.
 VBENCH vbench 0 {vdd}
 VARR   varr   0 {vdd}
 VARRP  varrp  0 {vdd}
 VBIT   vbit   0 {vdd}
-VSA    vsa    0 {vdd}
 VOUT   vout   0 {vdd}
 
 *----------------------------------------------------------------------
@@ -81,23 +81,20 @@ XCORE vbench vbench vbench mwl_b3 vbench vbench vbench vbench
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + varr varrp 0 twr_core
 
-XCOL  bl0 blb0 bl8 blb8 d we rsel_b0 rsel_b1 wsel0 wsel1 sl slb vbit 0 twr_column
-XSA   sl slb sae eq clamp sa_out vsa 0 twr_sense_amp
-XDL   sa_out le ready dl_out vbit 0 twr_data_latch
-XOD   dl_out ready q vout 0 twr_output_driver
+XPATH bl0 blb0 bl8 blb8 d we rsel_b0 rsel_b1 wsel0 wsel1 sae eq clamp le ready q vout vbit 0 twr_read_path
 
 XLOAD q_load q vbench 0 sg13g2_inv_1
 CQ    q      0 20f
 
 * start with a 0 in the sense amplifier and data latches
-.ic v(sa_out)=0 v(xsa.out_b)={vdd} v(xdl.lb)={vdd}
+.ic v(xpath.sense)=0 v(xpath.xsense.out_b)={vdd} v(xpath.xlatch.lb)={vdd}
 
 *----------------------------------------------------------------------
 * Analysis
 *----------------------------------------------------------------------
 .save v(vbench) v(sec_b0) v(sae) v(le) v(bl0) v(blb0) v(bl8) v(blb8)
-+ v(xcore.swl3_0) v(xcore.swl3_1) v(sa_out) v(q)
-+ i(varr) i(varrp) i(vbit) i(vsa) i(vout)
++ v(xcore.swl3_0) v(xcore.swl3_1) v(xpath.sense) v(q)
++ i(varr) i(varrp) i(vbit) i(vout)
 * KLU avoids a sparse-solver stall on the cold corners. The step is held
 * under 50 ps, because at fs, 1.32 V, -40 C the run stopped with
 * "timestep too small" in the EQ stimulus buffer at its first edge.
@@ -132,10 +129,10 @@ meas tran t_sec_swl  trig v(sec_b0) val=$&half fall=1 td=5n targ v(xcore.swl3_0)
 meas tran t_swl_rise trig v(xcore.swl3_0) val=$&low rise=1 td=5n targ v(xcore.swl3_0) val=$&high rise=1 td=5n
 
 * sense amplifier, latch and driver, read 1 rises and read 3 falls
-meas tran t_sae_out_r trig v(sae) val=$&half rise=1 td=5n targ v(sa_out) val=$&half rise=1 td=5n
-meas tran t_sae_out_f trig v(sae) val=$&half rise=1 td=21n targ v(sa_out) val=$&half fall=1 td=21n
-meas tran t_out_q_r   trig v(sa_out) val=$&half rise=1 td=5n targ v(q) val=$&half rise=1 td=5n
-meas tran t_out_q_f   trig v(sa_out) val=$&half fall=1 td=21n targ v(q) val=$&half fall=1 td=21n
+meas tran t_sae_out_r trig v(sae) val=$&half rise=1 td=5n targ v(xpath.sense) val=$&half rise=1 td=5n
+meas tran t_sae_out_f trig v(sae) val=$&half rise=1 td=21n targ v(xpath.sense) val=$&half fall=1 td=21n
+meas tran t_out_q_r   trig v(xpath.sense) val=$&half rise=1 td=5n targ v(q) val=$&half rise=1 td=5n
+meas tran t_out_q_f   trig v(xpath.sense) val=$&half fall=1 td=21n targ v(q) val=$&half fall=1 td=21n
 
 * Q must hold through reads 2 and 4, which repeat the data
 meas tran q_min2 min v(q) from=13.8n to=16.5n
@@ -147,14 +144,16 @@ meas tran q2 find v(q) at=16.5n
 meas tran q3 find v(q) at=24.5n
 meas tran q4 find v(q) at=32.5n
 
-* read energy, core and one bit, and sense amplifier current
+* read energy, core and one bit, and the read path's VDDP current while
+* SAE is high, which is the sense amplifier's, the column and latches
+* drawing none at rest
 let icore = i(varr) + i(varrp)
-let ibit  = i(vbit) + i(vsa) + i(vout)
+let ibit  = i(vbit) + i(vout)
 meas tran core1  integ icore from=5n  to=9n
 meas tran core3  integ icore from=21n to=25n
 meas tran bit1   integ ibit  from=5n  to=9n
 meas tran bit3   integ ibit  from=21n to=25n
-meas tran isa_on avg i(vsa)  from=6n  to=8.2n
+meas tran isa_on avg i(vbit) from=6n  to=8.2n
 
 * core leakage, every word line off
 meas tran ileak_arr avg i(varr)  from=36n to=40n

@@ -45,8 +45,7 @@ XPRE    bl blb pre_b vdd twr_precharge
 XPRE1   bl1 blb1 low vdd twr_precharge
 CBL1    bl1  0 {bl_wire}
 CBLB1   blb1 0 {bl_wire}
-XCOL    bl blb bl1 blb1 low low low high low low sl slb vdd 0 twr_column
-XSA     sl slb high equalize low sa_out vdd 0 twr_sense_amp
+XPATH   bl blb bl1 blb1 low low low high low low high equalize low low high q_path vdd vdd 0 twr_read_path
 
 ITEST   bl 0 PWL(0 0 0.3n 0 0.31n 5u 0.81n 5u 0.82n 0)
 
@@ -59,7 +58,7 @@ ITEST   bl 0 PWL(0 0 0.3n 0 0.31n 5u 0.81n 5u 0.82n 0)
 .ic v(xcell10.q)=0    v(xcell10.qb)={vdd} v(xcell11.q)={vdd} v(xcell11.qb)=0
 .ic v(xcell12.q)=0    v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0
 .ic v(xcell14.q)=0    v(xcell14.qb)={vdd} v(xcell15.q)={vdd} v(xcell15.qb)=0
-.ic v(bl)={vdd} v(blb)={vdd} v(sl)={vdd} v(slb)={vdd} v(bl1)={vdd} v(blb1)={vdd}
+.ic v(bl)={vdd} v(blb)={vdd} v(xpath.sl)={vdd} v(xpath.slb)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 
 *----------------------------------------------------------------------
 * Cell read current
@@ -79,9 +78,9 @@ XREAD bl_read blb_read high vdd 0 twr_bitcell
 .control
 tran 2p 0.9n uic
 meas tran bl_before find v(bl) at=0.3n
-meas tran sl_before find v(sl) at=0.3n
+meas tran sl_before find v(xpath.sl) at=0.3n
 meas tran bl_after find v(bl) at=0.82n
-meas tran sl_after find v(sl) at=0.82n
+meas tran sl_after find v(xpath.sl) at=0.82n
 meas tran read_current find i(vblr) at=0.3n
 meas tran read_low find v(xread.q) at=0.3n
 meas tran read_high find v(xread.qb) at=0.3n

@@ -125,10 +125,7 @@ XPRE1   bl1 blb1 PRE_B1 vbit twr_precharge
 CBL1    bl1  0 {bl_wire}
 CBLB1   blb1 0 {bl_wire}
 
-XCOL  bl0 blb0 bl1 blb1 D0 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 sl slb vbit 0 twr_column
-XSA   sl slb SAE EQ HOLD sa_out vbit 0 twr_sense_amp
-XDL   sa_out LE READY dl_out vbit 0 twr_data_latch
-XOD   dl_out READY q vout 0 twr_output_driver
+XPATH bl0 blb0 bl1 blb1 D0 WE RSEL_B0 RSEL_B1 WSEL0 WSEL1 SAE EQ HOLD LE READY q vout vbit 0 twr_read_path
 XLOAD q_load q vbench 0 sg13g2_inv_1
 CQ    q 0 20f ; estimate: output wire, as in the macro benches
 
@@ -185,7 +182,7 @@ CLE    LE      0 14f   ; estimate: seven data latches of three gates
 * 1 pA took 23 Newton iterations a time point at tt instead of 5, so it
 * is 100 pA here, well under the idle current that the run measures.
 .save v(A0) v(WE) v(HOLD) v(ATD) v(EQ) v(ACT) v(SAE) v(LE) v(SEC_B0) v(PRE_B0)
-+ v(swl5) v(swl10) v(bl0) v(blb0) v(sa_out) v(q) v(xcell5.q)
++ v(swl5) v(swl10) v(bl0) v(blb0) v(xpath.sense) v(q) v(xcell5.q)
 + i(VHEADER) i(VBIT) i(VARR) i(VOUT) v(VDDP)
 
 .control
@@ -193,7 +190,8 @@ set wr_singlescale
 set wr_vecnames
 option abstol=1e-10
 tran 50p 47.03n uic
-wrdata read_path_waves.txt v(A0) v(WE) v(HOLD) v(ATD) v(EQ) v(ACT) v(SAE) v(LE) v(SEC_B0) v(PRE_B0) v(swl5) v(swl10) v(bl0) v(blb0) v(sa_out) v(q) v(xcell5.q) i(VHEADER) i(VBIT) i(VARR) i(VOUT) v(VDDP)
+let sa_out = v(xpath.sense)
+wrdata read_path_waves.txt v(A0) v(WE) v(HOLD) v(ATD) v(EQ) v(ACT) v(SAE) v(LE) v(SEC_B0) v(PRE_B0) v(swl5) v(swl10) v(bl0) v(blb0) sa_out v(q) v(xcell5.q) i(VHEADER) i(VBIT) i(VARR) i(VOUT) v(VDDP)
 rusage time totiter traniter accept rejected
 .endc
 

@@ -33,16 +33,19 @@ XBLOW   low   low_src   vbench 0 sg13g2_buf_1
 XHEADER SLEEP VDDP vdd 0 twr_header
 XWAKE   CLK SLEEP READY HOLD vdd 0 twr_wake
 
-* the data latches are cleared while READY is low, so every output
-* driver sees a low input
-XOUT0 low READY q0 vdd 0 twr_output_driver
-XOUT1 low READY q1 vdd 0 twr_output_driver
-XOUT2 low READY q2 vdd 0 twr_output_driver
-XOUT3 low READY q3 vdd 0 twr_output_driver
-XOUT4 low READY q4 vdd 0 twr_output_driver
-XOUT5 low READY q5 vdd 0 twr_output_driver
-XOUT6 low READY q6 vdd 0 twr_output_driver
-XOUT7 low READY q7 vdd 0 twr_output_driver
+* The eight drawn read paths, their output drivers on VDD and the rest on
+* the header's VDDP. The controls from the VDDP blocks sit low in
+* power-down, and the data latches are cleared while READY is low, so
+* every output driver sees a low input. Bit 0 reads the simulated column,
+* the others bit lines held low as discharged ones.
+XPATH0 bl  blb low low low low low low low low low low HOLD low READY q0 vdd VDDP 0 twr_read_path
+XPATH1 low low low low low low low low low low low low HOLD low READY q1 vdd VDDP 0 twr_read_path
+XPATH2 low low low low low low low low low low low low HOLD low READY q2 vdd VDDP 0 twr_read_path
+XPATH3 low low low low low low low low low low low low HOLD low READY q3 vdd VDDP 0 twr_read_path
+XPATH4 low low low low low low low low low low low low HOLD low READY q4 vdd VDDP 0 twr_read_path
+XPATH5 low low low low low low low low low low low low HOLD low READY q5 vdd VDDP 0 twr_read_path
+XPATH6 low low low low low low low low low low low low HOLD low READY q6 vdd VDDP 0 twr_read_path
+XPATH7 low low low low low low low low low low low low HOLD low READY q7 vdd VDDP 0 twr_read_path
 CQ0 q0 0 20f ; estimate: output wire, as in the macro benches
 CQ1 q1 0 20f ; estimate: output wire, as in the macro benches
 CQ2 q2 0 20f ; estimate: output wire, as in the macro benches
