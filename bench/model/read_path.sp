@@ -181,6 +181,12 @@ CLE    LE      0 14f   ; estimate: seven data latches of three gates
 * the header's low resistance on VDDP the default current tolerance of
 * 1 pA took 23 Newton iterations a time point at tt instead of 5, so it
 * is 100 pA here, well under the idle current that the run measures.
+*
+* The deck takes the Sparse solver in place of KLU. With the extracted
+* read path, KLU took about 39 Newton iterations a time point from the
+* first read on at tt (16,244 in the first 6 ns against 678 with Sparse),
+* and the outcome moved with the order of the devices in the netlist.
+.option sparse
 .save v(A0) v(WE) v(HOLD) v(ATD) v(EQ) v(ACT) v(SAE) v(LE) v(SEC_B0) v(PRE_B0)
 + v(swl5) v(swl10) v(bl0) v(blb0) v(xpath.sense) v(q) v(xcell5.q)
 + i(VHEADER) i(VBIT) i(VARR) i(VOUT) v(VDDP)
