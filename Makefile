@@ -11,13 +11,14 @@ STIMULUS := $(BUILD)/stimulus/pattern.inc
 WAKE     := $(BUILD)/spice/twr_wake.sp
 GDS      := $(BUILD)/gds/twr_core.gds
 DECODER  := $(BUILD)/gds/twr_row_decoder.gds
+READPATH := $(BUILD)/gds/twr_read_path.gds
 
 .PHONY: all deps gds layout-png floorplan-png test rtl-test pattern plots signoff r3-sweep m1-probe clean
 .PHONY: crossings crossings-blocks crossings-control crossings-restart crossings-doc powerup
 
-all: $(STIMULUS) $(WAKE) $(GDS) $(DECODER)
+all: $(STIMULUS) $(WAKE) $(GDS) $(DECODER) $(READPATH)
 
-gds: $(GDS) $(DECODER)
+gds: $(GDS) $(DECODER) $(READPATH)
 
 # ---------------------------------------------------------------- Python packages
 # pip takes the packages that the tests and post scripts import, so the two
@@ -43,6 +44,10 @@ $(DECODER): layout/twr_row_decoder.py layout/pen.py
 	mkdir -p $(dir $@)
 	$(PYTHON) layout/twr_row_decoder.py $@
 
+$(READPATH): layout/twr_read_path.py layout/pen.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/twr_read_path.py $@
+
 # ---------------------------------------------------------------- tests
 test: $(DEPS) all rtl-test
 	$(PYTHON) -m pytest -q tests
@@ -64,8 +69,8 @@ pattern: $(DEPS) all
 	SIGNOFF_VDD=$(VDD) $(PYTHON) -m towerwordram.figures pattern --table $(BUILD)/signoff/towerwordram.sim.pattern/spec/pattern/$(CORNER)
 
 # picture of the drawn core for the datasheet
-layout-png: $(GDS)
-	klayout -zz -r layout/core_png.py -rd gds=$(GDS) -rd png=doc/core_layout.png
+layout-png: $(BUILD)/gds/twr_core.gds
+	klayout -zz -r layout/core_png.py -rd gds=$< -rd png=doc/core_layout.png
 
 # the core with the decoder and read paths placed as the top level will abut them
 floorplan-png: gds
@@ -90,6 +95,7 @@ plots: $(DEPS) $(PLOT_DEPS) layout-png
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/row_decoder.toml
+	$(SIGNOFF) run signoff/read_path.toml
 	$(SIGNOFF) run signoff/towerwordram.toml
 
 # ---------------------------------------------------------------- probes outside CI
