@@ -269,6 +269,15 @@ CATD ATD VSS 3f ; estimate: 15 um Metal2 to the pulse generator
 * enabling, then through a margin of six inverters. WED rises only after
 * EQ has risen for the same edge. WED falls with WE_X through the final
 * NAND2, ahead of the EQ that the same edge starts, which ends the write.
+* While WE is low, WE_K forces every second stage of the copy high and the
+* stage after it follows, so the copy is back at rest two gate delays
+* after WE_K falls. Left to follow WE_X down through all its stages, the
+* copy still held the last write when a short WE low time ended, and WED
+* rose for the next write ahead of its EQ, into the old address.
+XMPK1 WE_KB WE_X  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; copy reset buffer, light load on WE_X
+XMNK1 WE_KB WE_X  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMPK2 WE_K  WE_KB VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; drives the gates of twelve reset devices
+XMNK2 WE_K  WE_KB VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 XMPW1A W1   WE_X VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; copy of the edge NAND2
 XMPW1B W1   VDDP VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above, tied off
 XMNW1A W1   WE_X NW1  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
@@ -280,7 +289,9 @@ XMNW2B NW2  VDDP VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; as above
 XMPW3A PW3A VSS  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; copy of the NOR3, tied off
 XMPW3B PW3B VSS  PW3A VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above, tied off
 XMPW3C W3   W2   PW3B VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; as above
-XMNW3  W3   W2   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNW3  W3   W2   NW3  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNW3R NW3  WE_K VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; reset, stack of two
+XMPW3R W3   WE_K VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset, drives the NAND4 copy
 XMPW4A W4   W3   VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; copy of the ATD NAND4
 XMPW4B W4   VDDP VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above, tied off
 XMPW4C W4   VDDP VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; as above, tied off
@@ -294,11 +305,15 @@ XMLW4N VSS  W4 VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 XMLW4W VSS  W4 VSS  VSS  sg13_lv_nmos w=0.60u l=0.30u ng=1 ; gate load for the 3 fF ATD wire estimate
 XMPW5A PW5 VSS VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; copy of the set NOR2, tied off
 XMPW5B W5  W4  PW5  VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; as above
-XMNW5  W5  W4  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNW5  W5  W4  NW5  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
+XMNW5R NW5 WE_K VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; reset, stack of two
+XMPW5R W5  WE_K VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; reset, drives the EQ set copy
 XMPW6  W6  W5  VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=1 ; EQ set stage at half scale
 XMNW6  W6  W5  VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=1 ; as above
 XMPW7  W7  W6  VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; EQ predriver at one quarter scale
-XMNW7  W7  W6  VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
+XMNW7  W7  W6  NW7  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; as above
+XMNW7R NW7 WE_K VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u ng=1 ; reset, stack of two
+XMPW7R W7  WE_K VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMPW8  W8  W7  VDDP VDDP sg13_lv_pmos w=1.75u l=0.13u ng=1 ; EQ driver at one eighth scale
 XMNW8  W8  W7  VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 ; as above
 * W8 carries one eighth of the EQ load, so the copy keeps the edge rate
@@ -309,15 +324,21 @@ XMLW8N VSS  W8 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMLW8G VDDP W8 VDDP VDDP sg13_lv_pmos w=0.70u l=0.13u ng=1 ; an eighth of the other EQ gates
 XMLW8W VSS  W8 VSS  VSS  sg13_lv_nmos w=0.30u l=0.30u ng=1 ; gate load for an eighth of the 10 fF EQ wire
 XMPM1 M1    W8    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; margin
-XMNM1 M1    W8    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMNM1 M1    W8    NM1  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMNM1R NM1   WE_K  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; reset, stack of two
+XMPM1R M1    WE_K  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMPM2 M2    M1    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
 XMNM2 M2    M1    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPM3 M3    M2    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNM3 M3    M2    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMNM3 M3    M2    NM3  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMNM3R NM3   WE_K  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; reset, stack of two
+XMPM3R M3    WE_K  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMPM4 M4    M3    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
 XMNM4 M4    M3    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPM5 M5    M4    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
-XMNM5 M5    M4    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMNM5 M5    M4    NM5  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
+XMNM5R NM5   WE_K  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; reset, stack of two
+XMPM5R M5    WE_K  VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; reset
 XMPM6 M6    M5    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; as above
 XMNM6 M6    M5    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; as above
 XMPWA WED_N WE_X  VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1 ; drives the WED driver
