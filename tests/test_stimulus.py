@@ -39,7 +39,7 @@ def test_pattern_writes_the_inverse_to_four_words_and_reads_them():
 
 
 def test_glitch_cases_flip_one_bit_both_ways_to_other_data():
-    memory = dict(stimulus.ACCESS_WORDS + [(stimulus.RESTART_FIRST, 0x33), (stimulus.RESTART_SECOND, 0xCC)])
+    memory = stimulus.power_up_image(stimulus.ACCESS_WORDS)
     cases = stimulus.glitch_cases()
     assert {(width, (address >> bit) & 1) for address, bit, width, _ in cases} == {
         (width, level) for width in stimulus.GLITCH_WIDTHS_PS for level in (0, 1)}
@@ -50,7 +50,7 @@ def test_glitch_cases_flip_one_bit_both_ways_to_other_data():
 
 def test_glitch_is_checked_a_read_period_after_its_last_edge():
     sequence = stimulus.access()
-    glitches = [check for check in sequence.checks if check.label == "glitch"]
+    glitches = [check for check in sequence.checks if check.label in ("readback", "glitch")]
     assert len(glitches) == len(stimulus.glitch_cases())
     for check, (address, bit, width, delay) in zip(glitches, stimulus.glitch_cases()):
         pin = stimulus.ADDRESS_PINS[bit]
@@ -98,8 +98,56 @@ def test_deck_runs_past_the_sequence(name):
     assert float(stop.group(1)) * 1000 >= stimulus.SEQUENCES[name]().stop_ps
 
 
-def test_wake_falls_just_before_a_clock_edge():
+def test_wake_falls_just_before_clock_falls_then_rises():
     sequence = stimulus.sleep()
-    for fall in sequence.marks["wake"]:
-        phase = (fall - stimulus.CLOCK_FIRST_RISE_PS) % stimulus.CLOCK_PERIOD_PS
-        assert phase == stimulus.CLOCK_PERIOD_PS - stimulus.WAKE_LEAD_PS
+    falls = [check.start_ps for check in sequence.checks if check.label == "wake"]
+    phases = [(fall - stimulus.CLOCK_FIRST_RISE_PS) % stimulus.CLOCK_PERIOD_PS for fall in falls]
+    assert phases == [stimulus.CLOCK_PERIOD_PS // 2 - stimulus.WAKE_LEAD_PS,
+                      stimulus.CLOCK_PERIOD_PS - stimulus.WAKE_LEAD_PS]
+    assert all(fall in sequence.marks["wake"] for fall in falls)
+
+
+def test_restart_words_are_read_back_with_a_glitch():
+    sequence = stimulus.access()
+    readbacks = [check.address for check in sequence.checks if check.label == "readback"]
+    assert readbacks == [stimulus.RESTART_FIRST, stimulus.RESTART_SECOND] * len(stimulus.RESTART_DELAYS_PS)
+    starts = [check.start_ps for check in sequence.checks if check.label == "readback"]
+    for index, restart in enumerate(sequence.marks["restart"]):
+        assert restart < starts[2 * index] < starts[2 * index + 1]
+        assert index + 1 == len(sequence.marks["restart"]) or starts[2 * index + 1] < sequence.marks["restart"][index + 1]
+
+
+def test_pattern_gives_write_enable_short_low_gaps_between_writes():
+    sequence = stimulus.pattern()
+    edges = sequence.edges["we"]
+    gaps = {rise - fall for (fall, low), (rise, high) in zip(edges, edges[1:]) if low == 0 and high == 1 and fall}
+    assert {500, 1000} <= gaps
+    assert min(gaps) == stimulus.CYCLE_TURNAROUND_PS
+
+
+def cell_levels(sequence):
+    levels = {}
+    for line in sequence.power_up_lines():
+        for name, value in re.findall(r"v\((xdut\.xcore\.xcell\d+_\d+_q)\)=(\S+)", line):
+            levels[name] = value != "0"
+    return levels
+
+
+def test_power_up_sets_each_word_in_its_row_and_section():
+    sequence = stimulus.access()
+    levels = cell_levels(sequence)
+    assert len(levels) == stimulus.ROWS * stimulus.COLUMNS
+    for address, word in stimulus.ACCESS_WORDS.items():
+        row, section = address & 15, address >> 4
+        stored = sum(levels[f"xdut.xcore.xcell{row}_{8 * section + bit}_q"] << bit for bit in range(8))
+        assert stored == word
+    stored = sum(levels[f"xdut.xcore.xcell7_{bit}_q"] << bit for bit in range(8))
+    assert stored == stimulus.checkerboard(7) ^ 0xFF
+
+
+def test_access_reads_only_words_that_it_knows():
+    sequence = stimulus.access()
+    assert "write" not in sequence.marks
+    image = stimulus.power_up_image(stimulus.ACCESS_WORDS)
+    for check in sequence.checks:
+        assert check.word == image[check.address]

@@ -123,7 +123,7 @@ def access_figures(waves, sequence, vdd):
     accesses = [access for _, access, _ in times]
     restarted = [access for label, access, _ in times if label in ("restart", "readback")]
     widths = []
-    # the first normal read follows a write, so its ACT is not a typical one
+    # the first normal read comes soon after the wake-up read, so its ACT is not counted
     for start_ps in sequence.marks["normal"][1:]:
         start = start_ps * PS
         width, _ = pulse_width(waves, "xdut.act", start - 0.5e-9, start + period, vdd)
@@ -153,7 +153,7 @@ def access_figures(waves, sequence, vdd):
         "access_missing": sum(missing for _, _, missing in times),
         "restart_errors": check_errors(waves, sequence, vdd, {"restart", "readback"}),
         "read_errors": check_errors(waves, sequence, vdd, {"normal"}),
-        "glitch_errors": check_errors(waves, sequence, vdd, {"glitch"}),
+        "glitch_errors": check_errors(waves, sequence, vdd, {"glitch", "readback"}),
         "q_glitches": glitches,
         "restart_fraction": fractions,
     }

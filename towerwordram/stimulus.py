@@ -25,16 +25,16 @@ SOURCE_EDGE_PS = 50            # edge of the PWL into each bench buffer
 CLOCK_PERIOD_PS = 5000         # 200 MHz bench clock
 CLOCK_FIRST_RISE_PS = 2500
 WAKE_LEAD_PS = 50              # SLEEP falls this long before a CLK edge
-WAKE_FIRST_ACCESS_PS = 20000   # first access after SLEEP falls
 CHECK_LEAD_PS = 250            # Q is checked this long before the next edge
 WRITE_PERIOD_PS = 4000
 TURNAROUND_PS = 2500           # WE low between writes, next A and D set
 READ_PERIOD_PS = 5000          # restarts ACT at tt and the slow corners
 SLOW_PERIOD_PS = 12000         # ACT ends well inside
 CYCLE_WRITE_PS = 3500          # WE high in a write of one 5 ns cycle
-CYCLE_TURNAROUND_PS = 1500     # and low while A and D move on
-EARLY_WAKE_EDGE = 1
-EARLY_FIRST_ACCESS_PS = 13000  # READY rises 10.6 to 11.5 ns after SLEEP falls
+WE_LOW_GAPS_PS = (500, 1000)   # WE low while A and D move on, in turn
+CYCLE_TURNAROUND_PS = min(WE_LOW_GAPS_PS)
+WAKE_EDGE = 0
+FIRST_ACCESS_PS = 13000        # READY rises 10.6 to 11.5 ns after SLEEP falls
 ADDRESS_SKEW_PS = 200          # A against WE, both ways, on the WE rising edge
 DATA_SKEW_PS = 100             # D against WE falling, both ways
 
@@ -43,6 +43,13 @@ def checkerboard(address):
     """Word of a physical checkerboard: bit b of row r holds (r + b) mod 2."""
     row = address & 15
     return 0x55 if row % 2 else 0xAA
+
+
+def power_up_image(preset=None):
+    """Word of every address at power-up: the inverse checkerboard, so every first write flips."""
+    image = {address: checkerboard(address) ^ 0xFF for address in range(ROWS * 2)}
+    image.update(preset or {})
+    return image
 
 
 @dataclass
@@ -61,6 +68,7 @@ class Stimulus:
     edges: dict
     checks: list
     marks: dict = field(default_factory=dict)
+    image: dict = field(default_factory=power_up_image)
 
     def pwl_lines(self):
         """PWL sources named V<PIN>_SRC driving nodes <pin>_src."""
@@ -83,7 +91,7 @@ class Stimulus:
         return lines
 
     def power_up_lines(self):
-        """Array state at power-up: the inverse of the checkerboard, so every first write flips.
+        """Array state at power-up, from the image: bit b of a word sits in column b of its section.
 
         A symmetric cell powered up in simulation sits at its metastable point,
         and 256 cells leaving it at once stall the time step, so each is set.
@@ -93,7 +101,8 @@ class Stimulus:
         for row in range(ROWS):
             values = []
             for column in range(COLUMNS):
-                stored = 1 - (row + column) % 2
+                address = row + ROWS * (column // 8)
+                stored = (self.image[address] >> (column % 8)) & 1
                 cell = f"xdut.xcore.xcell{row}_{column}"
                 values.append(f"v({cell}_q)={'{vdd}' if stored else '0'}")
                 values.append(f"v({cell}_qb)={'0' if stored else '{vdd}'}")
@@ -120,11 +129,14 @@ class Stimulus:
 class Controller:
     """Drives A, D, WE and SLEEP cycle by cycle and keeps the expected memory."""
 
-    def __init__(self):
+    def __init__(self, preset=None, address=0):
         self.edges = {pin: [(0, 0)] for pin in DRIVEN_PINS}
         self.edges["sleep"] = [(0, 1)]
+        for bit, pin in enumerate(ADDRESS_PINS):
+            self.edges[pin] = [(0, (address >> bit) & 1)]
         self.time = 0
-        self.memory = {}
+        self.image = power_up_image(preset)
+        self.memory = dict(preset or {})
         self.checks = []
         self.marks = defaultdict(list)
         self.write_open = False
@@ -157,9 +169,15 @@ class Controller:
             self.write_open = False
 
     # ------------------------------------------------------------ operations
-    def wake(self, fall_edge, first_access=WAKE_FIRST_ACCESS_PS):
-        """SLEEP falls just before CLK rising edge number fall_edge."""
+    def wake(self, fall_edge, first_access=FIRST_ACCESS_PS, late=False):
+        """SLEEP falls just before CLK rising edge number fall_edge, or late in the cycle before it.
+
+        A late wake falls just before CLK falls, so the gated edge of that
+        cycle has ended before the clock gate opens.
+        """
         fall = CLOCK_FIRST_RISE_PS + fall_edge * CLOCK_PERIOD_PS - WAKE_LEAD_PS
+        if late:
+            fall -= CLOCK_PERIOD_PS // 2
         if fall < self.time:
             raise ValueError("wake before the end of the previous operation")
         self.drive("sleep", 0, fall)
@@ -240,13 +258,13 @@ class Controller:
         self.checks.append(Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label, last))
 
     def stimulus(self, name, tail_ps=2000):
-        return Stimulus(name, self.time + tail_ps, self.edges, self.checks, dict(self.marks))
+        return Stimulus(name, self.time + tail_ps, self.edges, self.checks, dict(self.marks), self.image)
 
 
 # ---------------------------------------------------------------- sequences
-def start(wake_edge=2, first_access=WAKE_FIRST_ACCESS_PS):
-    controller = Controller()
-    controller.wake(wake_edge, first_access)
+def start(preset=None, address=0, first_access=FIRST_ACCESS_PS):
+    controller = Controller(preset, address)
+    controller.wake(WAKE_EDGE, first_access)
     return controller
 
 
@@ -257,13 +275,14 @@ def pattern():
     most writes the oldest word not yet read is read, with D moving to the
     inverse of the word just written, skewed against WE falling in both
     directions, and A skewed against WE rising in both directions on the
-    next write. Every fourth write drops WE only for a short turnaround in
-    which A and D move to the next word. The words still unread at the end
-    are read last, so every word is read once after at least one other
-    write. The inverse is then written to four words, each read back after
-    the next write and the last at the end.
+    next write. Every fourth write drops WE only for 0.5 or 1 ns, in turn,
+    while A and D move to the next word, so a write that starts before the
+    delayed WE of the last one has reset lands in the old word. The words
+    still unread at the end are read last, so every word is read once after
+    at least one other write. The inverse is then written to four words,
+    each read back after the next write and the last at the end.
     """
-    controller = start(EARLY_WAKE_EDGE, EARLY_FIRST_ACCESS_PS)
+    controller = start()
     address_skews = [0, -ADDRESS_SKEW_PS, ADDRESS_SKEW_PS]
     data_skews = [0, -DATA_SKEW_PS, DATA_SKEW_PS]
     unread = []
@@ -272,8 +291,9 @@ def pattern():
         skew = address_skews[address % 3] if controller.address() != address else 0
         controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=skew)
         if address % 4 == 1:
+            gap = WE_LOW_GAPS_PS[(address // 4) % len(WE_LOW_GAPS_PS)]
             controller.turnaround(address + 1, checkerboard(address + 1),
-                                  data_skew=data_skews[address % 3], period=CYCLE_TURNAROUND_PS)
+                                  data_skew=data_skews[address % 3], period=gap)
         elif unread:
             controller.read(unread.pop(0), data=word ^ 0xFF, data_skew=data_skews[address % 3])
         unread.append(address)
@@ -291,21 +311,25 @@ def pattern():
 INVERSE_WORDS = [0, 9, 22, 31]
 
 
-ACCESS_WORDS = [(0, 0x00), (31, 0xFF), (30, 0x00), (14, 0xFF), (6, 0x00)]
+# The access bench reads words set at power-up, since no row of it is about
+# written data; every other word holds the inverse checkerboard.
+ACCESS_WORDS = {0: 0x00, 31: 0xFF, 30: 0x00, 14: 0xFF, 6: 0x00, 2: 0x33, 3: 0xCC}
+ACCESS_START = 3               # A at power-up, so the first read moves two bits
+ACCESS_FIRST_READ_PS = 22000   # the read that HOLD starts has ended, even at ss
 NORMAL_READS = [0, 31, 30, 14]
 RESTART_DELAYS_PS = [1250, 2500, 5000]
 RESTART_FIRST, RESTART_SECOND = 2, 3
 
 # Glitches on one address bit, each read back one read period after its
 # end. A low glitch needs the bit high in the word, a high glitch low, and
-# the word with the bit flipped holds other data.
+# the word with the bit flipped holds other data. The first six are the
+# read-backs of the two restart words, in turn, after each restart.
 GLITCH_DELAYS_PS = [800, 1600, 2400]
 GLITCH_WIDTHS_PS = [200, 400]
-LOW_GLITCHES = [(31, 0), (14, 3), (30, 4), (2, 1), (3, 0), (31, 0)]
-HIGH_GLITCHES = [(30, 0), (6, 3), (14, 4), (0, 1), (2, 0), (6, 3)]
-
-
 GLITCHES_PER_DELAY = 3
+READBACK_GLITCHES = 2 * len(RESTART_DELAYS_PS)
+LOW_GLITCHES = [(2, 1), (2, 1), (2, 1), (31, 0), (14, 3)]
+HIGH_GLITCHES = [(3, 2), (3, 4), (3, 3), (6, 3)]
 
 
 def glitch_cases():
@@ -329,51 +353,55 @@ def access():
     """Normal reads over the worst transitions, restarts inside ACT, glitches.
 
     Normal transitions: all five bits (0 and 31), the row bit A0 (31 and 30)
-    and the section bit A4 (30 and 14), each toggling all eight outputs. A restart reads one word and moves to a word
-    of the same section with inverse data during ACT; both words are then
-    read back at the read cycle. A glitch case moves A to a new word and
-    flips one of its bits for 0.2 or 0.4 ns during EQ or early ACT.
+    and the section bit A4 (30 and 14), each toggling all eight outputs. A
+    restart reads one word and moves to a word of the same section with
+    inverse data during ACT. Both words are then read back at the read
+    cycle, each with a glitch. A glitch case moves A to a new word and flips
+    one of its bits for 0.2 or 0.4 ns during EQ or early ACT.
     """
-    controller = start(EARLY_WAKE_EDGE, EARLY_FIRST_ACCESS_PS)
-    words = ACCESS_WORDS + [(RESTART_FIRST, 0x33), (RESTART_SECOND, 0xCC)]
-    for index, (address, word) in enumerate(words):
-        controller.write(address, word, period=CYCLE_WRITE_PS)
-        if index + 1 < len(words):
-            controller.turnaround(*words[index + 1], period=CYCLE_TURNAROUND_PS)
+    controller = start(ACCESS_WORDS, ACCESS_START, ACCESS_FIRST_READ_PS)
     for address in NORMAL_READS:
         controller.read(address, period=SLOW_PERIOD_PS, label="normal")
+    cases = iter(glitch_cases())
     for delay in RESTART_DELAYS_PS:
         controller.read(RESTART_FIRST, period=delay, label="restart_first")
         controller.read(RESTART_SECOND, label="restart")
-        controller.read(RESTART_FIRST, label="readback")
-        controller.read(RESTART_SECOND, label="readback")
-    for address, bit, width, delay in glitch_cases():
-        controller.glitch(address, bit, width, delay)
+        for _ in range(2):
+            controller.glitch(*next(cases), label="readback")
+    for case in cases:
+        controller.glitch(*case)
     return controller.stimulus("access")
 
 
-POWER_WORDS = [(5, 0x55), (26, 0xAA)]
-POWER_READS = 6
-POWER_PERIOD_PS = 25000
+POWER_WORDS = {5: 0x55, 26: 0xAA}
+POWER_READS = 5
+POWER_PERIOD_PS = 23000        # idle window ends 2 ns before the next read at tt
 
 
 def read_power():
-    """Alternating reads of two words with opposite data in other rows and sections."""
-    controller = start()
-    for address, word in POWER_WORDS:
-        controller.write(address, word)
-    controller.read(POWER_WORDS[0][0], period=SLOW_PERIOD_PS, label="settle")
+    """Alternating reads of two words with opposite data in other rows and sections.
+
+    The words are set at power-up, since the rows are about reads alone.
+    """
+    controller = start(POWER_WORDS)
+    first, second = POWER_WORDS
+    controller.read(first, period=SLOW_PERIOD_PS, label="settle")
     for index in range(POWER_READS):
-        address = POWER_WORDS[(index + 1) % 2][0]
-        controller.read(address, period=POWER_PERIOD_PS, label="power")
+        controller.read(second if index % 2 == 0 else first, period=POWER_PERIOD_PS, label="power")
     return controller.stimulus("read_power")
 
 
 SLEEP_WORDS = [(9, 0x55), (22, 0xAA)]
-SLEEP_DURATION_PS = 55000
-SLEEP_ADDRESS_PS = 20000       # A moves to the held word once VDDP is off
-SLEEP_SETTLE_PS = 40000        # current taken over one CLK period from here
-WAKE_WINDOW_PS = 28000         # Q must be right by then, past the 25 ns limit
+SLEEP_DURATION_PS = 25000
+SLEEP_ADDRESS_PS = 10000       # A moves to the held word once VDDP is off
+SLEEP_SETTLE_PS = 20000        # current taken over one CLK period from here
+WAKE_WINDOW_PS = 25500         # Q must be right by then, past the 25 ns limit
+
+
+def next_wake_edge(time_ps, late):
+    """First CLK edge number whose wake falls at or after time_ps."""
+    lead = WAKE_LEAD_PS + (CLOCK_PERIOD_PS // 2 if late else 0)
+    return -(-(time_ps + lead - CLOCK_FIRST_RISE_PS) // CLOCK_PERIOD_PS)
 
 
 def sleep():
@@ -382,17 +410,17 @@ def sleep():
     Two rounds: the held word is 9 (0x55) and then 22 (0xAA). Before SLEEP
     the other word is read, and A moves to the held word only while VDDP is
     off, so nothing but the read that HOLD starts after READY can put the
-    held word on Q. SLEEP falls 50 ps before a CLK edge.
+    held word on Q. SLEEP falls in the first round just before CLK falls,
+    the latest wake of the cycle, and in the second just before CLK rises.
     """
     controller = start()
     for address, word in SLEEP_WORDS:
         controller.write(address, word)
-    for held, other in [(0, 1), (1, 0)]:
+    for (held, other), late in zip([(0, 1), (1, 0)], [True, False]):
         held_address = SLEEP_WORDS[held][0]
         controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="before_sleep")
         controller.sleep(SLEEP_DURATION_PS, data=0xFF, address=held_address)
-        edge = (controller.time - CLOCK_FIRST_RISE_PS) // CLOCK_PERIOD_PS + 1
-        fall = controller.wake(edge)
+        fall = controller.wake(next_wake_edge(controller.time, late), late=late)
         controller.checks.append(
             Check(fall + WAKE_WINDOW_PS, held_address, controller.memory[held_address], "wake", fall)
         )
