@@ -16,7 +16,7 @@ save a0 a1 a2 a3 a4 q0 q1 q2 q3 q4 q5 q6 q7 ready xdut.act
 option trtol=20
 * start from the set cells, without an operating point, which costs about
 * 35 s with 512 set nodes
-tran 50p 162n uic
+tran 50p 159n uic
 wrdata waves.txt a0 a1 a2 a3 a4 q0 q1 q2 q3 q4 q5 q6 q7 ready xdut.act
 rusage all
 .endc

@@ -14,7 +14,7 @@ set wr_vecnames
 save i(vddm) a0 a4 ready xdut.act
 * start from the set cells, without an operating point, which costs about
 * 35 s with 512 set nodes
-tran 50p 146n 0 100p uic
+tran 50p 143.5n 0 100p uic
 wrdata waves.txt i(vddm) a0 a4 ready xdut.act
 rusage time totiter traniter accept rejected
 .endc

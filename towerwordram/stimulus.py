@@ -257,7 +257,7 @@ class Controller:
         self.time = last + period
         self.checks.append(Check(self.time - CHECK_LEAD_PS, address, self.memory[address], label, last))
 
-    def stimulus(self, name, tail_ps=2000):
+    def stimulus(self, name, tail_ps=500):
         return Stimulus(name, self.time + tail_ps, self.edges, self.checks, dict(self.marks), self.image)
 
 
@@ -392,9 +392,9 @@ def read_power():
 
 
 SLEEP_WORDS = [(9, 0x55), (22, 0xAA)]
-SLEEP_DURATION_PS = 25000
+SLEEP_DURATION_PS = 24000
 SLEEP_ADDRESS_PS = 10000       # A moves to the held word once VDDP is off
-SLEEP_SETTLE_PS = 20000        # current taken over one CLK period from here
+SLEEP_SETTLE_PS = 19000        # current taken over one CLK period from here
 WAKE_WINDOW_PS = 25500         # Q must be right by then, past the 25 ns limit
 
 
@@ -414,8 +414,10 @@ def sleep():
     the latest wake of the cycle, and in the second just before CLK rises.
     """
     controller = start()
-    for address, word in SLEEP_WORDS:
-        controller.write(address, word)
+    (first, first_word), (second, second_word) = SLEEP_WORDS
+    controller.write(first, first_word, period=CYCLE_WRITE_PS)
+    controller.turnaround(second, second_word, period=max(WE_LOW_GAPS_PS))
+    controller.write(second, second_word, period=CYCLE_WRITE_PS)
     for (held, other), late in zip([(0, 1), (1, 0)], [True, False]):
         held_address = SLEEP_WORDS[held][0]
         controller.read(SLEEP_WORDS[other][0], period=SLOW_PERIOD_PS, label="before_sleep")
@@ -425,7 +427,7 @@ def sleep():
             Check(fall + WAKE_WINDOW_PS, held_address, controller.memory[held_address], "wake", fall)
         )
         controller.time = fall + WAKE_WINDOW_PS
-    controller.read(SLEEP_WORDS[0][0], period=SLOW_PERIOD_PS, label="after_wake")
+    controller.read(first, label="after_wake")
     return controller.stimulus("sleep")
 
 
