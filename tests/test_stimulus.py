@@ -98,11 +98,11 @@ def test_deck_runs_past_the_sequence(name):
     assert float(stop.group(1)) * 1000 >= stimulus.SEQUENCES[name]().stop_ps
 
 
-def test_wake_falls_just_before_clock_falls_then_rises():
+def test_wake_falls_just_after_clock_falls_then_before_it_rises():
     sequence = stimulus.sleep()
     falls = [check.start_ps for check in sequence.checks if check.label == "wake"]
     phases = [(fall - stimulus.CLOCK_FIRST_RISE_PS) % stimulus.CLOCK_PERIOD_PS for fall in falls]
-    assert phases == [stimulus.CLOCK_PERIOD_PS // 2 - stimulus.WAKE_LEAD_PS,
+    assert phases == [stimulus.CLOCK_PERIOD_PS // 2 + stimulus.LATE_WAKE_PS,
                       stimulus.CLOCK_PERIOD_PS - stimulus.WAKE_LEAD_PS]
     assert all(fall in sequence.marks["wake"] for fall in falls)
 

@@ -25,6 +25,7 @@ SOURCE_EDGE_PS = 50            # edge of the PWL into each bench buffer
 CLOCK_PERIOD_PS = 5000         # 200 MHz bench clock
 CLOCK_FIRST_RISE_PS = 2500
 WAKE_LEAD_PS = 50              # SLEEP falls this long before a CLK edge
+LATE_WAKE_PS = 300             # or this long after CLK falls, in a late wake
 CHECK_LEAD_PS = 250            # Q is checked this long before the next edge
 WRITE_PERIOD_PS = 4000
 TURNAROUND_PS = 2500           # WE low between writes, next A and D set
@@ -172,12 +173,14 @@ class Controller:
     def wake(self, fall_edge, first_access=FIRST_ACCESS_PS, late=False):
         """SLEEP falls just before CLK rising edge number fall_edge, or late in the cycle before it.
 
-        A late wake falls just before CLK falls, so the gated edge of that
-        cycle has ended before the clock gate opens.
+        A late wake falls just after CLK falls at the pin, which lags the
+        sine by 0.3 to 0.45 ns, so the clock gate opens just too late for a
+        gated pulse in that cycle and the count starts at the next rising
+        edge. That is the latest READY after SLEEP falls.
         """
         fall = CLOCK_FIRST_RISE_PS + fall_edge * CLOCK_PERIOD_PS - WAKE_LEAD_PS
         if late:
-            fall -= CLOCK_PERIOD_PS // 2
+            fall += LATE_WAKE_PS + WAKE_LEAD_PS - CLOCK_PERIOD_PS // 2
         if fall < self.time:
             raise ValueError("wake before the end of the previous operation")
         self.drive("sleep", 0, fall)
@@ -400,7 +403,7 @@ WAKE_WINDOW_PS = 25500         # Q must be right by then, past the 25 ns limit
 
 def next_wake_edge(time_ps, late):
     """First CLK edge number whose wake falls at or after time_ps."""
-    lead = WAKE_LEAD_PS + (CLOCK_PERIOD_PS // 2 if late else 0)
+    lead = WAKE_LEAD_PS - (LATE_WAKE_PS + WAKE_LEAD_PS - CLOCK_PERIOD_PS // 2 if late else 0)
     return -(-(time_ps + lead - CLOCK_FIRST_RISE_PS) // CLOCK_PERIOD_PS)
 
 
@@ -410,7 +413,7 @@ def sleep():
     Two rounds: the held word is 9 (0x55) and then 22 (0xAA). Before SLEEP
     the other word is read, and A moves to the held word only while VDDP is
     off, so nothing but the read that HOLD starts after READY can put the
-    held word on Q. SLEEP falls in the first round just before CLK falls,
+    held word on Q. SLEEP falls in the first round just after CLK falls,
     the latest wake of the cycle, and in the second just before CLK rises.
     """
     controller = start()
