@@ -16,7 +16,7 @@ save q0 q1 q2 q3 q4 q5 q6 q7 ready
 option trtol=20
 * start from the set cells, without an operating point, which costs about
 * 35 s with 512 set nodes
-tran 50p 340n uic
+tran 50p 332.5n uic
 wrdata waves.txt q0 q1 q2 q3 q4 q5 q6 q7 ready
 rusage all
 .endc

@@ -47,7 +47,7 @@ def test_pattern_counts_no_error_on_a_right_macro():
     waves = Waves(*fake_macro(sequence))
     result = figures.pattern_figures(waves, sequence, VDD)
     assert result["errors"] == 0
-    assert result["reads"] == 37
+    assert result["reads"] == 36
 
 
 def test_pattern_counts_one_wrong_bit():
@@ -61,7 +61,7 @@ def test_pattern_counts_a_mid_level_as_wrong():
     sequence = stimulus.pattern()
     time, columns = fake_macro(sequence)
     columns["q3"] = np.full_like(time, VDD / 2)
-    assert figures.pattern_figures(Waves(time, columns), sequence, VDD)["errors"] == 37
+    assert figures.pattern_figures(Waves(time, columns), sequence, VDD)["errors"] == 36
 
 
 def normal_indexes(sequence):

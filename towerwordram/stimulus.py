@@ -283,7 +283,8 @@ def pattern():
     delayed WE of the last one has reset lands in the old word. The words
     still unread at the end are read last, so every word is read once after
     at least one other write. The inverse is then written to four words,
-    each read back after the next write and the last at the end.
+    the first two with a short turnaround between them, and each is read
+    back after the next write, the last at the end.
     """
     controller = start()
     address_skews = [0, -ADDRESS_SKEW_PS, ADDRESS_SKEW_PS]
@@ -305,8 +306,13 @@ def pattern():
     for index, address in enumerate(INVERSE_WORDS):
         word = checkerboard(address) ^ 0xFF
         controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=address_skews[index % 3])
-        previous = INVERSE_WORDS[index - 1] if index else address
-        controller.read(previous, label="inverse", data=word ^ 0xFF, data_skew=data_skews[index % 3])
+        if index == 0:
+            following = INVERSE_WORDS[1]
+            controller.turnaround(following, checkerboard(following) ^ 0xFF,
+                                  data_skew=data_skews[1], period=WE_LOW_GAPS_PS[0])
+        else:
+            controller.read(INVERSE_WORDS[index - 1], label="inverse", data=word ^ 0xFF,
+                            data_skew=data_skews[index % 3])
     controller.read(INVERSE_WORDS[-1], label="inverse")
     return controller.stimulus("pattern")
 
