@@ -174,9 +174,9 @@ class Controller:
         """SLEEP falls just before CLK rising edge number fall_edge, or late in the cycle before it.
 
         A late wake falls just after CLK falls at the pin, which lags the
-        sine by 0.3 to 0.45 ns, so the clock gate opens just too late for a
-        gated pulse in that cycle and the count starts at the next rising
-        edge. That is the latest READY after SLEEP falls.
+        sine by 0.15 ns at ff to 0.45 ns at ss. The clock gate then opens
+        after CLK has fallen, 0.09 ns after at ss and 0.27 ns at ff, so the
+        count starts at the next rising edge, the latest READY of the cycle.
         """
         fall = CLOCK_FIRST_RISE_PS + fall_edge * CLOCK_PERIOD_PS - WAKE_LEAD_PS
         if late:
