@@ -125,6 +125,18 @@ def test_pattern_gives_write_enable_short_low_gaps_between_writes():
     assert min(gaps) == stimulus.CYCLE_TURNAROUND_PS
 
 
+def test_address_follows_write_enable_after_a_short_gap():
+    sequence = stimulus.pattern()
+    edges = sequence.edges["we"]
+    address_edges = sorted(t for pin in stimulus.ADDRESS_PINS for t, _ in sequence.edges[pin][1:])
+    short = [(fall, rise) for (fall, low), (rise, high) in zip(edges, edges[1:])
+             if low == 0 and high == 1 and fall and rise - fall <= max(stimulus.WE_LOW_GAPS_PS)]
+    assert len(short) == 9
+    for fall, rise in short:
+        assert not [t for t in address_edges if fall - stimulus.DATA_SKEW_PS <= t < rise]
+        assert rise + stimulus.ADDRESS_SKEW_PS in address_edges
+
+
 def cell_levels(sequence):
     levels = {}
     for line in sequence.power_up_lines():

@@ -234,10 +234,11 @@ class Controller:
             )
 
     def turnaround(self, address, word, data_skew=0, period=TURNAROUND_PS):
-        """WE falls with A and D moving to the next write, which follows at once."""
+        """WE falls with D, and A unless it is None, moving to the next write, which follows at once."""
         start = self.time
         self.close_write()
-        self.put_address(address, start)
+        if address is not None:
+            self.put_address(address, start)
         self.put_data(word, start + data_skew)
         self.marks["turnaround"].append(start)
         self.time = start + period
@@ -279,8 +280,10 @@ def pattern():
     inverse of the word just written, skewed against WE falling in both
     directions, and A skewed against WE rising in both directions on the
     next write. Every fourth write drops WE only for 0.5 or 1 ns, in turn,
-    while A and D move to the next word, so a write that starts before the
-    delayed WE of the last one has reset lands in the old word. The words
+    while D moves to the next word, and A follows 0.2 ns after WE rises,
+    so a write that starts before the delayed WE of the last one has reset
+    lands in the old word, which the read that WE falling starts still
+    holds open. The words
     still unread at the end are read last, so every word is read once after
     at least one other write. The inverse is then written to four words,
     the first two with a short turnaround between them, and each is read
@@ -292,11 +295,11 @@ def pattern():
     unread = []
     for address in range(32):
         word = checkerboard(address)
-        skew = address_skews[address % 3] if controller.address() != address else 0
+        skew = address_skews[address % 3] if address % 4 != 2 else ADDRESS_SKEW_PS
         controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=skew)
         if address % 4 == 1:
             gap = WE_LOW_GAPS_PS[(address // 4) % len(WE_LOW_GAPS_PS)]
-            controller.turnaround(address + 1, checkerboard(address + 1),
+            controller.turnaround(None, checkerboard(address + 1),
                                   data_skew=data_skews[address % 3], period=gap)
         elif unread:
             controller.read(unread.pop(0), data=word ^ 0xFF, data_skew=data_skews[address % 3])
@@ -305,10 +308,11 @@ def pattern():
         controller.read(address)
     for index, address in enumerate(INVERSE_WORDS):
         word = checkerboard(address) ^ 0xFF
-        controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=address_skews[index % 3])
+        skew = address_skews[index % 3] if index != 1 else ADDRESS_SKEW_PS
+        controller.write(address, word, period=CYCLE_WRITE_PS, address_skew=skew)
         if index == 0:
             following = INVERSE_WORDS[1]
-            controller.turnaround(following, checkerboard(following) ^ 0xFF,
+            controller.turnaround(None, checkerboard(following) ^ 0xFF,
                                   data_skew=data_skews[1], period=WE_LOW_GAPS_PS[0])
         else:
             controller.read(INVERSE_WORDS[index - 1], label="inverse", data=word ^ 0xFF,
