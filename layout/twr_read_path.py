@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pen import Pen  # noqa: E402
 
 WIDTH  = 7.80
-HEIGHT = 57.50
+HEIGHT = 59.00
 TOP_VSS = HEIGHT - 5.85
 
 # Contacts and gates sit on vertical tracks 0.42 um apart, so a Metal2
@@ -134,7 +134,8 @@ class Strip:
     """One diffusion with gates across it, contacts on tracks.
 
     nets alternate diffusion and gate: [d0, g1, d1, g2, d2, ...], a gate
-    either a net or (net, length). Every diffusion is contacted. width is
+    either a net, (net, length) or (net, length, tracks) to spread a long
+    gate over more tracks. Every diffusion is contacted. width is
     one value or one a gate. The strip grows up from y, or down from it
     when down is set, so strips of one row line up on the row's inner edge.
     """
@@ -150,11 +151,11 @@ class Strip:
         tracks = [track]
         for gate in nets[1::2]:
             length = gate[1] if isinstance(gate, tuple) else 0.13
-            tracks.append(tracks[-1] + span(length))
+            tracks.append(tracks[-1] + (gate[2] if isinstance(gate, tuple) and len(gate) > 2 else span(length)))
         for index, net in enumerate(nets[0::2]):
             self.contacts.append((X(tracks[index]), net))
         for index, gate in enumerate(nets[1::2]):
-            net, length = gate if isinstance(gate, tuple) else (gate, 0.13)
+            net, length = gate[:2] if isinstance(gate, tuple) else (gate, 0.13)
             self.gates.append(((X(tracks[index]) + X(tracks[index + 1])) / 2, net, length))
 
         def extent(height):
@@ -356,13 +357,15 @@ def tail_net(draw, net, strip, y, tail_x):
     draw.via2(net, tail_x, y)
 
 
-def draw_stage(draw, rail_y, names, mirror_width, tail_length, tail_tracks, sae):
+def draw_stage(draw, rail_y, names, mirror_width, tail, sae):
     """Two mirror amplifiers of one stage between two VDDP rails.
 
     names: upper and lower amplifier as (end drain, centre drain, tail,
     outer gate, inner gate, diode net), the upper with its mirror above
-    its input pair, the lower mirrored below.
+    its input pair, the lower mirrored below. tail: the tail devices'
+    width, gate (net, length, tracks) and first track.
     """
+    tail_width, tail_gate, tail_track = tail
     upper, lower = names
 
     # upper amplifier
@@ -376,10 +379,12 @@ def draw_stage(draw, rail_y, names, mirror_width, tail_length, tail_tracks, sae)
     mirror_gates(draw, mirror_up, input_up, upper, below=True)
     input_pads(draw, input_up, True, upper[3], upper[4])
 
-    # tails, VSS rail and SAE
+    # tails, VSS rail and SAE. A wider tail grows down, clear of the
+    # input pads. SAE runs in Metal3 about midway between the two tail
+    # lines, so its edge couples alike into both tails of the stage.
     tail_y = input_up.y - 1.30
-    tails = Strip(draw, "n", tail_tracks[0], input_up.y - 1.85, 0.30,
-                  [upper[2], ("SAE", tail_length), "VSS", ("SAE", tail_length), lower[2]])
+    tails = Strip(draw, "n", tail_track, input_up.y - 1.55 - tail_width, tail_width,
+                  [upper[2], tail_gate, "VSS", tail_gate, lower[2]])
     tail_net(draw, upper[2], input_up, tail_y, tails.x(0))
     draw.via1(upper[2], tails.x(0), tails.middle)
     draw.m2v(upper[2], tails.x(0), tails.middle, tail_y)
@@ -392,9 +397,9 @@ def draw_stage(draw, rail_y, names, mirror_width, tail_length, tail_tracks, sae)
         draw.poly("SAE", x, tails.y, pad_y, length)
         draw.pad("SAE", X(track), pad_y)
         draw.via1("SAE", X(track), pad_y)
-        draw.m2v("SAE", X(track), pad_y, vss_y)
-        draw.via2("SAE", X(track), vss_y)
-    draw.m3h("SAE", vss_y, *sae)
+        draw.m2v("SAE", X(track), pad_y, pad_y)
+        draw.via2("SAE", X(track), pad_y)
+    draw.m3h("SAE", pad_y, *sae)
 
     # lower amplifier
     tail_y = vss_y - 0.45
@@ -410,7 +415,7 @@ def draw_stage(draw, rail_y, names, mirror_width, tail_length, tail_tracks, sae)
         draw.m1v("VDDP", mirror_lo.x(index), mirror_lo.m1_bottom, bottom_rail)
     draw.box("VDDP", "NWell", 0.0, bottom_rail - 0.45, WIDTH, mirror_lo.top + 0.31)
     return {"rail": bottom_rail, "mirror_up": mirror_up, "input_up": input_up, "tails": tails,
-            "input_lo": input_lo, "mirror_lo": mirror_lo, "vss": vss_y}
+            "input_lo": input_lo, "mirror_lo": mirror_lo, "vss": vss_y, "sae": pad_y}
 
 
 def mirror_gates(draw, mirror, pair, names, below):
@@ -457,13 +462,17 @@ def draw_precharge(draw, vss_y):
     y = inverter_n.y - 1.00 - 0.60
     inverter_p = Strip(draw, "p", 2, y, 0.60, ["VDDP", "EQ", "EQ_B"])
     precharge = Strip(draw, "p", 6, y, 0.60, ["SL", "EQ_B", "VDDP", "EQ_B", "SLB"])
+    # first-stage output resets, one VDDP contact shared by OA's and OB's
+    # device, alike in size and shape, so neither output is favoured
+    reset = Strip(draw, "p", 12, y, 0.30, ["OA", "SAE", "VDDP", "SAE", "OB"])
     vddp_y = y - 0.65
-    draw.box("diffusion", "pSD", inverter_p.x(0) - 0.33, y - 0.30, precharge.x(2) + 0.33, precharge.top + 0.30)
+    draw.box("diffusion", "pSD", inverter_p.x(0) - 0.33, y - 0.30, reset.x(2) + 0.33, precharge.top + 0.30)
     rail(draw, "VDDP", vddp_y, "n")
     draw.box("VDDP", "NWell", 0.0, vddp_y - 0.45, WIDTH, precharge.top + 0.31)
     draw.m1v("VSS", inverter_n.x(0), inverter_n.m1_top, vss_y)
     draw.m1v("VDDP", inverter_p.x(0), inverter_p.m1_bottom, vddp_y)
     draw.m1v("VDDP", precharge.x(1), precharge.m1_bottom, vddp_y)
+    draw.m1v("VDDP", reset.x(1), reset.m1_bottom, vddp_y)
 
     # EQ in, on the line over the NMOS
     pad_y = inverter_n.y - 0.50
@@ -485,6 +494,20 @@ def draw_precharge(draw, vss_y):
     draw.m1h("EQ_B", bar_y, inverter_n.x(1), X(8))
     draw.via1("EQ_B", X(8), bar_y)
 
+    # SAE to both reset gates on one poly bar, down in Metal4 on track 13
+    for index in (0, 1):
+        draw.poly("SAE", reset.g(index), reset.top, bar_y)
+    draw.box("SAE", "GatPoly", reset.g(0) - 0.15, bar_y - 0.15, reset.g(1) + 0.15, bar_y + 0.15)
+    draw.cut("SAE", "Cont", X(14), bar_y)
+    draw.m1("SAE", X(14) - 0.11, bar_y - 0.21, X(14) + 0.11, bar_y + 0.21)
+    draw.m1h("SAE", bar_y, X(13), X(14))
+    draw.stack("SAE", X(13), bar_y)
+
+    # OA down to its mirror on track 12, OB over to its trunk on track 15
+    draw.via1("OA", reset.x(0), reset.middle)
+    draw.m1h("OB", reset.middle, X(15), reset.x(2))
+    draw.via1("OB", X(15), reset.middle)
+
     # sense lines in from their trunks
     for net, index, trunk in (("SL", 0, X(0)), ("SLB", 2, X(16))):
         x = precharge.x(index)
@@ -493,7 +516,7 @@ def draw_precharge(draw, vss_y):
         draw.via2(net, x, precharge.middle)
         draw.m3h(net, precharge.middle, x, trunk)
         draw.via2(net, trunk, precharge.middle)
-    return vddp_y, bar_y, inverter_n.middle
+    return vddp_y, bar_y, inverter_n.middle, reset
 
 
 # ---------------------------------------------------------------- logic rows
@@ -600,12 +623,12 @@ def draw_logic(draw, r0, o2_y, o2b_y, sae_y):
 
     # ---------------------------------------------------------------- R1: detectors, resets, WE buffer
     one = Row(draw, r0, ("p", "n"),
-              [(0, 0.30, ["O2", "SAE", "VDDP", ("O2", 0.20), "SET"]),
+              [(0, (0.30, 0.60), ["O2", "SAE", "VDDP", ("O2", 0.20), "SET"]),
                (6, 0.60, ["WE_B", "WE", "VDDP", "WE_B", "WE_P"]),
-               (12, 0.30, ["RESET", ("O2B", 0.20), "VDDP", "SAE", "O2B"])],
-              [(2, 0.60, ["VSS", "O2", "SET"]),
+               (12, (0.60, 0.30), ["RESET", ("O2B", 0.20), "VDDP", "SAE", "O2B"])],
+              [(2, 1.20, ["VSS", "O2", "SET"]),
                (6, 0.30, ["WE_B", "WE", "VSS", "WE_B", "WE_P"]),
-               (12, 0.60, ["RESET", "O2B", "VSS"])], below=1.15)
+               (12, 1.20, ["RESET", "O2B", "VSS"])], below=1.15)
     nwell(draw, "VDDP", one.gap_top - 0.31, r0)
     for track in (2, 8, 14):
         one.supply("upper", track, "VDDP")
@@ -639,10 +662,10 @@ def draw_logic(draw, r0, o2_y, o2b_y, sae_y):
     rail(draw, "VSS", r1, "p")
     two = Row(draw, r1, ("n", "p"),
               [(0, 0.30, ["OUT_B", "SENSE", "VSS", "SET", "OUT_B"]),
-               (10, 0.40, ["SENSE", "RESET", "VSS", "OUT_B", "SENSE", "HOLD", "VSS"])],
+               (10, (0.60, 0.60, 0.40), ["SENSE", "RESET", "VSS", "OUT_B", "SENSE", "HOLD", "VSS"])],
               [(0, 0.60, ["VDDP", "SENSE", "NB", "SET", "OUT_B"]),
                (6, 0.30, ["LB", "READY", "VDDP"]),
-               (10, 0.80, ["SENSE", "RESET", "NO", "OUT_B", "VDDP"])], above=1.15, below=0.90)
+               (10, 1.20, ["SENSE", "RESET", "NO", "OUT_B", "VDDP"])], above=1.15, below=0.90)
     r2 = two.rail
     rail(draw, "VDDP", r2, "n")
     nwell(draw, "VDDP", r2 - 0.45, two.gap_bottom + 0.31)
@@ -671,10 +694,10 @@ def draw_logic(draw, r0, o2_y, o2b_y, sae_y):
 
     # ---------------------------------------------------------------- R3: data latch
     three = Row(draw, r2, ("p", "n"),
-                [(0, 0.60, ["LE_B", "LE", "VDDP", "SENSE", "IN_P", "LE_B", "LB"]),
+                [(0, (0.60, 1.20, 1.20), ["LE_B", "LE", "VDDP", "SENSE", "IN_P", "LE_B", "LB"]),
                  (8, 0.15, ["LB", "LE", "K_P", "LATCH", "VDDP"]),
                  (14, 1.20, ["VDDP", "LB", "LATCH"])],
-                [(0, 0.30, ["LE_B", "LE", "VSS", "SENSE", "IN_N", "LE", "LB"]),
+                [(0, (0.30, 0.60, 0.60), ["LE_B", "LE", "VSS", "SENSE", "IN_N", "LE", "LB"]),
                  (8, 0.15, ["LB", "LE_B", "K_N", "LATCH", "VSS"]),
                  (14, 0.60, ["VSS", "LB", "LATCH"])], above=0.90, below=0.90, gap=1.60)
     r3 = three.rail
@@ -863,12 +886,12 @@ def build():
     draw = Draw(Pen(layout, top))
 
     draw_bit_lines(draw, HEIGHT)
-    vddp_y, equalizer_y, eq_y = draw_precharge(draw, TOP_VSS)
+    vddp_y, equalizer_y, eq_y, reset = draw_precharge(draw, TOP_VSS)
     draw.m2v("EQ_B", X(8), equalizer_y, HEIGHT - 1.25)
 
     # first stage: A drives OA low and B drives OB high when SL is above SLB
     first = draw_stage(draw, vddp_y, (("OA", "MA", "TA", "SL", "SLB", "MA"), ("OB", "MB", "TB", "SLB", "SL", "MB")),
-                       1.50, 1.40, (3, 13), (0.0, WIDTH))
+                       1.50, (0.30, ("SAE", 1.40), 3), (0.0, WIDTH))
     rail(draw, "VDDP", first["rail"], "n")
     sense_y = HEIGHT - 2.15 - 0.45
     draw.m2v("SL", X(0), sense_y, first["input_lo"].top + 0.38)
@@ -876,12 +899,18 @@ def build():
 
     # second stage: C pulls O2 low and D pulls O2B low
     second = draw_stage(draw, first["rail"], (("MC", "O2", "TC", "OA", "OB", "MC"), ("MD", "O2B", "TD", "OB", "OA", "MD")),
-                        0.75, 2.00, (2, 14), (X(4), X(12)))
+                        0.75, (0.60, ("SAE", 1.00, 6), 2), (X(4), X(12)))
     rail(draw, "VDDP", second["rail"], "n")
     for x in (X(4), X(12)):
-        draw.m2v("SAE", x, first["vss"], second["vss"])
-        draw.via2("SAE", x, first["vss"])
-        draw.via2("SAE", x, second["vss"])
+        draw.m2v("SAE", x, first["sae"], second["sae"])
+        draw.via2("SAE", x, first["sae"])
+        draw.via2("SAE", x, second["sae"])
+    draw.m4v("SAE", X(13), equalizer_y, first["sae"])
+    draw.via3("SAE", X(13), first["sae"])
+
+    # the resets' OA and OB lines
+    draw.m2v("OA", reset.x(0), reset.middle, first["mirror_up"].cy(5))
+    draw.via1("OA", reset.x(0), first["mirror_up"].cy(5))
 
     # The end drains of each first-stage mirror lie in two plates, joined
     # in Metal3 across the mirror, which covers every finger alike.
@@ -900,7 +929,7 @@ def build():
     draw.m2v("OA", X(1), jog_y, second["input_lo"].top + 0.38)
     draw.via1("OB", X(14), jog_y)
     draw.m2h("OB", jog_y, X(14), X(15))
-    draw.m2v("OB", X(15), jog_y, second["input_lo"].top + 0.88)
+    draw.m2v("OB", X(15), reset.middle, second["input_lo"].top + 0.88)
 
     # O2 and O2B out of the second stage to the edge tracks
     exits = {}
@@ -913,7 +942,7 @@ def build():
         draw.via2(net, edge, y)
         exits[net] = y
 
-    logic = draw_logic(draw, second["rail"], exits["O2"], exits["O2B"], second["vss"])
+    logic = draw_logic(draw, second["rail"], exits["O2"], exits["O2B"], second["sae"])
     logic["eq"] = eq_y
 
     # write bit lines, Metal4 along the edges
@@ -937,7 +966,7 @@ def build():
 
     # port labels on the lines that cross the cell
     lines = {"RSEL_B0": HEIGHT - 0.70, "RSEL_B1": HEIGHT - 1.12, "WSEL0": HEIGHT - 4.90, "WSEL1": HEIGHT - 5.32,
-             "EQ": logic["eq"], "SAE": first["vss"], "WE": logic["we"], "HOLD": logic["hold"],
+             "EQ": logic["eq"], "SAE": first["sae"], "WE": logic["we"], "HOLD": logic["hold"],
              "LE": logic["le"], "READY": logic["ready"]}
     for net, y in lines.items():
         draw.label("Metal3", net, 0.30, y)

@@ -8,10 +8,10 @@ XNLE  LE_B  LE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; local inverter f
 XPLE  LE_B  LE    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; local inverter for active-high LE
 
 * input clocked inverter
-XNI0  IN_N  IN    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; overrides the keeper
-XNI1  LB    LE    IN_N VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; overrides the keeper
-XPI0  IN_P  IN    VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; overrides the keeper
-XPI1  LB    LE_B  IN_P VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; overrides the keeper
+XNI0  IN_N  IN    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; overrides the keeper, drives LB and its line fast
+XNI1  LB    LE    IN_N VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; overrides the keeper, drives LB and its line fast
+XPI0  IN_P  IN    VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; overrides the keeper, drives LB and its line fast
+XPI1  LB    LE_B  IN_P VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; overrides the keeper, drives LB and its line fast
 
 * output inverter
 XNO   OUT   LB    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; drives the output driver and the keeper

@@ -34,6 +34,14 @@ XPB1  MB    MB    VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; wide so its gate
 XPB2  OB    MB    VDDP VDDP sg13_lv_pmos w=3.00u l=0.13u ng=1 ; wide so its gate sits close to VDDP
 XNBT  TB    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=1.40u ng=1 ; long tail, 24 uA at tt, starves once A wins
 
+* reset while SAE is low
+* With the tails off, OA and OB kept the last read's state, so a read of
+* the other data started with stage 2 driven the wrong way (O2 within
+* 0.1 V of its detector) and resolved late. Both outputs now start from
+* VDDP, alike.
+XPRA  OA    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load OA lightly
+XPRB  OB    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load OB lightly
+
 *----------------------------------------------------------------------
 * Second stage, two mirror amplifiers in opposite sense
 *----------------------------------------------------------------------
@@ -42,14 +50,14 @@ XNC1  MC    OA    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light loa
 XNC2  O2    OB    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
 XPC1  MC    MC    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
 XPC2  O2    MC    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
-XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=2.00u ng=1 ; longer tail, drives only one gate
+XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.60u l=1.00u ng=1 ; slews O2 past the detector fast, balanced level stays above it
 
 * amplifier D, O2B falls when SLB is above SL
 XND1  MD    OB    TD   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
 XND2  O2B   OA    TD   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
 XPD1  MD    MD    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
 XPD2  O2B   MD    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
-XNDT  TD    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=2.00u ng=1 ; longer tail, drives only one gate
+XNDT  TD    SAE   VSS  VSS  sg13_lv_nmos w=0.60u l=1.00u ng=1 ; slews O2B past the detector fast, balanced level stays above it
 
 * reset while SAE is low
 XPRC  O2    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load O2 lightly
@@ -64,20 +72,22 @@ XPRD  O2B   SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, smal
 * the data then gives no pulse on OUT, and OUT never floats.
 
 * low-threshold detectors
-XPSD  SET   O2    VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak against the pull-down for a low threshold
-XNSD  SET   O2    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; strong, holds SET low at the balanced level
-XPRS  RESET O2B   VDDP VDDP sg13_lv_pmos w=0.30u l=0.20u ng=1 ; weak against the pull-down for a low threshold
-XNRS  RESET O2B   VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; strong, holds RESET low at the balanced level
+XPSD  SET   O2    VDDP VDDP sg13_lv_pmos w=0.60u l=0.20u ng=1 ; weak against the pull-down for a low threshold
+XNSD  SET   O2    VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1 ; strong, holds SET low at the balanced level
+XPRS  RESET O2B   VDDP VDDP sg13_lv_pmos w=0.60u l=0.20u ng=1 ; weak against the pull-down for a low threshold
+XNRS  RESET O2B   VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1 ; strong, holds RESET low at the balanced level
 
-* NOR set-reset latch, OUT_B = NOR(SET, OUT), OUT = NOR(RESET, OUT_B)
+* NOR set-reset latch, OUT_B = NOR(SET, OUT), OUT = NOR(RESET, OUT_B).
+* OUT drives the data latch over a long line (about 7 fF drawn), so its
+* NOR is the wider one.
 XNL1  OUT_B SET   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; plain NOR2
 XNL2  OUT_B OUT   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; plain NOR2
 XPL1  NB    OUT   VDDP VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; plain NOR2
 XPL2  OUT_B SET   NB   VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; plain NOR2
-XNL3  OUT   RESET VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; NOR2 that also drives the data latch
-XNL4  OUT   OUT_B VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u ng=1 ; NOR2 that also drives the data latch
-XPL3  NO    OUT_B VDDP VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; NOR2 that also drives the data latch
-XPL4  OUT   RESET NO   VDDP sg13_lv_pmos w=0.80u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XNL3  OUT   RESET VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XNL4  OUT   OUT_B VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XPL3  NO    OUT_B VDDP VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; NOR2 that also drives the data latch
+XPL4  OUT   RESET NO   VDDP sg13_lv_pmos w=1.20u l=0.13u ng=1 ; NOR2 that also drives the data latch
 
 * clear under HOLD
 * The latch powers up in either state, and the first read after wake-up
