@@ -43,7 +43,7 @@ XCORE vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd mwl_b15
 * next stage: read multiplexer of bit 7, sense amplifier
 *----------------------------------------------------------------------
 XCOLUMN bl7 blb7 bl15 blb15 0 0 vdd 0 0 0 sl slb vdd 0 twr_column
-XSENSE  sl slb 0 eq 0 sense vdd 0 twr_sense_amp
+XSENSE  sl slb 0 eq vdd 0 0 sense vdd 0 twr_sense_amp
 
 *----------------------------------------------------------------------
 * array state

@@ -82,8 +82,8 @@ XNSA1 sense_b      sense_buf     0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=
 XPSA2 sense_enable sense_b       vbench vbench sg13_lv_pmos w=12.00u l=0.13u ng=6
 XNSA2 sense_enable sense_b       0      0      sg13_lv_nmos w=6.00u  l=0.13u ng=3
 XNSL1 0            sense_enable  0      0      sg13_lv_nmos w=4.20u  l=1.40u ng=1 ; seven amplifiers' first-stage tails
-XNSL2 0            sense_enable  0      0      sg13_lv_nmos w=4.20u  l=2.00u ng=1 ; seven amplifiers' second-stage tails
-XPSL  vperi        sense_enable  vperi  vperi  sg13_lv_pmos w=4.20u  l=0.13u ng=1 ; seven amplifiers' reset devices
+XNSL2 0            sense_enable  0      0      sg13_lv_nmos w=12.60u l=1.00u ng=1 ; seven amplifiers' second-stage tails
+XPSL  vperi        sense_enable  vperi  vperi  sg13_lv_pmos w=8.40u  l=0.13u ng=1 ; seven amplifiers' reset devices, four each
 CSAE  sense_enable 0             10f                                            ; estimate: 50 um Metal2 across the sense amplifiers
 
 * LE
@@ -109,6 +109,8 @@ XNRS1 select       select_buf    0      0      sg13_lv_nmos w=1.50u  l=0.13u ng=
 XPRS2 rsel_b       select        vbench vbench sg13_lv_pmos w=4.00u  l=0.13u ng=2
 XNRS2 rsel_b       select        0      0      sg13_lv_nmos w=2.00u  l=0.13u ng=1
 XPRSL vperi        rsel_b        vperi  vperi  sg13_lv_pmos w=8.40u  l=0.13u ng=1 ; seven columns' read multiplexer gates
+XPRSQ vperi        rsel_b        vperi  vperi  sg13_lv_pmos w=2.10u  l=0.13u ng=1 ; seven amplifiers' equalizer NAND2 gates
+XNRSQ 0            rsel_b        0      0      sg13_lv_nmos w=2.10u  l=0.13u ng=1 ; as above
 CRSEL rsel_b       0             8f                                             ; estimate: 40 um Metal2 across the columns
 
 * SEC_B, active low

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pen import Pen  # noqa: E402
 
 WIDTH  = 7.80
-HEIGHT = 59.00
+HEIGHT = 64.80
 TOP_VSS = HEIGHT - 5.85
 
 # Contacts and gates sit on vertical tracks 0.42 um apart, so a Metal2
@@ -878,6 +878,53 @@ def draw_logic(draw, r0, o2_y, o2b_y, sae_y):
             "le": channel(r3)[0], "ready": ready_y}
 
 
+# ---------------------------------------------------------------- first-stage equalizer
+def draw_equalizer(draw, vddp_y):
+    """NAND of RSEL_B0 and RSEL_B1 (EQN) and the PMOS that joins OA and
+    OB while neither section is selected, in a row under the precharge
+    rail. RSEL_B0 and RSEL_B1 come down from their lines in Metal4."""
+    row = Row(draw, vddp_y, ("p", "n"),
+              [(6, 0.30, ["VDDP", "RSEL_B1", "EQN", "RSEL_B0", "VDDP"]),
+               (12, 0.60, ["OA", "EQN", "OB"])],
+              [(6, 0.30, ["VSS", "RSEL_B1", "NQ", "RSEL_B0", "EQN"])], gap=1.60)
+    nwell(draw, "VDDP", row.gap_top - 0.31, vddp_y)
+    for track in (6, 10):
+        row.supply("upper", track, "VDDP")
+    row.supply("lower", 6, "VSS")
+    rail(draw, "VSS", row.rail, "p")
+
+    # select lines: gate pads by the PMOS, stacks below them with upright
+    # Metal3 landings, clear of each other
+    for net, track, drop in (("RSEL_B1", 7, 0.62), ("RSEL_B0", 9, 0.62)):
+        x, pad_y = row.gate(net, track, "upper")
+        y = row.gap_top - drop
+        draw.m1v(net, x, pad_y, y)
+        draw.via1(net, x, y)
+        draw.m2v(net, x, y, y)
+        draw.cut(net, "Via2", x, y)
+        draw.box(net, "Metal2", x - 0.10, y - 0.15, x + 0.10, y + 0.15)
+        draw.box(net, "Metal3", x - 0.10, y - 0.36, x + 0.10, y + 0.36)
+        draw.via3(net, x, y)
+
+    # EQN from the PMOS drain across the gap to the NMOS drain and the
+    # equalizer gate, on the lowest level
+    level = row.levels["lower"]
+    equalizer_gate = row.gate("EQN", 13, "lower", "upper")
+    p_drain = row.contact("upper", 8)
+    n_drain = row.contact("lower", 10)
+    draw.m1v("EQN", p_drain[0], p_drain[1], level)
+    draw.m1v("EQN", n_drain[0], n_drain[1], level)
+    draw.m1h("EQN", level, p_drain[0], equalizer_gate[0])
+
+    # OA on its line at track 12, OB over to its line at track 15
+    oa = row.contact("upper", 12)
+    draw.via1("OA", *oa)
+    ob = row.contact("upper", 14)
+    draw.m1h("OB", ob[1], X(15), ob[0])
+    draw.via1("OB", X(15), ob[1])
+    return row.rail, {net: row.gap_top - drop for net, drop in (("RSEL_B1", 0.62), ("RSEL_B0", 0.62))}
+
+
 # ---------------------------------------------------------------- top
 def build():
     layout = db.Layout()
@@ -890,7 +937,21 @@ def build():
     draw.m2v("EQ_B", X(8), equalizer_y, HEIGHT - 1.25)
 
     # first stage: A drives OA low and B drives OB high when SL is above SLB
-    first = draw_stage(draw, vddp_y, (("OA", "MA", "TA", "SL", "SLB", "MA"), ("OB", "MB", "TB", "SLB", "SL", "MB")),
+    # OA and OB equalizer, then the first stage under a rail of its own
+    equalizer_vss, select_y = draw_equalizer(draw, vddp_y)
+    stage_y = equalizer_vss - 1.30
+    # RSEL_B0 leaves its line at the cell edge, clear of the bit-line jogs,
+    # and crosses to track 9 above the write turns; RSEL_B1 leaves its line
+    # on a short Metal3 stub on track 7, under the BLB0 jog
+    draw.via3("RSEL_B0", X(16), HEIGHT - 0.70)
+    draw.m4v("RSEL_B0", X(16), HEIGHT - 0.70, HEIGHT - 3.90)
+    draw.m4h("RSEL_B0", HEIGHT - 3.90, X(9), X(16))
+    draw.m4v("RSEL_B0", X(9), HEIGHT - 3.90, select_y["RSEL_B0"])
+    draw.box("RSEL_B1", "Metal3", X(7) - 0.15, HEIGHT - 1.50, X(7) + 0.15, HEIGHT - 1.12)
+    draw.via3("RSEL_B1", X(7), HEIGHT - 1.40)
+    draw.m4v("RSEL_B1", X(7), HEIGHT - 1.40, select_y["RSEL_B1"])
+    rail(draw, "VDDP", stage_y, "n")
+    first = draw_stage(draw, stage_y, (("OA", "MA", "TA", "SL", "SLB", "MA"), ("OB", "MB", "TB", "SLB", "SL", "MB")),
                        1.50, (0.30, ("SAE", 1.40), 3), (0.0, WIDTH))
     rail(draw, "VDDP", first["rail"], "n")
     sense_y = HEIGHT - 2.15 - 0.45
@@ -899,7 +960,7 @@ def build():
 
     # second stage: C pulls O2 low and D pulls O2B low
     second = draw_stage(draw, first["rail"], (("MC", "O2", "TC", "OA", "OB", "MC"), ("MD", "O2B", "TD", "OB", "OA", "MD")),
-                        0.75, (0.60, ("SAE", 1.00, 6), 2), (X(4), X(12)))
+                        0.75, (0.90, ("SAE", 1.00, 6), 2), (X(4), X(12)))
     rail(draw, "VDDP", second["rail"], "n")
     for x in (X(4), X(12)):
         draw.m2v("SAE", x, first["sae"], second["sae"])
@@ -952,11 +1013,11 @@ def build():
     draw.m4h("WBLB", logic["wbl_y"], X(4), WBLB_X)
 
     # supply straps between rails, each on a track that is free over its span
-    straps = [("VSS", 14, TOP_VSS, first["vss"], [TOP_VSS, first["vss"]]),
+    straps = [("VSS", 14, TOP_VSS, first["vss"], [TOP_VSS, equalizer_vss, first["vss"]]),
               ("VSS", 3, first["vss"], second["vss"], [first["vss"], second["vss"]]),
               ("VSS", 2, second["vss"], logic["r5"], [second["vss"], logic["r1"], logic["r3"], logic["r5"]]),
               ("VDDP", 9, HEIGHT - 0.40, vddp_y, [HEIGHT - 0.40, vddp_y]),
-              ("VDDP", 8, vddp_y, first["rail"], [vddp_y, first["rail"]]),
+              ("VDDP", 8, vddp_y, first["rail"], [vddp_y, stage_y, first["rail"]]),
               ("VDDP", 9, first["rail"], second["rail"], [first["rail"], second["rail"]]),
               ("VDDP", 8, logic["r1_vddp"], logic["r4"], [logic["r1_vddp"], logic["r2"], logic["r4"]])]
     for net, track, y1, y2, vias in straps:

@@ -1,7 +1,7 @@
 *----------------------------------------------------------------------
 * twr_sense_amp.sp  Two-stage current-mirror sense amplifier
 *----------------------------------------------------------------------
-.subckt twr_sense_amp SL SLB SAE EQ HOLD OUT VDDP VSS
+.subckt twr_sense_amp SL SLB SAE EQ RSEL_B0 RSEL_B1 HOLD OUT VDDP VSS
 
 *----------------------------------------------------------------------
 * Sense-line precharge and equalizer
@@ -42,6 +42,19 @@ XNBT  TB    SAE   VSS  VSS  sg13_lv_nmos w=0.30u l=1.40u ng=1 ; long tail, 24 uA
 XPRA  OA    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load OA lightly
 XPRB  OB    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load OB lightly
 
+* equalize OA and OB while neither section is selected
+* SAE rises about 0.3 ns before the multiplexer opens, and at ss, -40 C
+* the first stage, starting from VDDP, settles in about that time. Left
+* free, it passed its own offset and settling to the fast second stage,
+* which then drove one output under its detector before the split
+* arrived. Held together until the multiplexer opens, OA and OB reach the
+* second stage equal, so it starts balanced.
+XNQ0  EQN   RSEL_B0 NQ   VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; NAND2, drives one gate
+XNQ1  NQ    RSEL_B1 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 ; NAND2, drives one gate
+XPQ0  EQN   RSEL_B0 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; NAND2, drives one gate
+XPQ1  EQN   RSEL_B1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; NAND2, drives one gate
+XPEO  OA    EQN   OB   VDDP sg13_lv_pmos w=0.60u l=0.13u ng=1 ; low resistance against the 12 uA of each half
+
 *----------------------------------------------------------------------
 * Second stage, two mirror amplifiers in opposite sense
 *----------------------------------------------------------------------
@@ -50,14 +63,14 @@ XNC1  MC    OA    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light loa
 XNC2  O2    OB    TC   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
 XPC1  MC    MC    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
 XPC2  O2    MC    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
-XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.60u l=1.00u ng=1 ; slews O2 past the detector fast, balanced level stays above it
+XNCT  TC    SAE   VSS  VSS  sg13_lv_nmos w=0.90u l=1.00u ng=1 ; slews O2 past the detector fast, balanced level stays above it
 
 * amplifier D, O2B falls when SLB is above SL
 XND1  MD    OB    TD   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
 XND2  O2B   OA    TD   VSS  sg13_lv_nmos w=0.60u l=0.13u ng=1 ; small, light load on OA and OB
 XPD1  MD    MD    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
 XPD2  O2B   MD    VDDP VDDP sg13_lv_pmos w=1.50u l=0.13u ng=1 ; wide, lifts the balanced level above the detectors
-XNDT  TD    SAE   VSS  VSS  sg13_lv_nmos w=0.60u l=1.00u ng=1 ; slews O2B past the detector fast, balanced level stays above it
+XNDT  TD    SAE   VSS  VSS  sg13_lv_nmos w=0.90u l=1.00u ng=1 ; slews O2B past the detector fast, balanced level stays above it
 
 * reset while SAE is low
 XPRC  O2    SAE   VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 ; reset only, small to load O2 lightly

@@ -44,7 +44,7 @@ ESLB  slb  mid diff 0 -0.5
 * HOLD is high, which clears the output latch and acts on nothing else.
 * With HOLD low the latch settles at its metastable point in the
 * operating point, with or without a .nodeset.
-XSA sl slb sense_enable equalize high sa_out vperi 0 twr_sense_amp
+XSA sl slb sense_enable equalize low high high sa_out vperi 0 twr_sense_amp
 XDL sa_out latch_enable high dl_out vperi 0 twr_data_latch
 
 *----------------------------------------------------------------------
