@@ -304,3 +304,61 @@ changes the section, a write followed on WE falling by a read of another
 row, two edges on different bits 0.3 ns apart, the wake-up read, the M1
 order of PRE_B and the word line, and the hold margin of LE on a restart
 (M2).
+
+4. Review of the built specification
+====================================
+
+The specification as built was read in its netlists and its sign-off run,
+and parts of it were run again. The table gives each failing case, its
+severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sleep bench let SLEEP fall 50 ps before a rising CLK edge only.
+       In a run at ss, 1.08 V, -40 C with mismatch, SLEEP falling halfway
+       through the CLK period gave READY 13.48 ns and Q 17.70 ns after it,
+       about 2 ns later than the published figure.
+     - Serious
+     - Read from the sequencer: the clock gate opens on the first CLK edge
+       after SLEEP has fallen through the synchroniser, so a SLEEP edge
+       that just misses a falling CLK edge waits the longest. The sleep
+       bench now wakes once with SLEEP just after CLK falls at the pin (it
+       lags the source by 0.15 ns at ff to 0.45 ns at ss) and once just
+       before CLK rises, and wake_ns is the later of the two. The
+       datasheet's t_WAKE is that figure.
+     - sleep at every corner, rows wake_time, retention and wake_output
+       (the README's results name the run).
+   * - V2
+     - The pending row on the netlist label named no fault of the tool:
+       the macro benches are labelled schematic because most of their
+       cells are schematics.
+     - Minor
+     - The row is gone from signoff/pending. The README and the datasheet
+       say which blocks each figure has extracted.
+     - signoff/pending; README, section 4.
+   * - V3
+     - The WED copy chain followed WE_X down through its whole delay, so a
+       WE low gap shorter than that delay let WED rise for the next write
+       ahead of that edge's EQ.
+     - Minor
+     - WE_X falling resets the chain within two gate delays (WE_K resets
+       the NOR3, NAND4 and EQ copies and the margin stages). The pattern
+       writes with WE low gaps of 0.5 and 1.0 ns in turn, A holding through
+       each gap.
+     - pattern at every corner, rows function_typical and function.
+   * - V4
+     - The access bench's restarts into inverse data in one section were
+       never run at sf and fs, where the PMOS-only precharge is weakest
+       against the NMOS control chain.
+     - Minor
+     - make crossings-restart runs the whole macro's access bench at sf
+       and fs, 1.08 V, -40 and 105 C.
+     - doc/crossings.md, restart group.

@@ -417,7 +417,8 @@ def timing_lines(benches):
         ["t_DH", "WE falling to D change (data hold)", ns(-stimulus.DATA_SKEW_PS), "", "",
          source("pattern") + sweep],
         ["t_SL", "Last A edge to SLEEP rising", ns(stimulus.SLOW_PERIOD_PS), "", "", source("sleep")],
-        ["t_WAKE", "SLEEP falling to READY and first read valid", "",
+        ["t_WAKE", "SLEEP falling to READY and first read valid, the later of SLEEP just after CLK falls "
+         "(the latest READY of the cycle) and just before CLK rises", "",
          fmt(typical(benches, "sleep", "wake_ns")), f"{fmt(wake)} ({wake_corner})", source("sleep")],
     ]
     return table(["Symbol", "Parameter", "Min (ns)", "Typ (ns)", "Max (ns)", "Source"], rows)

@@ -27,7 +27,7 @@ from towerwordram.waves import WaveError, Waves  # noqa: E402
 NS = 1e9
 PS = 1e-12
 DPI = 90
-SOURCE = "extracted core (C), schematic periphery"
+SOURCE = "extracted core, row decoder and read paths (C), schematic control"
 PALETTE_COLOURS = 256
 
 

@@ -448,3 +448,83 @@ now runs beside each bundle of predecode and address lines, and the
 predecode lines are within 5 % of each other (17.0 to 17.9 fF, against the
 6 fF estimate that the schematic carried). The driver NMOS devices are one
 2.0 um finger each, as drawn along the row, where the schematic had two.
+
+## 35. Read path slower when drawn
+
+The first drawing of the read path met DRC and LVS, but its own row
+(read_path_delay, SAE rising to Q, 100 mV held at the multiplexer, ss,
+1.08 V, -40 C) gave 3.11 ns against 1.6 ns, where the schematic gave
+1.78 ns. Two causes, both found in the read-path bench at ss on the
+extracted netlist with inner nodes saved:
+
+- With SAE low the first-stage tails are off and OA and OB keep the last
+  read's levels, so a read of the other data started with the second stage
+  driven the wrong way (O2 at 0.59 V, the detector at about 0.52 V) and
+  resolved late. The schematic bench hid most of it.
+- The drawn wires load the slow nodes: OA 8.3 fF, OB 5.9 fF, O2 4.9 fF,
+  the amplifier output 7.1 fF and the data-latch output 6.1 fF, where the
+  schematic had none. The chain from the detector to Q took 1.0 ns against
+  0.6 ns. SAE also coupled 1.08 fF into one tail line and 0.15 fF into the
+  other, because its Metal3 line ran 0.45 um from one and 1.45 um from the
+  other.
+
+Fix: OA and OB are reset to VDDP while SAE is low, the second-stage tails
+are wider and shorter, the detectors, the amplifier's output NOR and the
+data latch's input inverter are wider, and the SAE line runs midway between
+the two tail lines. That gave 1.57 ns (read_path.toml, ss) and access at
+ss of 4.41 ns at -40 C and 4.58 ns at 105 C (access bench, probe run), but
+it failed the sense bench (section 36).
+
+## 36. Fast second stage against its own balance point
+
+With the faster second stage the sense bench at ss found one of 40
+mismatch samples (offset -39.3 mV) in which the data latch took the wrong
+value, row sense_wrong_way = 1. Cause: at ss, -40 C the second stage rests
+at about 0.64 V with both inputs equal, VDDP less a PMOS threshold, and its
+detectors switch at about 0.52 V, near an NMOS threshold, so only 0.12 V
+separate them. The first stage, starting from VDDP, settles about 0.3 to
+0.5 ns after SAE, and the multiplexer opens about 0.3 ns after SAE while
+the split follows the word line about 0.3 ns later still. In that time the
+fast second stage amplified the first stage's settling and offset past a
+detector. The slow second stage of the schematic was robust only because it
+could not move that far before the split arrived, and it is too slow once
+the wires are drawn.
+
+Tried on edited copies of the extracted netlists, sense bench sample 24 and
+the access bench at ss (probe runs, not committed):
+
+| Change | Sense, sample 24 | Read path row at ss | Access at ss, -40 / 105 C |
+|---|---|---|---|
+| second stage as before (0.3/2.0 um), with the resets | not run | 2.03 ns | 4.89 / 5.01 ns, restart errors |
+| second stage 0.3/1.0 um, OA-OB equalizer | 0 wrong way, losing output down to 0.34 V | 1.69 ns | 4.54 / 4.89 ns, restart errors at 105 C |
+| SAE from the replica word line | not run | not run | 5.05 / 5.30 ns, restart errors |
+| second stage 0.9/1.0 um, NMOS equalizer under both RSEL_B | 1 wrong way | 1.54 ns | not run |
+| detector PMOS sourced from the other output | losing detector at most 0.11 V | 2.01 ns | not run |
+| OA and OB reset to VSS under EQ | losing detector at most 0.01 V | 2.89 ns | not run |
+| second stage 0.9/1.0 um, PMOS equalizer under NAND(RSEL_B0, RSEL_B1) | 0 wrong way in 40 samples | 1.46 ns | 4.35 / 4.49 ns |
+
+The last one is built: a NAND2 of RSEL_B0 and RSEL_B1 holds a PMOS between
+OA and OB until the multiplexer opens, so the second stage starts balanced,
+and the second-stage tails are 0.9/1.0 um. It is drawn in a row of its own
+under the precharge rail; RSEL_B0 and RSEL_B1 reach it in Metal4. The
+drawn cell gives 1.458 ns in read_path.toml at ss, the sense bench 0 wrong
+way and a least margin of 147.6 mV in 40 samples, and the access bench at
+ss 4.33 ns at -40 C and 4.50 ns at 105 C (probe runs of this commit).
+
+Still open: in many samples the detector of the losing side crosses half
+the supply in a read that follows a long idle, while the data latch holds
+that same value already or the right detector fires too, so no wrong value
+reaches Q but the read is later (the bench's amplifier_wrong_way reaches 1
+and wrong_output_min_mv 164 mV in 40 samples). An amplifier that waits for
+the split, a latch fired by a replica of the bit-line discharge, would
+remove it; it is a change of the architecture and is not built.
+
+## 37. Access at ss against the 4.5 ns target
+
+With the core, decoder and read paths extracted, the access bench at ss
+gives 4.33 ns at -40 C and 4.50 ns at 105 C (limit 5 ns). The 105 C
+figure misses the 4.5 ns design target by about 4 ps. The attempts are in
+sections 35 and 36: the first drawing's extracted read path would not have
+met it, the resized one gave 4.58 ns, and the equalized one with the wider
+second stage 4.50 ns. The rest is the control path, which is still a
+schematic with wire estimates and is drawn next.
