@@ -142,3 +142,22 @@ def test_garbled_sweep_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert sense.main() == 1
+
+
+def test_sweep_without_balance_leaves_the_margin_out(tmp_path, monkeypatch, capsys):
+    # the outputs never cross, as when one sense line does not follow its bit line
+    difference = np.linspace(-0.2, 0.2, 801)
+    write_table(tmp_path / sense.OFFSET_FILE, difference, {
+        "sl": 1 + difference / 2, "slb": np.full_like(difference, 0.05),
+        "sa_oa": np.zeros_like(difference), "sa_ob": np.ones_like(difference),
+        "sa_o2": np.zeros_like(difference), "sa_o2b": np.ones_like(difference),
+    })
+    write_reads(tmp_path, split=0.05)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sense.main() == 0
+    captured = capsys.readouterr()
+    values = dict(line.split(" = ") for line in captured.out.strip().splitlines())
+    assert "margin_mv" not in values and "offset_mv" not in values and "stage1_gain" not in values
+    assert float(values["split_mv"]) == pytest.approx(50, abs=3)
+    assert "not measured" in captured.err

@@ -6,7 +6,9 @@
 The split is read on the sense lines 0.4 ns after the section word line
 crosses half the supply, in the direction of the stored bit. The offset is
 the differential input at which the two second-stage outputs of the
-amplifier are equal, from the bench's DC sweep of the same sample.
+amplifier are equal, from the bench's DC sweep of the same sample. Where the
+sweep holds no balance point, the read figures are still printed and the
+offset, gain and margin are left out, so their rows have no value and fail.
 """
 
 import sys
@@ -24,6 +26,10 @@ GAIN_STEP = 0.01
 
 
 # ---------------------------------------------------------------- offset sweep
+class NoBalance(WaveError):
+    """The sweep was read, but the amplifier's outputs give no offset in it."""
+
+
 def balance_point(difference, output, output_bar):
     """Input difference where output equals output_bar, by linear interpolation."""
     difference = np.asarray(difference, dtype=float)
@@ -32,9 +38,9 @@ def balance_point(difference, output, output_bar):
         raise WaveError("the offset sweep does not rise monotonically")
     changes = np.nonzero(np.signbit(error[:-1]) != np.signbit(error[1:]))[0]
     if len(changes) == 0:
-        raise WaveError("the amplifier outputs never balance within the sweep")
+        raise NoBalance("the amplifier outputs never balance within the sweep")
     if len(changes) > 1:
-        raise WaveError(f"the amplifier outputs balance {len(changes)} times within the sweep")
+        raise NoBalance(f"the amplifier outputs balance {len(changes)} times within the sweep")
     k = changes[0]
     fraction = error[k] / (error[k] - error[k + 1])
     return float(difference[k] + fraction * (difference[k + 1] - difference[k]))
@@ -43,7 +49,7 @@ def balance_point(difference, output, output_bar):
 def slope_at(difference, values, point, step=GAIN_STEP):
     low, high = point - step, point + step
     if low < difference[0] or high > difference[-1]:
-        raise WaveError("the sweep is too narrow around the balance point")
+        raise NoBalance("the sweep is too narrow around the balance point")
     return float((np.interp(high, difference, values) - np.interp(low, difference, values)) / (high - low))
 
 
@@ -121,32 +127,38 @@ def measure_reads(waves, bit, vdd):
 
 
 # ---------------------------------------------------------------- figures
-def figures(reads, offset, gain):
+def figures(reads, offset=None, gain=None):
+    """Figures of the reads, with the offset's and the margin where the offset was found."""
     if not reads:
         raise WaveError("no reads")
     split = min(read.split for read in reads)
-    return {
-        "margin_mv": 1000 * (split - abs(offset)),
-        "split_mv": 1000 * split,
+    values = {"split_mv": 1000 * split}
+    if offset is not None:
+        values.update({"margin_mv": 1000 * (split - abs(offset)), "offset_mv": 1000 * offset,
+                       "stage1_gain": gain})
+    values.update({
         "bitline_split_mv": 1000 * min(read.bitline_split for read in reads),
-        "offset_mv": 1000 * offset,
-        "stage1_gain": gain,
         "wrong_way": sum(read.wrong_way for read in reads),
         "amplifier_wrong_way": sum(read.amplifier_wrong_way for read in reads),
         "read_errors": sum(read.error for read in reads),
         "latch_dip_mv": 1000 * max(read.latch_dip for read in reads),
         "le_delay_needed_ps": 1e12 * max(read.late_by for read in reads),
         "wrong_output_min_mv": 1000 * min(read.wrong_output_min for read in reads),
-    }
+    })
+    return values
 
 
 def measure(folder, vdd):
+    """Figures of one sample, and the reason the offset is missing, if it is."""
     folder = Path(folder)
-    offset, gain = load_offset(folder / OFFSET_FILE)
     reads = []
     for bit, name in READ_FILES.items():
         reads += measure_reads(Waves.load(folder / name), bit, vdd)
-    return figures(reads, offset, gain)
+    try:
+        offset, gain = load_offset(folder / OFFSET_FILE)
+    except NoBalance as missing:
+        return figures(reads), str(missing)
+    return figures(reads, offset, gain), None
 
 
 def main():
@@ -156,10 +168,12 @@ def main():
         print(f"sense: {error}", file=sys.stderr)
         return 2
     try:
-        values = measure(folder, vdd)
+        values, missing = measure(folder, vdd)
     except WaveError as error:
         print(f"sense: {error}", file=sys.stderr)
         return 1
+    if missing:
+        print(f"sense: {missing}; offset_mv, stage1_gain and margin_mv not measured", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
