@@ -528,3 +528,68 @@ sections 35 and 36: the first drawing's extracted read path would not have
 met it, the resized one gave 4.58 ns, and the equalized one with the wider
 second stage 4.50 ns. The rest is the control path, which is still a
 schematic with wire estimates and is drawn next.
+
+## 38. Planted read-mux fault lost when the read path was drawn
+
+The macro's planted fault gates the read multiplexer device of BLB in
+section 0 with section 1's select. Its patch edited the schematic of the
+column only, and once the read path was simulated from its extracted
+layout, the patch no longer reached the simulation: the sense bench
+stopped on an initial condition of a node that the patched schematic
+named differently, so the fault's row gave no value. The patch now makes
+the same slip in the schematic and in the drawing, where the device's gate
+is wired to the RSEL_B1 line.
+
+With the slip in both, the sense bench at ss (four samples, probe run of
+this change) could not find the amplifier's offset in three samples,
+because SLB no longer follows BLB0 and the DC sweep never balances the
+outputs. The fourth sample read correctly with 16.8 mV of margin: SLB
+floats near its precharge level, and the amplifier resolves the 36 to
+75 mV that the reads of a 1 leave on the sense lines. So the sense margin
+row did not catch the slip. Two changes:
+
+- The sense bench's post script prints the read figures even when the
+  sweep holds no balance point, and leaves out the offset, gain and
+  margin, so their rows have no value and fail.
+- A row of the project, sense_split, holds the split on the sense lines
+  0.4 ns after the section word line crosses half the supply to the
+  architecture's budget of 150 mV at ss in 40 samples (170.9 to 236.6 mV
+  in the probe run of this change), and sense_split_four holds the same on
+  four samples for the fault. With the fault, the four samples gave 36.0 to
+  50.6 mV, and the row fails in each.
+
+## 39. CI over 180 CPU-minutes with the read paths and decoder extracted
+
+With the read paths and the decoder extracted, the sign-off's benches took
+175.0 minutes of ngspice analysis in the CI run of 248bb71 on this machine,
+and 189.3 CPU-minutes for the whole of .ci/run, against 180. The project's
+recorded CI run of the next commit, which changed only documents, took
+195.4 minutes of analysis for the same iterations, so the cost of an
+iteration differed by about 12 % between the two runs. The pattern took 15.3 to 17.7 minutes a corner here
+(19.6 there), within 25 minutes a simulation.
+
+This attempt tried the integration once more, on the pattern's deck of the
+macro as signoff wrote it (probe runs of 248bb71, one ngspice thread, not
+committed):
+
+| Deck | Step cap, trtol | Accepted points | Rejected | Iterations | Result |
+|---|---|---|---|---|---|
+| first 45 ns at tt | 50 ps, 20 (as built) | 1,008 | 1 | 4,809 | |
+| first 45 ns at tt | 50 ps, 20, rshunt 1 TOhm | 1,008 | 1 | 4,809 | no change |
+| first 45 ns at tt | 50 ps, 20, Gear order 1 | | | | ended at 44 ns after 2.5 times the time of the first row |
+| first 45 ns at tt | 100 ps, 20 | 592 | 5 | 3,933 | 18 % fewer iterations |
+| first 45 ns at tt | 100 ps, 7 | 790 | 170 | 5,058 | |
+| first 120 ns at ff | 50 ps, 20 (as built) | 2,769 | 7 | 14,661 | |
+| first 120 ns at ff | 100 ps, 20 | 236 | 17 | 2,788 | timestep too small at 19.2 ns, in the A0 pin driver |
+| first 120 ns at ff | 100 ps, 7 | 2,560 | 618 | 16,932 | 15 % more iterations |
+
+The 100 ps cap saves iterations only with the loose truncation test, and
+with it the step collapses at ff, as in section 22. The simulated time is
+set by the rows (each binding row's stimulus runs at every corner that it
+names, and signoff runs the access bench twice at ss, -40 C, once for the
+corner and once for access_time's -40 C point, 7 minutes that no deck can
+save), the 50 ps cap by convergence, and the cost of an iteration by about
+3,800 PSP devices, 1,744 of them in the core and 1,072 in the eight read
+paths. What is left is the periphery's device count, which needs new
+control and read-path circuits. The budget stays in the pending list with
+its best figure; entries 18, 22 and 25 hold the earlier attempts.
