@@ -434,7 +434,7 @@ def mismatch_lines(benches):
     for bench, figure, parameter, unit, style, source in [
         ("snm", "read_snm_mv", "Read static noise margin of the cell", "mV", ".1f", "snm, cell schematic"),
         ("sense", "margin_mv", "Sense margin: bit-line split 0.4 ns after SWL, less the offset", "mV", ".1f",
-         "sense, schematic read path with the extracted bit-line wiring"),
+         "sense, extracted read path of bit 0, the drawn core's bit-line wiring as a load"),
         ("sense", "split_mv", "Sense-line split 0.4 ns after SWL", "mV", ".1f", "sense, as above"),
         ("sense", "offset_mv", "Sense amplifier input offset", "mV", ".1f", "sense, as above"),
         ("sense", "stage1_gain", "First-stage gain at the balance point", "", ".1f", "sense, as above"),
@@ -582,7 +582,8 @@ def model_lines(values, model_runs, corners):
 
     return (["The model bench runs the block decks of bench/model/ at each corner, writes the model's "
              "parameters, runs the model in Icarus on two reads from idle and runs the same two reads on the "
-             "whole macro (extracted core, capacitance only, with the periphery from schematics). The error "
+             "whole macro (core, row decoder and read paths extracted, capacitance only, with the control path "
+             "from schematics). The error "
              "is the larger of the two reads' differences. The access times and ACT widths below are the "
              "model's and the whole-macro run's.", ""]
             + table(head, body(MODEL_TIMES))

@@ -17,12 +17,16 @@ All circuits are hand-written SPICE subcircuits on the PDK's devices. The
 wake-up sequencer is SystemVerilog, placed and routed in sg13g2_stdcell by
 the kit's stock OpenROAD flow, and the macro benches simulate the flow's
 final netlist as the kit's transistor-level cells. The core (the 16 x 16
-array with its section gates and precharge) is drawn, and every macro bench
-simulates its extracted netlist. The periphery is simulated from its
-schematics with estimated wire loads. A real-number SystemVerilog model
-(model/towerwordram.sv) gives firmware teams the macro's timing, energy and
-currents, with its parameters taken from block benches at each corner. The
-datasheet is doc/datasheet.md.
+array with its section gates and precharge), the row decoder and the eight
+read paths (each bit's column multiplexer, write driver, sense amplifier,
+data latch and output driver) are drawn, and every macro bench simulates
+their extracted netlists (capacitance only). The control path (address
+latches, section select, ATD and timing) and the power header are
+simulated from their schematics with estimated wire loads; they are drawn
+next, with the top-level assembly and its abstract. A real-number
+SystemVerilog model (model/towerwordram.sv) gives firmware teams the
+macro's timing, energy and currents, with its parameters taken from block
+benches at each corner. The datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -331,7 +335,7 @@ The folders hold one kind of source each.
 | spice/ | One block a file, top level towerwordram.sp |
 | rtl/, model/ | twr_wake.sv, the real-number model and its budget parameters |
 | flow/ | The OpenROAD flow script, configuration and constraints of twr_wake |
-| layout/ | The core's klayout.db script and its picture |
+| layout/ | The klayout.db scripts of the core, the row decoder and the read path, their shared layer map and pen (pen.py), and the scripts of the pictures |
 | bench/ | Whole-macro, cell, sense and core benches, model decks in bench/model/, block benches in bench/block/ |
 | tb/ | Icarus testbenches of twr_wake and of the model, the reset test and the model record |
 | towerwordram/ | Python: stimulus, waveform figures, SNM, sense, model bench, logic and flow reports, probes, run tables, datasheet, netlist generators |

@@ -593,3 +593,46 @@ save), the 50 ps cap by convergence, and the cost of an iteration by about
 paths. What is left is the periphery's device count, which needs new
 control and read-path circuits. The budget stays in the pending list with
 its best figure; entries 18, 22 and 25 hold the earlier attempts.
+
+## 40. Figures that moved by more than 5 % with the read paths and decoder drawn
+
+Between the CI run of 3d4d45b (schematic read paths and decoder) and the
+CI run of 248bb71 (both drawn and extracted, read path resized as in
+sections 35 and 36), these figures moved by more than 5 %. All stay within
+their limits.
+
+| Figure | 3d4d45b | 248bb71 | Cause |
+|---|---|---|---|
+| read_energy, tt | 5.67 pJ | 8.97 pJ | read paths, see below |
+| idle_current, ff | 0.63 uA | 0.74 uA | read paths' leakage from VDDP, see below |
+| sleep_current, ff | 0.123 uA | 0.218 uA | see below, not traced to a device |
+| wake_time, ss | 15.6 ns | 18.2 ns | not the extraction: the sleep bench now wakes at the latest phase of CLK (review row V1) |
+| model_agreement, ss | 4.55 % | 6.89 % | the model's bit-line term, see below |
+
+A probe run of the read-power bench at tt and of the sleep bench at ff on
+the decks of 248bb71, with the supplies of the eight read paths and of the
+decoder fed through their own 0 V sources (not committed), split the
+figures:
+
+- Read energy 8.97 pJ a read: 5.17 pJ from VDDP into the read paths, 0.24
+  pJ from VDD into their output stages, 0.19 pJ into the decoder, the rest
+  into the core and the control path. About 0.65 pJ a bit for the sense
+  amplifier, the latch and the multiplexer: the second-stage tails are
+  three times wider than in the schematic (section 36), and both stages
+  draw their tail currents for the whole of SAE. The share of each change
+  was not measured.
+- Idle current at tt 0.41 uA, of which 0.34 uA flows into the read paths
+  from VDDP.
+- Sleep at ff: with VDDP off, about 1.0 uA flows out of the read paths
+  into VDDP and 0.27 uA from VDDP into the decoder, the rest into the
+  control path; the macro draws 0.186 uA from VDD (pin currents not
+  included). The path from VDD into VDDP inside the read paths was not
+  traced to a device. It is the first place to look when the sleep current
+  needs margin.
+
+The model bench at ss gives 3.905 ns for the model, 4.095 ns for the plain
+sum of its block terms and 4.194 ns for the whole macro. The bit-line
+term of the equation, C_BL x dV_sense / I_cell, is 0.103 ns with the
+drawn channel to the read paths in C_BL (33.4 fF), while the block deck
+measured 0.292 ns for the same split: the term's error of section 28 grew
+with the bit-line load and is most of the 6.9 %.
