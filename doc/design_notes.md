@@ -605,7 +605,7 @@ their limits.
 |---|---|---|---|
 | read_energy, tt | 5.67 pJ | 8.97 pJ | read paths, see below |
 | idle_current, ff | 0.63 uA | 0.74 uA | read paths' leakage from VDDP, see below |
-| sleep_current, ff | 0.123 uA | 0.218 uA | see below, not traced to a device |
+| sleep_current, ff | 0.123 uA | 0.218 uA | not traced, see below |
 | wake_time, ss | 15.6 ns | 18.2 ns | not the extraction: the sleep bench now wakes at the latest phase of CLK (review row V1) |
 | model_agreement, ss | 4.55 % | 6.89 % | the model's bit-line term, see below |
 
@@ -623,12 +623,14 @@ figures:
   was not measured.
 - Idle current at tt 0.41 uA, of which 0.34 uA flows into the read paths
   from VDDP.
-- Sleep at ff: with VDDP off, about 1.0 uA flows out of the read paths
-  into VDDP and 0.27 uA from VDDP into the decoder, the rest into the
-  control path; the macro draws 0.186 uA from VDD (pin currents not
-  included). The path from VDD into VDDP inside the read paths was not
-  traced to a device. It is the first place to look when the sleep current
-  needs margin.
+- Sleep at ff, in the bench's window 19 to 24 ns after SLEEP rises: about
+  1.0 uA flows out of the read paths into VDDP and 0.27 uA out of the
+  decoder, while the read paths draw only 14.5 nA from VDD. Their nodes
+  are still discharging into the falling VDDP, so this is no path from
+  VDD. The macro draws 0.186 uA from VDD in that window (pin currents not
+  included). Which blocks make up the rise from 0.123 uA was not found in
+  this run, since VDDP and the core's supply were not split; the limit is
+  1 uA.
 
 The model bench at ss gives 3.905 ns for the model, 4.095 ns for the plain
 sum of its block terms and 4.194 ns for the whole macro. The bit-line
