@@ -151,7 +151,7 @@ crossings-restart: all
 	$(call corner_runs,$(CROSSINGS_MACRO),access,$(RESTART_CORNERS),$(BUILD)/crossings,/restart)
 
 crossings-doc:
-	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS_MACRO) $(BUILD)/crossings doc/crossings.md
+	$(PYTHON) -m towerwordram.run_tables crossings $(CROSSINGS) $(CROSSINGS_MACRO) $(BUILD)/crossings doc/crossings.md
 
 # ---------------------------------------------------------------- power-up, outside CI
 POWERUP         := bench/block/powerup.toml

@@ -359,6 +359,9 @@ severity, the fix and the run that covers it.
        never run at sf and fs, where the PMOS-only precharge is weakest
        against the NMOS control chain.
      - Minor
-     - make crossings-restart runs the whole macro's access bench at sf
-       and fs, 1.08 V, -40 and 105 C.
-     - doc/crossings.md, restart group.
+     - make crossings-restart runs the whole macro's access bench, with the
+       core, decoder and read paths extracted as in the sign-off, at sf
+       and fs, 1.08 V, -40 and 105 C. In its run on 287581f every restart
+       read-back, restart output, slow read and glitch read-back was right
+       at the four corners, with the worst access 3.47 to 3.74 ns.
+     - make crossings, restart group (doc/crossings.md, section 3.6).

@@ -104,3 +104,25 @@ def test_group_of_some_corners_leaves_the_others_out(tmp_path, monkeypatch):
     text = output.read_text()
     assert "| fast | 7.25 | 0.5 | abc1234 |" in text
     assert "| slow | no value" not in text
+
+
+def test_each_group_shows_its_own_benches_and_configurations_add_up(tmp_path, monkeypatch):
+    first = tmp_path / "first.toml"
+    first.write_text(CONFIG)
+    second = tmp_path / "second.toml"
+    second.write_text(
+        '[[corner]]\nname = "fast"\nprocess = "ff"\nvdd = 1.32\ntemp = 27\n\n'
+        '[[spec]]\nname = "other_row"\nfigure = "other.value"\nmax = 1\nabout = "Another bench"\n'
+    )
+    runs = tmp_path / "runs"
+    write_run(runs, "fast", 7.25, 0.5)
+    monkeypatch.setitem(run_tables.GROUPS, "powerup", [(None, "Header and sequencer", ("powerup",), None),
+                                                       (None, "Another", ("other",), ("fast",))])
+    output = tmp_path / "powerup.md"
+    run_tables.write_document("powerup", [first, second], runs, output)
+    text = output.read_text()
+    first_group = text.split("### 3.1")[1].split("### 3.2")[0]
+    second_group = text.split("### 3.2")[1].split("## 4.")[0]
+    assert "other_row" not in first_group and "powerup_vddp" in first_group
+    assert "other_row" in second_group and "powerup_vddp" not in second_group
+    assert text.count("| fast | ff |") == 1

@@ -178,13 +178,24 @@ def load_config(path):
     return config
 
 
-def write_document(kind, config_path, runs, output, corners_wanted=None):
-    config = load_config(config_path)
+def load_configs(paths):
+    """Corners and rows of one or more configurations; a corner that two share is listed once."""
+    corners, specs = {}, []
+    for path in [paths] if isinstance(paths, (str, Path)) else paths:
+        config = load_config(path)
+        for corner in config.get("corner", []):
+            corners.setdefault(corner["name"], corner)
+        specs += config.get("spec", [])
+    return {"corner": list(corners.values()), "spec": specs}
+
+
+def write_document(kind, config_paths, runs, output, corners_wanted=None):
+    config = load_configs(config_paths)
     corners = [corner for corner in config.get("corner", []) if not corners_wanted or corner["name"] in corners_wanted]
     if corners_wanted:
         missing = set(corners_wanted) - {corner["name"] for corner in corners}
         if missing:
-            raise TableError(f"corners not in {config_path}: {', '.join(sorted(missing))}")
+            raise TableError(f"corners not in the configuration: {', '.join(sorted(missing))}")
     names = [corner["name"] for corner in corners]
     title, opening = INTRODUCTION[kind]
     parts = [
@@ -211,7 +222,7 @@ def write_document(kind, config_path, runs, output, corners_wanted=None):
               "A figure marked missed failed its row, and no value means that the run failed or was not made.", ""]
     misses = []
     for index, (group, label, benches, group_corners) in enumerate(GROUPS[kind], start=1):
-        specs = [spec for spec in all_specs if spec["figure"].split(".")[0] in named]
+        specs = [spec for spec in all_specs if spec["figure"].split(".")[0] in benches]
         run_corners = [name for name in names if group_corners is None or name in group_corners]
         text, group_misses = group_section(f"3.{index}", label, group, run_corners, specs, Path(runs))
         parts.append(text)
@@ -226,7 +237,7 @@ def write_document(kind, config_path, runs, output, corners_wanted=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=sorted(GROUPS))
-    parser.add_argument("config")
+    parser.add_argument("config", nargs="+", help="one or more configurations, whose rows add up")
     parser.add_argument("runs")
     parser.add_argument("output")
     parser.add_argument("--corners", nargs="*")

@@ -2,7 +2,7 @@
 
 # Towerwordram block benches at crossed corners
 
-Each block's shortest bench runs once at the corners that the specification's ranges allow beyond the sign-off corners, outside CI (`make crossings`). The cell and sense benches run nominal, without mismatch. Resistors, capacitors and bipolars run against the MOS corner.
+Each block's shortest bench runs once at the corners that the specification's ranges allow beyond the sign-off corners, outside CI (`make crossings`). The cell and sense benches run nominal, without mismatch. Resistors, capacitors and bipolars run against the MOS corner. The access bench of the whole macro, whose restarts read into inverse data in the same section, runs at sf and fs at 1.08 V and both temperature ends, where the PMOS precharge is weakest against the NMOS control chain.
 
 ## 1. Corners
 
@@ -43,6 +43,11 @@ Each run is judged by signoff sim against the rows below, which belong to this c
 | sense_split_nominal | Sense-line split 0.4 ns after the section word line rises, plan target | at least 150 mV |
 | sense_wrong_way_nominal | Reads in which the data latch moved towards the wrong value | at most 0 |
 | sense_read_errors_nominal | Reads of the far cell that latched the wrong value | at most 0 |
+| restart_readback_crossed | Whole macro: both words read back after a restart into inverse data in the same section | at most 0 bits |
+| restart_output_crossed | Whole macro: output edges beyond the old word then the new word, after a restart | at most 0 |
+| normal_reads_crossed | Whole macro: wrong bits in the slow reads of the access bench | at most 0 bits |
+| glitch_readback_crossed | Whole macro: wrong bits of the final word after short address glitches | at most 0 bits |
+| access_crossed | Whole macro: worst access of the access bench, against the specification's limit | at most 5 ns |
 
 ## 3. Results
 
@@ -54,17 +59,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | read_path_read1 | read_path_read2 | read_path_read3 | read_path_read4 | read_path_q_hold (mV) | Commit |
 |---|---|---|---|---|---|---|
-| ss_cold | 1 | 1 | 0 | 0 | 0.19334 | 81f00af-dirty |
-| ff_hot_low | 1 | 1 | 0 | 0 | 0.2303 | 81f00af-dirty |
-| ff_cold_high | 1 | 1 | 0 | 0 | 0.19411 | 81f00af-dirty |
-| sf_cold_low | 1 | 1 | 0 | 0 | 0.13504 | 81f00af-dirty |
-| sf_hot_low | 1 | 1 | 0 | 0 | 0.12702 | 81f00af-dirty |
-| sf_cold_high | 1 | 1 | 0 | 0 | 0.23831 | 81f00af-dirty |
-| sf_hot_high | 1 | 1 | 0 | 0 | 0.24988 | 81f00af-dirty |
-| fs_cold_low | 1 | 1 | 0 | 0 | 0.15643 | 81f00af-dirty |
-| fs_hot_low | 1 | 1 | 0 | 0 | 0.15004 | 81f00af-dirty |
-| fs_cold_high | 1 | 1 | 0 | 0 | 0.29537 | 81f00af-dirty |
-| fs_hot_high | 1 | 1 | 0 | 0 | 0.29604 | 81f00af-dirty |
+| ss_cold | 1 | 1 | 0 | 0 | 0.242 | 2f1f41e-dirty |
+| ff_hot_low | 1 | 1 | 0 | 0 | 0.356 | 2f1f41e-dirty |
+| ff_cold_high | 1 | 1 | 0 | 0 | 0.45718 | 2f1f41e-dirty |
+| sf_cold_low | 1 | 1 | 0 | 0 | 0.32552 | 2f1f41e-dirty |
+| sf_hot_low | 1 | 1 | 0 | 0 | 0.35651 | 2f1f41e-dirty |
+| sf_cold_high | 1 | 1 | 0 | 0 | 0.35897 | 2f1f41e-dirty |
+| sf_hot_high | 1 | 1 | 0 | 0 | 0.42089 | 2f1f41e-dirty |
+| fs_cold_low | 1 | 1 | 0 | 0 | 0.3219 | 2f1f41e-dirty |
+| fs_hot_low | 1 | 1 | 0 | 0 | 0.3464 | 2f1f41e-dirty |
+| fs_cold_high | 1 | 1 | 0 | 0 | 0.38106 | 2f1f41e-dirty |
+| fs_hot_high | 1 | 1 | 0 | 0 | 0.41902 | 2f1f41e-dirty |
 
 ### 3.2 Wake-up (wake_tt)
 
@@ -72,17 +77,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | wake_ready (ns) | wake_vddp (ns) | wake_inrush (mA) | Commit |
 |---|---|---|---|---|
-| ss_cold | 10.757 | 2.9906 | 2.0222 | 81f00af-dirty |
-| ff_hot_low | 10.498 | 2.1821 | 2.5311 | 81f00af-dirty |
-| ff_cold_high | 10.354 | 1.3735 | 4.965 | 81f00af-dirty |
-| sf_cold_low | 10.598 | 2.5646 | 2.0407 | 81f00af-dirty |
-| sf_hot_low | 10.592 | 2.6456 | 2.0064 | 81f00af-dirty |
-| sf_cold_high | 10.404 | 1.6023 | 4.1563 | 81f00af-dirty |
-| sf_hot_high | 10.432 | 1.8221 | 3.6372 | 81f00af-dirty |
-| fs_cold_low | 10.635 | 2.4068 | 2.5635 | 81f00af-dirty |
-| fs_hot_low | 10.634 | 2.5535 | 2.3787 | 81f00af-dirty |
-| fs_cold_high | 10.425 | 1.5413 | 4.7852 | 81f00af-dirty |
-| fs_hot_high | 10.458 | 1.7849 | 4.09 | 81f00af-dirty |
+| ss_cold | 10.757 | 2.9906 | 2.0222 | 2f1f41e-dirty |
+| ff_hot_low | 10.498 | 2.1821 | 2.5311 | 2f1f41e-dirty |
+| ff_cold_high | 10.354 | 1.3735 | 4.965 | 2f1f41e-dirty |
+| sf_cold_low | 10.598 | 2.5646 | 2.0407 | 2f1f41e-dirty |
+| sf_hot_low | 10.592 | 2.6456 | 2.0064 | 2f1f41e-dirty |
+| sf_cold_high | 10.404 | 1.6023 | 4.1563 | 2f1f41e-dirty |
+| sf_hot_high | 10.432 | 1.8221 | 3.6372 | 2f1f41e-dirty |
+| fs_cold_low | 10.635 | 2.4068 | 2.5635 | 2f1f41e-dirty |
+| fs_hot_low | 10.634 | 2.5535 | 2.3787 | 2f1f41e-dirty |
+| fs_cold_high | 10.425 | 1.5413 | 4.7852 | 2f1f41e-dirty |
+| fs_hot_high | 10.458 | 1.7849 | 4.09 | 2f1f41e-dirty |
 
 ### 3.3 Cell (snm, nominal)
 
@@ -90,17 +95,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | snm_nominal (mV) | Commit |
 |---|---|---|
-| ss_cold | 257.32 | 81f00af-dirty |
-| ff_hot_low | 166.95 | 81f00af-dirty |
-| ff_cold_high | 243.2 | 81f00af-dirty |
-| sf_cold_low | 257.2 | 81f00af-dirty |
-| sf_hot_low | 219.84 | 81f00af-dirty |
-| sf_cold_high | 297.17 | 81f00af-dirty |
-| sf_hot_high | 249.8 | 81f00af-dirty |
-| fs_cold_low | 215.71 | 81f00af-dirty |
-| fs_hot_low | 170.47 | 81f00af-dirty |
-| fs_cold_high | 250.89 | 81f00af-dirty |
-| fs_hot_high | 193.5 | 81f00af-dirty |
+| ss_cold | 257.32 | 2f1f41e-dirty |
+| ff_hot_low | 166.95 | 2f1f41e-dirty |
+| ff_cold_high | 243.2 | 2f1f41e-dirty |
+| sf_cold_low | 257.2 | 2f1f41e-dirty |
+| sf_hot_low | 219.84 | 2f1f41e-dirty |
+| sf_cold_high | 297.17 | 2f1f41e-dirty |
+| sf_hot_high | 249.8 | 2f1f41e-dirty |
+| fs_cold_low | 215.71 | 2f1f41e-dirty |
+| fs_hot_low | 170.47 | 2f1f41e-dirty |
+| fs_cold_high | 250.89 | 2f1f41e-dirty |
+| fs_hot_high | 193.5 | 2f1f41e-dirty |
 
 ### 3.4 Sense path (sense, nominal)
 
@@ -108,17 +113,17 @@ The table below gives each row's figure at each corner.
 
 | Corner | sense_margin_nominal (mV) | sense_split_nominal (mV) | sense_wrong_way_nominal | sense_read_errors_nominal | Commit |
 |---|---|---|---|---|---|
-| ss_cold | 247 | 247 | 0 | 0 | 81f00af-dirty |
-| ff_hot_low | 469.5 | 469.5 | 0 | 0 | 81f00af-dirty |
-| ff_cold_high | 677.1 | 677.1 | 0 | 0 | 81f00af-dirty |
-| sf_cold_low | 341.7 | 341.7 | 0 | 0 | 81f00af-dirty |
-| sf_hot_low | 351.4 | 351.4 | 0 | 0 | 81f00af-dirty |
-| sf_cold_high | 613.6 | 613.6 | 0 | 0 | 81f00af-dirty |
-| sf_hot_high | 620.8 | 620.8 | 0 | 0 | 81f00af-dirty |
-| fs_cold_low | 342.2 | 342.2 | 0 | 0 | 81f00af-dirty |
-| fs_hot_low | 370.7 | 370.7 | 0 | 0 | 81f00af-dirty |
-| fs_cold_high | 586.8 | 586.8 | 0 | 0 | 81f00af-dirty |
-| fs_hot_high | 613 | 613 | 0 | 0 | 81f00af-dirty |
+| ss_cold | 213.4 | 213.4 | 0 | 0 | 2f1f41e-dirty |
+| ff_hot_low | 414.9 | 414.9 | 0 | 0 | 2f1f41e-dirty |
+| ff_cold_high | 609.6 | 609.6 | 0 | 0 | 2f1f41e-dirty |
+| sf_cold_low | 302.6 | 302.6 | 0 | 0 | 2f1f41e-dirty |
+| sf_hot_low | 305.7 | 305.7 | 0 | 0 | 2f1f41e-dirty |
+| sf_cold_high | 553.6 | 553.6 | 0 | 0 | 2f1f41e-dirty |
+| sf_hot_high | 547.2 | 547.2 | 0 | 0 | 2f1f41e-dirty |
+| fs_cold_low | 303.6 | 303.6 | 0 | 0 | 2f1f41e-dirty |
+| fs_hot_low | 326.8 | 326.8 | 0 | 0 | 2f1f41e-dirty |
+| fs_cold_high | 522 | 522 | 0 | 0 | 2f1f41e-dirty |
+| fs_hot_high | 551.1 | 551.1 | 0 | 0 | 2f1f41e-dirty |
 
 ### 3.5 Control blocks (control_tt)
 
@@ -126,35 +131,46 @@ The table below gives each row's figure at each corner.
 
 | Corner | control_wrong_row | control_write_order (ns) | Commit |
 |---|---|---|---|
-| ss_cold | 1 | 0.33183 | 81f00af-dirty |
-| ff_hot_low | 1 | 0.20575 | 81f00af-dirty |
-| ff_cold_high | 1 | 0.14014 | 81f00af-dirty |
-| sf_cold_low | 1 | 0.26294 | 81f00af-dirty |
-| sf_hot_low | 1 | 0.25932 | 81f00af-dirty |
-| sf_cold_high | 1 | 0.16326 | 81f00af-dirty |
-| sf_hot_high | 1 | 0.18113 | 81f00af-dirty |
-| fs_cold_low | 1 | 0.25582 | 81f00af-dirty |
-| fs_hot_low | 1 | 0.25511 | 81f00af-dirty |
-| fs_cold_high | 1 | 0.16144 | 81f00af-dirty |
-| fs_hot_high | 1 | 0.17759 | 81f00af-dirty |
+| ss_cold | 1 | 0.67086 | 5937a94-dirty |
+| ff_hot_low | 1 | 0.42077 | 5937a94-dirty |
+| ff_cold_high | 1 | 0.27105 | 5937a94-dirty |
+| sf_cold_low | 1 | 0.55168 | 5937a94-dirty |
+| sf_hot_low | 1 | 0.53639 | 5937a94-dirty |
+| sf_cold_high | 1 | 0.32251 | 5937a94-dirty |
+| sf_hot_high | 1 | 0.35294 | 5937a94-dirty |
+| fs_cold_low | 1 | 0.50565 | 5937a94-dirty |
+| fs_hot_low | 1 | 0.50844 | 5937a94-dirty |
+| fs_cold_high | 1 | 0.31011 | 69797db |
+| fs_hot_high | 1 | 0.34481 | 287581f |
+
+### 3.6 Restarted reads into inverse data, whole macro (access)
+
+The table below gives each row's figure at each corner.
+
+| Corner | restart_readback_crossed (bits) | restart_output_crossed | normal_reads_crossed (bits) | glitch_readback_crossed (bits) | access_crossed (ns) | Commit |
+|---|---|---|---|---|---|---|
+| sf_cold_low | 0 | 0 | 0 | 0 | 3.4738 | 287581f |
+| sf_hot_low | 0 | 0 | 0 | 0 | 3.6215 | 287581f |
+| fs_cold_low | 0 | 0 | 0 | 0 | 3.4774 | 287581f |
+| fs_hot_low | 0 | 0 | 0 | 0 | 3.74 | 287581f |
 
 ## 4. CPU time
 
 Each signoff run took the CPU time below, ngspice included.
 
-| Corner | blocks (s) | control (s) |
-|---|---|---|
-| ss_cold | 72 | 66 |
-| ff_hot_low | 72 | 55 |
-| ff_cold_high | 76 | 59 |
-| sf_cold_low | 80 | 56 |
-| sf_hot_low | 79 | 59 |
-| sf_cold_high | 79 | 55 |
-| sf_hot_high | 80 | 51 |
-| fs_cold_low | 85 | 61 |
-| fs_hot_low | 80 | 59 |
-| fs_cold_high | 85 | 57 |
-| fs_hot_high | 85 | 65 |
+| Corner | blocks (s) | control (s) | restart (s) |
+|---|---|---|---|
+| ss_cold | 92 | 67 | not recorded |
+| ff_hot_low | 93 | 59 | not recorded |
+| ff_cold_high | 91 | 60 | not recorded |
+| sf_cold_low | 94 | 65 | 529 |
+| sf_hot_low | 85 | 70 | 486 |
+| sf_cold_high | 82 | 76 | not recorded |
+| sf_hot_high | 79 | 67 | not recorded |
+| fs_cold_low | 78 | 75 | 517 |
+| fs_hot_low | 80 | 73 | 512 |
+| fs_cold_high | 90 | 70 | not recorded |
+| fs_hot_high | 93 | 60 | not recorded |
 
 ## 5. Misses
 
