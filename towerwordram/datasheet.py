@@ -56,6 +56,9 @@ MACRO_ROWS = {
     "glitch_readback":   ("access", "glitch_errors"),
     "sense_wrong_way":   ("sense", "wrong_way"),
     "sense_read_errors": ("sense", "read_errors"),
+    "sense_split":       ("sense", "split_mv"),
+    "sense_split_four":  ("sense", "split_mv"),
+    "model_pulse_ratio_typical": ("model", "pulse_ratio_model"),
 }
 CORE_ROWS = {
     "far_cell_split": ("core", "split_mv"),
