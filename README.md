@@ -116,35 +116,38 @@ read of the address at the pins.
 ## 4. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of the
-sources as committed with "Design note 32 rewrapped" (3d4d45b), with an
-empty HOME and CI=true. It took 36.5 minutes on eight cores and 247.1
-CPU-minutes, and ended SIGNOFF PASS for the core and for the macro. An earlier
-run on 88ca711, which differs only in documents, tests and Python that does
-not change what is simulated, printed the same figures and Newton
-iterations in 32.7 minutes and 220.9 CPU-minutes. The macro benches
-simulate the extracted core (capacitance only) with the schematics of the
-periphery and the OpenROAD flow's netlist of the sequencer, so signoff
-labels their rows "met on the schematic". The sense bench is one bit's read
-path from schematics, with the drawn core's extracted bit-line wiring (11.8
-fF) as a load. The table gives each row of the specification, its limit,
-the corners it is judged at and the figures of that run.
+sources as committed with "Pending: budget and access design target with
+their best figures and attempts" (4459ffe), with an empty HOME and CI=true.
+It took 32.1 minutes on eight cores and 218.1 CPU-minutes, and all four
+configurations ended SIGNOFF PASS: the core, the read path, the row decoder
+and the macro. The macro benches simulate the extracted core, row decoder
+and eight read paths (capacitance only), the schematics of the control path
+(address latches, section select, ATD, timing) and the header, and the
+OpenROAD flow's netlist of the sequencer. Because the control blocks are
+still schematics, signoff labels the macro's rows "met on the schematic".
+The sense bench is the extracted read path of bit 0, with the drawn core's
+extracted bit-line wiring (11.8 fF) as a load. The read cycle time is
+5 ns: the pattern and the access bench read at that cycle, and their
+restarted reads are timed like every other read. The table gives each row
+of the specification, its limit, the corners it is judged at and the
+figures of that run.
 
 | Row | Limit | Corners | Figure (bench, corner) | Status |
 |---|---|---|---|---|
-| function_typical | 0 wrong bits | tt | 0 of 37 reads (pattern, tt) | met |
+| function_typical | 0 wrong bits | tt | 0 of 36 reads (pattern, tt) | met |
 | function | 0 wrong bits | every corner | 0 at every corner (pattern) | met |
-| access_time | at most 5 ns | ss, -40 and 105 C | 4.34 ns at -40 C, 4.43 ns at 105 C (access, ss) | met |
-| pulse_ratio | 1.5 to 2.5 | every corner | 1.87 to 2.04 (access, every corner) | met |
-| access_typical (stretch) | at most 3 ns | tt | 2.74 ns (access, tt) | met |
-| read_energy | at most 12 pJ | tt | 5.67 pJ (read_power, tt) | met |
-| idle_current | at most 5 uA | ff | 0.63 uA (read_power, ff) | met |
-| sleep_current | at most 1 uA | ff | 0.123 uA (sleep, ff), pin currents included | met |
-| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.43 uA (sleep, ff 105 C) | met |
-| wake_time | at most 25 ns | every corner | 12.2 to 15.6 ns, ss the longest (sleep) | met |
+| access_time | at most 5 ns | ss, -40 and 105 C | 4.33 ns at -40 C, 4.50 ns at 105 C (access, ss) | met |
+| pulse_ratio | 1.5 to 2.5 | every corner | 1.81 to 2.02 (access, every corner) | met |
+| access_typical (stretch) | at most 3 ns | tt | 2.81 ns (access, tt) | met |
+| read_energy | at most 12 pJ | tt | 8.97 pJ (read_power, tt) | met |
+| idle_current | at most 5 uA | ff | 0.737 uA (read_power, ff) | met |
+| sleep_current | at most 1 uA | ff | 0.218 uA (sleep, ff), pin currents included | met |
+| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.48 uA (sleep, ff 105 C) | met |
+| wake_time | at most 25 ns | every corner | 14.5 to 18.2 ns, ss the longest (sleep) | met |
 | retention | 0 wrong bits | every corner | 0 at every corner (sleep) | met |
 | read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | met |
-| sense_margin | at least 0 mV | ss, 40 samples | 170.5 mV least, 247.1 mV most (sense, ss) | met |
-| model_agreement | at most 10 % | every corner | 2.23 % (ff) to 4.55 % (ss) (model) | met |
+| sense_margin | at least 0 mV | ss, 40 samples | 147.6 mV least, 228.1 mV most (sense, ss) | met |
+| model_agreement | at most 10 % | every corner | 4.33 % to 6.89 % (ss) (model) | met |
 | logic_bench | 0 failures | tt | 0 (logic) | met |
 | logic_reset | 0 unknown outputs | tt | 0 (logic) | met |
 | flow_violations | 0 | tt | 0 (flow) | met |
@@ -154,20 +157,26 @@ the corners it is judged at and the figures of that run.
 Every access figure is the worst of every checked read of the access
 bench, each timed from its own last address edge: reads from idle,
 restarted reads at the 5 ns read cycle, their read-backs and the glitch
-reads. At ss the worst is a restarted read-back, which meets the design
-target of 4.5 ns at both temperatures. The pattern and access decks use a
-truncation tolerance (trtol) of 20 with their 50 ps step cap, which moved
-the access figures at ss by under 10 ps (design notes, section 22). The
-macro decks start from the set cells without an operating point (design
-notes, section 25).
+reads. At ss the worst is a restarted read-back. At 105 C it is 4.504 ns,
+4 ps over the design target of 4.5 ns that leaves room for the control
+path's extraction; the target stands in `signoff/pending` with its three
+attempts (design notes, sections 35 to 37). The wake time is the later of
+two wake-ups of the sleep bench, SLEEP falling just after CLK falls (the
+latest READY of the cycle) and just before CLK rises. Read energy, idle and
+sleep currents and the model's error moved by more than 5 % when the read
+paths and decoder were drawn; design notes, section 40, gives the split of
+the energy and the causes found. The pattern and access decks use a
+truncation tolerance of 20 with their 50 ps step cap (design notes,
+section 22), and the macro decks start from the set cells without an
+operating point (section 25).
 
 The model's figure is its access time against a short run of the whole
 macro (two reads from idle) at the same corner, with its parameters measured
-by the model bench's block decks at that corner. The model is 2.2 to 4.6 %
-fast at every corner, mostly in its bit-line term (design notes, section
-28). The flow's DRC runs the platform's KLayout deck with its chip-level
-density rules off, since the sequencer is a block inside the macro. The
-datasheet gives the model's parameters at every corner.
+by the model bench's block decks at that corner. The model is 4.3 to 6.9 %
+fast at every corner, mostly in its bit-line term (design notes, sections
+28 and 40). The flow's DRC runs the platform's KLayout deck with its
+chip-level density rules off, since the sequencer is a block inside the
+macro. The datasheet gives the model's parameters at every corner.
 
 The project adds rows of its own, each judged at every corner of the bench
 that prints it unless the table says otherwise.
@@ -181,28 +190,45 @@ that prints it unless the table says otherwise.
 | wake_output | 0 extra output edges | 0 at every corner (sleep) | met |
 | sense_wrong_way | 0 reads | 0 in 40 samples at ss (sense) | met |
 | sense_read_errors | 0 reads | 0 in 40 samples at ss (sense) | met |
-| model_pulse_ratio | 1.5 to 2.5 | 1.98 to 2.12, the model's ACT width over its access time (model) | met |
-| far_cell_split (core.toml) | at least 100 mV | 305 mV at ss, 687 mV at tt, 1117 mV at ff (core) | met |
+| sense_split | at least 150 mV | 170.9 to 236.6 mV in 40 samples at ss (sense) | met |
+| sense_split_four | at least 150 mV | 170.9 to 218.5 mV in 4 samples at ss (sense), for the planted read-mux fault | met |
+| model_pulse_ratio | 1.5 to 2.5 | 2.00 to 2.16, the model's ACT width over its access time (model) | met |
+| model_pulse_ratio_typical | 1.5 to 2.5 | 2.10 at tt (model), for the planted replica fault | met |
+| far_cell_split (core.toml) | at least 100 mV | 309 mV at ss, 692 mV at tt, 1104 mV at ff (core, extracted core alone) | met |
+| read_path_delay (read_path.toml) | at most 1.6 ns | 1.458 ns at ss, SAE to Q with 100 mV held at the multiplexer (read_path, extracted cell) | met |
+| decode_delay (row_decoder.toml) | at most 0.51 ns | 0.309 ns at ss, latched address bit to the farthest main word line (row_decoder, extracted decoder) | met |
+| decode_wrong_lines (row_decoder.toml) | 0 | 0 at tt, ss and ff (row_decoder, extracted decoder) | met |
 
-The sense bench also prints the amplifier's offset, -47.5 to +38.1 mV over
-the 40 samples at ss, which is above the plan's budget of 30 mV. The split
-on the sense lines 0.4 ns after the word line crosses VDD/2 is 211 to
-256 mV, so the margin holds. At the balance point the first stage's input
-pair sits just inside the linear region at ss, -40 C (Vds - Vdsat of -132
-to -24 mV), with a stage gain of 3.1 to 11.
+The sense bench also prints the amplifier's offset, -60.1 to +24.9 mV over
+the 40 samples at ss, above the plan's budget of 30 mV; the split of 170.9
+mV or more keeps the margin. The input pairs' least drain-source voltage at
+the balance point is 67 to 176 mV, with a first-stage gain of 4.1 to 11.1.
+In one of the 40 samples the losing detector of the amplifier crossed half
+the supply in a read (amplifier_wrong_way up to 1, the losing output down
+to 164 mV) while the data latch held the right value; design notes,
+section 36, keeps it as an open finding.
 
-The core is DRC clean in the PDK's KLayout decks (density and antenna rules
-not run), matches its schematic in LVS (1,744 devices, 56 ports), and
-measures 2,825.9 um2, which is 11.04 um2 a bit. The cell alone is 3.21 by
-2.60 um. Its extracted wiring is 11.1 to 11.8 fF a bit line, 8.7 to 9.2 fF
-a section word line and 3.6 to 3.7 fF a main word line. The sequencer
-after the flow is 17 cells in 288 um2. The layout below is drawn by `make
-layout-png`.
+Three blocks are drawn, each DRC clean in the PDK's KLayout decks (density
+and antenna rules not run) and matched in LVS in its own configuration:
+
+| Block | Outline (um) | Area (um2) | LVS | Extracted in |
+|---|---|---|---|---|
+| Core (16 x 16 cells, section gates, precharge, bit-line channel to the read paths) | 63.07 x 64.87 | 4,091.0 | 1,744 devices, 56 ports | every macro bench, core bench |
+| Row decoder (16 main word-line drivers on the 2.60 um row pitch) | 24.85 x 43.40 | 1,078.5 | 112 devices, 26 ports | every macro bench, row_decoder bench |
+| Read path of one bit (multiplexer, write driver, sense amplifier, data latch, output driver), eight of them | 7.80 x 64.80 | 505.4 each | 100 devices, 19 ports | every macro bench, sense and read_path benches |
+
+The cell alone is 3.21 by 2.60 um. The sequencer after the flow is 17
+cells in 288 um2. The control path and header are not drawn, so the
+macro's area is not known yet. The pictures below are drawn by `make
+layout-png` and `make floorplan-png`: the core, and the core with the
+decoder at its left and the read paths below it.
 
 ![Drawn core](doc/core_layout.png)
 
+![Core, row decoder and read paths](doc/floorplan.png)
+
 The plots below are drawn by `make plots` from the waveforms of the CI run
-of 3d4d45b at tt. The first shows a read of word 31 after word 0, the
+of 4459ffe at tt. The first shows a read of word 31 after word 0, the
 second the wake-up. The datasheet (doc/datasheet.md) holds the electrical
 tables at every corner, the timing table, the supply current through a
 read, the butterfly curves and the sense amplifier's noise estimate.
@@ -218,92 +244,100 @@ its table into doc/, failures too.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make crossings` | each block's shortest bench at 11 crossed corners | every row met (doc/crossings.md) |
+| `make crossings` | each block's shortest bench at 11 crossed corners, and the whole macro's access bench (restarts into inverse data in one section) at sf and fs, 1.08 V, -40 and 105 C | every row met; worst access of the macro 3.47 to 3.74 ns (doc/crossings.md) |
 | `make powerup` | header and sequencer while VDD ramps from 0 V under SLEEP, ss and ff | every row met (doc/powerup.md) |
 | `make r3-sweep` | A and D edges from -0.3 to +0.5 ns around WE falling, ff and ss | 0 wrong bits (doc/r3_sweep.md) |
 | `make m1-probe` | precharge against the section word lines in the pattern, sf and fs | no overlap; at most 98 mV on a word line at sf and 53 mV at fs while precharge is on (doc/m1_probe.md) |
 | `make model-record` | 12,000 seeded writes, reads, restarts and wake-ups on the model, budget parameters | 0 failures in 8,938 checks (doc/model_record.md) |
-| `make sense-noise` | .noise of the sense amplifier at the five corners, an estimate | 149 to 444 uV rms input noise (datasheet, section 8.4) |
+| `make sense-noise` | .noise of the sense amplifier schematic at the five corners, an estimate | 142 to 942 uV rms input noise (datasheet, section 8.4) |
 
-The crossings and the power-up runs were rerun on the flow's netlist of the
-sequencer, on "Merge the sequencer's flow, logic bench and reset test"
-(81f00af). They name that commit marked dirty, because the power-up table
-had just been rewritten beside it; no circuit or bench differed. The R3
-sweep and the precharge probe ran on the circuits of the CI run of
-6204663, whose periphery has not changed since; they simulated the
-sequencer's earlier Yosys netlist, which differs from the flow's by four
-clock-tree buffers on a clock that is static during writes and reads.
+The crossings ran on the sources of this run's circuits: the block and
+control groups on 2f1f41e, 5937a94 and 69797db (marked dirty where design
+notes, the README or the datasheet generator were being edited beside
+them), the macro's restart group on 287581f, each with the core, decoder
+and read paths extracted where the configuration draws them. The noise
+estimate ran on f45b881. The power-up runs ran on "Merge the sequencer's
+flow, logic bench and reset test" (81f00af); the header and sequencer have
+not changed since. The R3 sweep and the precharge probe ran on the
+circuits of the CI run of 6204663, before the read paths and the decoder
+were drawn, and were not rerun on the drawn blocks.
 
 ### 4.2 Simulation time
 
-The table gives each bench's cost at each corner in the CI run of 3d4d45b,
+The table gives each bench's cost at each corner in the CI run of 4459ffe,
 as ngspice's rusage prints it (analysis time, accepted time points and
 Newton iterations), with eight runs sharing eight cores. The model bench's
-line adds its four decks. The sign-off's benches took 220.3 minutes of
-analysis and the planted faults 12.9 more (the model bench again at five
-corners, 9.5, and the sense bench's 40 samples, 3.4). The whole of
-`.ci/run` took 247.1 CPU-minutes, against 200, and the pattern 17.2 to
-19.7 minutes a corner, against 15. The run of 88ca711 made the same
-iterations in 198.1 and 10.8 minutes, 220.9 CPU-minutes in all, with the
-pattern at 14.8 to 17.2 minutes, so the cost of an iteration moved by
-about 11 % between the two runs on this machine. Both figures stand in
-`signoff/pending` (design notes, sections 18, 22 and 25). The access bench
-runs twice at ss, -40 C, because the corner ss of pulse_ratio and the
--40 C of access_time are separate points.
+line adds its four decks. The sign-off's benches took 200.2 minutes of
+analysis. The whole of `.ci/run` took 218.1 CPU-minutes, against the
+budget of 180, and no simulation took more than 25 minutes (the pattern at
+ff, the longest, 19.9). One iteration of the pattern at tt cost 30.4 ms
+(18.9 minutes for 37,312 iterations). The CI run of 248bb71 on the same
+machine made the same iterations in 175.0 minutes of analysis and 189.3
+CPU-minutes in all (26.4 ms an iteration of the pattern at tt), so the cost
+of an iteration moved by about 14 % between the two runs; 189.3 is the
+best figure. The budget stands in `signoff/pending` with its attempts
+(design notes, sections 18, 22, 25 and 39). signoff runs the access bench
+twice at ss, -40 C, because the corner ss of pulse_ratio and the -40 C of
+access_time are separate points.
 
 | Bench | Corner | Runs | Analysis time (min) | Accepted points | Iterations |
 |---|---|---|---|---|---|
-| access | ff | 1 | 11.0 | 4819 | 25061 |
-| access | fs | 1 | 9.3 | 4776 | 21575 |
-| access | sf | 1 | 9.8 | 4779 | 22432 |
-| access | ss | 1 | 9.8 | 4782 | 21882 |
-| access | ss_temp_-40 | 1 | 10.4 | 4782 | 21882 |
-| access | ss_temp_105 | 1 | 10.1 | 4777 | 21071 |
-| access | tt | 1 | 10.7 | 4791 | 22694 |
-| model | ff | 1 | 1.7 | 2557 | 12232 |
-| model | fs | 1 | 1.8 | 2623 | 11224 |
-| model | sf | 1 | 2.1 | 2632 | 13093 |
-| model | ss | 1 | 2.1 | 2714 | 12276 |
-| model | tt | 1 | 2.1 | 2596 | 14114 |
-| pattern | ff | 1 | 19.7 | 7866 | 42962 |
-| pattern | fs | 1 | 17.2 | 7801 | 37078 |
-| pattern | sf | 1 | 18.0 | 7802 | 39026 |
-| pattern | ss | 1 | 17.3 | 7801 | 37901 |
-| pattern | tt | 1 | 18.3 | 7836 | 39689 |
-| read_power | ff | 1 | 5.9 | 2653 | 13342 |
-| read_power | tt | 1 | 5.5 | 2534 | 12829 |
-| sense | ss | 40 | 3.1 | 26880 | 146335 |
-| sleep | ff | 1 | 5.9 | 2956 | 13616 |
-| sleep | ff_temp_105 | 1 | 5.8 | 2927 | 13455 |
-| sleep | fs | 1 | 5.4 | 2753 | 12568 |
-| sleep | sf | 1 | 5.8 | 2802 | 13243 |
-| sleep | ss | 1 | 5.5 | 2750 | 12840 |
-| sleep | tt | 1 | 5.9 | 2874 | 13510 |
+| access | ff | 1 | 8.5 | 3448 | 16798 |
+| access | fs | 1 | 7.7 | 3422 | 14931 |
+| access | sf | 1 | 7.7 | 3422 | 15383 |
+| access | ss | 1 | 7.8 | 3426 | 15157 |
+| access | ss_temp_-40 | 1 | 7.5 | 3426 | 15157 |
+| access | ss_temp_105 | 1 | 7.4 | 3422 | 14614 |
+| access | tt | 1 | 8.0 | 3429 | 15612 |
+| model | ff | 1 | 2.1 | 2548 | 10664 |
+| model | fs | 1 | 2.2 | 2618 | 10253 |
+| model | sf | 1 | 2.3 | 2626 | 10707 |
+| model | ss | 1 | 2.3 | 2707 | 10759 |
+| model | tt | 1 | 2.2 | 2589 | 10668 |
+| pattern | ff | 1 | 19.9 | 7562 | 40749 |
+| pattern | fs | 1 | 17.1 | 7486 | 35225 |
+| pattern | sf | 1 | 18.5 | 7486 | 36915 |
+| pattern | ss | 1 | 18.2 | 7486 | 36231 |
+| pattern | tt | 1 | 18.9 | 7494 | 37312 |
+| read_power | ff | 1 | 4.3 | 1787 | 8923 |
+| read_power | tt | 1 | 4.2 | 1702 | 8413 |
+| sense | ss | 40 | 4.6 | 26880 | 142535 |
+| sleep | ff | 1 | 4.8 | 1967 | 10068 |
+| sleep | ff_temp_105 | 1 | 5.0 | 1921 | 9893 |
+| sleep | fs | 1 | 4.5 | 1750 | 8503 |
+| sleep | sf | 1 | 4.8 | 1787 | 9144 |
+| sleep | ss | 1 | 4.6 | 1730 | 8753 |
+| sleep | tt | 1 | 5.0 | 1854 | 9525 |
 | snm | ss_temp_105 | 40 | 0.1 | DC | 84162 |
-| all | | 105 | 220.3 | | |
+| all | | 105 | 200.2 | | |
 
-The core's bench took 0.5 minutes at each of its three corners, the flow
-about 40 s on two threads, and the logic bench under a second.
+The planted faults took 144 s of wall time in the macro's sign-off (the
+sense bench's four samples, the model bench at tt and the logic bench).
+The spec checks of the core's, read path's and decoder's configurations
+took 44, 5 and 22 s of wall time, and the flow about 40 s on two threads.
 
 ## 5. Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it: CI runs
 `signoff run` on each configuration in `signoff/`. Only a run whose last
-line is SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS
-in the CI run. The items of `signoff/pending` are the project's own and
-outside signoff's checks: spare-row redundancy, which the specification
-defers, and the two figures of the simulation budget above, which four
-recorded attempts have not met.
+line is SIGNOFF PASS is signed off. All four configurations ended SIGNOFF
+PASS in the CI run. The items of `signoff/pending` are the project's own
+and outside signoff's checks: spare-row redundancy, which the specification
+defers; the CI budget of 180 CPU-minutes (best 189.3); and the access
+design target of 4.5 ns at ss (4.504 ns at 105 C), each with its recorded
+attempts.
 
-Four planted faults are [[fault]] entries, each caught in the CI run. In
-the core's configuration a bit line contact left out of two cells of
-column 3 is caught by LVS. In the macro's, the read multiplexer device of
-BLB in section 0 gated by the other section's select is caught by
-sense_margin (-66 to -18.6 mV over the 40 samples), the six
-replica gate loads of the timing block drawn at 0.6 um instead of 1.6 um
-are caught by model_pulse_ratio (1.20 to 1.27 at the five corners), and a
-wake count that takes READY one CLK edge early is caught by logic_bench
-(14 failures).
+Five planted faults are [[fault]] entries, each caught in the CI run. In
+the core's configuration a bit-line contact left out of two cells of
+column 3 is caught by LVS, and in the read path's the via that joins the
+drain of a sense amplifier's first-stage tail device to its tail line, left
+out, is caught by LVS. In the macro's, the read multiplexer device of BLB
+in section 0 gated by the other section's select, in the schematic and the
+drawing alike, is caught by sense_split_four (35.98 to 50.61 mV on the
+sense lines in the four samples, against 150); the six replica gate loads
+of the timing block drawn at 0.6 um instead of 1.6 um are caught by
+model_pulse_ratio_typical (1.27 at tt); and a wake count that takes READY
+one CLK edge early is caught by logic_bench (14 failures).
 
 ## 6. Use
 
@@ -313,7 +347,7 @@ the Python packages that they use (NumPy, pytest, klayout) with pip first.
 | Command | What it does |
 |---|---|
 | `make pattern` | Simulates the whole macro at the typical corner and prints the read-back of every checked read |
-| `make test` | Builds the generated views (the sequencer through the OpenROAD flow, about 40 s, and the core's GDS), runs the Icarus test of the sequencer and the pytest tests |
+| `make test` | Builds the generated views (the sequencer through the OpenROAD flow, about 40 s, and the GDS of the core, the row decoder and the read path), runs the Icarus test of the sequencer and the pytest tests |
 
 Further targets are listed below.
 
@@ -324,7 +358,8 @@ Further targets are listed below.
 | `make logic` | The reset test and the testbench around the model |
 | `make model-record` | 12,000 seeded operations on the model against a reference memory |
 | `make datasheet`, `make plots` | Tables and plots of the datasheet from the sign-off run in build/signoff (plots install matplotlib) |
-| `make crossings`, `make powerup`, `make r3-sweep`, `make m1-probe` | The runs outside CI of section 4.1 |
+| `make crossings`, `make powerup`, `make r3-sweep`, `make m1-probe`, `make sense-noise` | The runs outside CI of section 4.1 |
+| `make gds`, `make layout-png`, `make floorplan-png` | The drawn blocks' GDS, and the pictures of section 4 |
 
 ## 7. Repository
 

@@ -592,7 +592,11 @@ save), the 50 ps cap by convergence, and the cost of an iteration by about
 3,800 PSP devices, 1,744 of them in the core and 1,072 in the eight read
 paths. What is left is the periphery's device count, which needs new
 control and read-path circuits. The budget stays in the pending list with
-its best figure; entries 18, 22 and 25 hold the earlier attempts.
+its best figure; entries 18, 22 and 25 hold the earlier attempts. The CI
+run of 4459ffe, on the same machine with nothing else running, made the
+same iterations in 200.2 minutes of analysis and 218.1 CPU-minutes in all,
+the pattern at tt at 30.4 ms an iteration against 26.4 ms in the run of
+248bb71.
 
 ## 40. Figures that moved by more than 5 % with the read paths and decoder drawn
 
