@@ -73,7 +73,7 @@ of the sign-off configuration.
        term from a block deck of the model bench at the same corner.
      - tests/test_model.py: the budget terms give 3.5 ns in Icarus, and a
        copy of the model without t_EQ gives 3.3 ns and fails; model bench at
-       every corner (row model_agreement, 2.2 to 4.6 % in the CI run of 3d4d45b).
+       every corner (row model_agreement, 4.3 to 6.9 % in the CI run of 4459ffe).
    * - R7
      - The pattern run and CI may not fit their time.
      - Serious
@@ -209,7 +209,12 @@ the one named in the README's results.
        The macro decks now start without an operating point, which saved
        about 35 s a run (pending, pattern_cpu_time and ci_cpu_time, with
        four recorded attempts in design notes, sections 18, 22 and 25).
-       Each bench's cost is in the README.
+       With the read paths and decoder drawn, the budget became 180
+       CPU-minutes and 25 a simulation: the CI run of 4459ffe took 218.1
+       CPU-minutes (best 189.3 in the run of 248bb71) and the pattern at
+       most 19.9 minutes, so pattern_cpu_time left the pending list and
+       ci_cpu_time stays (design notes, section 39). Each bench's cost is
+       in the README.
    * - L5
      - A 0.3 ns glitch on A3 at ss, 105 C left the latches closed on the
        glitch's word.
