@@ -401,3 +401,12 @@ def test_every_extracted_block_is_named(tmp_path):
     text = datasheet.fill(document(), datasheet.regions(macro, core, noise, "the test run"))
     assert row_of(text, "Access time, worst read")[-1] == (
         "access, extracted core, read paths and row decoder (C), other blocks from schematics")
+
+
+def test_every_row_of_the_macro_and_core_configurations_has_its_place():
+    # values.csv lists every row of a configuration, so a row left out here stops make datasheet
+    from towerwordram.run_tables import load_config
+    macro = {spec["name"] for spec in load_config("signoff/towerwordram.toml")["spec"]}
+    core = {spec["name"] for spec in load_config("signoff/core.toml")["spec"]}
+    assert macro - set(datasheet.MACRO_ROWS) == set()
+    assert core - set(datasheet.CORE_ROWS) == set()

@@ -129,30 +129,33 @@ The sense bench is the extracted read path of bit 0, with the drawn core's
 extracted bit-line wiring (11.8 fF) as a load. The read cycle time is
 5 ns: the pattern and the access bench read at that cycle, and their
 restarted reads are timed like every other read. The table gives each row
-of the specification, its limit, the corners it is judged at and the
-figures of that run.
+of the specification, its limit, the corners it is judged at, the figures
+of that run and what they were simulated on: "drawn blocks extracted (C)"
+means the core, row decoder and read paths from their capacitance-only
+extraction, with the control path and header from schematics and the
+sequencer from the flow's netlist.
 
-| Row | Limit | Corners | Figure (bench, corner) | Status |
-|---|---|---|---|---|
-| function_typical | 0 wrong bits | tt | 0 of 36 reads (pattern, tt) | met |
-| function | 0 wrong bits | every corner | 0 at every corner (pattern) | met |
-| access_time | at most 5 ns | ss, -40 and 105 C | 4.33 ns at -40 C, 4.50 ns at 105 C (access, ss) | met |
-| pulse_ratio | 1.5 to 2.5 | every corner | 1.81 to 2.02 (access, every corner) | met |
-| access_typical (stretch) | at most 3 ns | tt | 2.81 ns (access, tt) | met |
-| read_energy | at most 12 pJ | tt | 8.97 pJ (read_power, tt) | met |
-| idle_current | at most 5 uA | ff | 0.737 uA (read_power, ff) | met |
-| sleep_current | at most 1 uA | ff | 0.218 uA (sleep, ff), pin currents included | met |
-| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.48 uA (sleep, ff 105 C) | met |
-| wake_time | at most 25 ns | every corner | 14.5 to 18.2 ns, ss the longest (sleep) | met |
-| retention | 0 wrong bits | every corner | 0 at every corner (sleep) | met |
-| read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | met |
-| sense_margin | at least 0 mV | ss, 40 samples | 147.6 mV least, 228.1 mV most (sense, ss) | met |
-| model_agreement | at most 10 % | every corner | 4.33 % to 6.89 % (ss) (model) | met |
-| logic_bench | 0 failures | tt | 0 (logic) | met |
-| logic_reset | 0 unknown outputs | tt | 0 (logic) | met |
-| flow_violations | 0 | tt | 0 (flow) | met |
-| flow_slack_slow | at least 0 ns | tt | 0.281 ns, hold (flow, slow Liberty corner) | met |
-| flow_slack_fast | at least 0 ns | tt | 0.118 ns, hold (flow, fast Liberty corner) | met |
+| Row | Limit | Corners | Figure (bench, corner) | Simulated on | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 wrong bits | tt | 0 of 36 reads (pattern, tt) | drawn blocks extracted (C), control path schematic | met |
+| function | 0 wrong bits | every corner | 0 at every corner (pattern) | drawn blocks extracted (C), control path schematic | met |
+| access_time | at most 5 ns | ss, -40 and 105 C | 4.33 ns at -40 C, 4.50 ns at 105 C (access, ss) | drawn blocks extracted (C), control path schematic | met |
+| pulse_ratio | 1.5 to 2.5 | every corner | 1.81 to 2.02 (access, every corner) | drawn blocks extracted (C), control path schematic | met |
+| access_typical (stretch) | at most 3 ns | tt | 2.81 ns (access, tt) | drawn blocks extracted (C), control path schematic | met |
+| read_energy | at most 12 pJ | tt | 8.97 pJ (read_power, tt) | drawn blocks extracted (C), control path schematic | met |
+| idle_current | at most 5 uA | ff | 0.737 uA (read_power, ff) | drawn blocks extracted (C), control path schematic | met |
+| sleep_current | at most 1 uA | ff | 0.218 uA (sleep, ff), pin currents included | drawn blocks extracted (C), control path schematic | met |
+| sleep_current_hot (stretch) | at most 10 uA | ff, 105 C | 1.48 uA (sleep, ff 105 C) | drawn blocks extracted (C), control path schematic | met |
+| wake_time | at most 25 ns | every corner | 14.5 to 18.2 ns, ss the longest (sleep) | drawn blocks extracted (C), control path schematic | met |
+| retention | 0 wrong bits | every corner | 0 at every corner (sleep) | drawn blocks extracted (C), control path schematic | met |
+| read_snm | at least 80 mV | ss, 105 C, 40 samples | 188.5 mV least, 234.3 mV most (snm, ss 105 C) | cell schematic | met |
+| sense_margin | at least 0 mV | ss, 40 samples | 147.6 mV least, 228.1 mV most (sense, ss) | read path of bit 0 extracted (C) | met |
+| model_agreement | at most 10 % | every corner | 4.33 % to 6.89 % (ss) (model) | block decks and a macro run, drawn blocks extracted (C) | met |
+| logic_bench | 0 failures | tt | 0 (logic) | RTL, model and flow netlist in Icarus | met |
+| logic_reset | 0 unknown outputs | tt | 0 (logic) | RTL and flow netlist in Icarus | met |
+| flow_violations | 0 | tt | 0 (flow) | routed sequencer | met |
+| flow_slack_slow | at least 0 ns | tt | 0.281 ns, hold (flow, slow Liberty corner) | routed sequencer | met |
+| flow_slack_fast | at least 0 ns | tt | 0.118 ns, hold (flow, fast Liberty corner) | routed sequencer | met |
 
 Every access figure is the worst of every checked read of the access
 bench, each timed from its own last address edge: reads from idle,
@@ -181,23 +184,23 @@ macro. The datasheet gives the model's parameters at every corner.
 The project adds rows of its own, each judged at every corner of the bench
 that prints it unless the table says otherwise.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| restart_readback | 0 wrong bits | 0 at every corner (access) | met |
-| restart_output | 0 extra output edges | 0 at every corner (access) | met |
-| normal_reads | 0 wrong bits | 0 at every corner (access) | met |
-| glitch_readback | 0 wrong bits | 0 at every corner, nine glitches of 0.2 and 0.4 ns (access) | met |
-| wake_output | 0 extra output edges | 0 at every corner (sleep) | met |
-| sense_wrong_way | 0 reads | 0 in 40 samples at ss (sense) | met |
-| sense_read_errors | 0 reads | 0 in 40 samples at ss (sense) | met |
-| sense_split | at least 150 mV | 170.9 to 236.6 mV in 40 samples at ss (sense) | met |
-| sense_split_four | at least 150 mV | 170.9 to 218.5 mV in 4 samples at ss (sense), for the planted read-mux fault | met |
-| model_pulse_ratio | 1.5 to 2.5 | 2.00 to 2.16, the model's ACT width over its access time (model) | met |
-| model_pulse_ratio_typical | 1.5 to 2.5 | 2.10 at tt (model), for the planted replica fault | met |
-| far_cell_split (core.toml) | at least 100 mV | 309 mV at ss, 692 mV at tt, 1104 mV at ff (core, extracted core alone) | met |
-| read_path_delay (read_path.toml) | at most 1.6 ns | 1.458 ns at ss, SAE to Q with 100 mV held at the multiplexer (read_path, extracted cell) | met |
-| decode_delay (row_decoder.toml) | at most 0.51 ns | 0.309 ns at ss, latched address bit to the farthest main word line (row_decoder, extracted decoder) | met |
-| decode_wrong_lines (row_decoder.toml) | 0 | 0 at tt, ss and ff (row_decoder, extracted decoder) | met |
+| Row | Limit | Figure | Simulated on | Status |
+|---|---|---|---|---|
+| restart_readback | 0 wrong bits | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
+| restart_output | 0 extra output edges | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
+| normal_reads | 0 wrong bits | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
+| glitch_readback | 0 wrong bits | 0 at every corner, nine glitches of 0.2 and 0.4 ns (access) | drawn blocks extracted (C), control path schematic | met |
+| wake_output | 0 extra output edges | 0 at every corner (sleep) | drawn blocks extracted (C), control path schematic | met |
+| sense_wrong_way | 0 reads | 0 in 40 samples at ss (sense) | read path of bit 0 extracted (C) | met |
+| sense_read_errors | 0 reads | 0 in 40 samples at ss (sense) | read path of bit 0 extracted (C) | met |
+| sense_split | at least 150 mV | 170.9 to 236.6 mV in 40 samples at ss (sense) | read path of bit 0 extracted (C) | met |
+| sense_split_four | at least 150 mV | 170.9 to 218.5 mV in 4 samples at ss (sense), for the planted read-mux fault | read path of bit 0 extracted (C) | met |
+| model_pulse_ratio | 1.5 to 2.5 | 2.00 to 2.16, the model's ACT width over its access time (model) | block decks, drawn blocks extracted (C) | met |
+| model_pulse_ratio_typical | 1.5 to 2.5 | 2.10 at tt (model), for the planted replica fault | block decks, drawn blocks extracted (C) | met |
+| far_cell_split (core.toml) | at least 100 mV | 309 mV at ss, 692 mV at tt, 1104 mV at ff (core, extracted core alone) | core extracted (C) | met |
+| read_path_delay (read_path.toml) | at most 1.6 ns | 1.458 ns at ss, SAE to Q with 100 mV held at the multiplexer (read_path, extracted cell) | read path extracted (C) | met |
+| decode_delay (row_decoder.toml) | at most 0.51 ns | 0.309 ns at ss, latched address bit to the farthest main word line (row_decoder, extracted decoder) | decoder extracted (C) | met |
+| decode_wrong_lines (row_decoder.toml) | 0 | 0 at tt, ss and ff (row_decoder, extracted decoder) | decoder extracted (C) | met |
 
 The sense bench also prints the amplifier's offset, -60.1 to +24.9 mV over
 the 40 samples at ss, above the plan's budget of 30 mV; the split of 170.9

@@ -642,3 +642,21 @@ term of the equation, C_BL x dV_sense / I_cell, is 0.103 ns with the
 drawn channel to the read paths in C_BL (33.4 fF), while the block deck
 measured 0.292 ns for the same split: the term's error of section 28 grew
 with the bit-line load and is most of the 6.9 %.
+
+## 41. Crossings tables and the datasheet lost rows between runs
+
+Two faults in the project's own Python came out when the crossed corners
+and the datasheet were rebuilt for the drawn blocks.
+
+- The crossings document gave every group's table every row of the
+  configuration, since the change that added the macro's restart group
+  filtered the rows by all benches instead of the group's own. It had not
+  been rebuilt since. The filter is the group's benches again, and the
+  generator takes the rows of crossings.toml and crossings_macro.toml
+  together, now that the second no longer includes the first; a test
+  holds each group to its own rows.
+- make datasheet stopped on rows that the macro's configuration had gained
+  (model_pulse_ratio_typical, then sense_split and sense_split_four),
+  because its table of known rows is kept by hand. They are in it, and a
+  test now fails when a row of the macro's or the core's configuration has
+  no place in that table.
