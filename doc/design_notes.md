@@ -534,9 +534,11 @@ schematic with wire estimates and is drawn next.
 The macro's planted fault gates the read multiplexer device of BLB in
 section 0 with section 1's select. Its patch edited the schematic of the
 column only, and once the read path was simulated from its extracted
-layout, the patch no longer reached the simulation: the sense bench
-stopped on an initial condition of a node that the patched schematic
-named differently, so the fault's row gave no value. The patch now makes
+layout, the drawing no longer matched the patched schematic. In the CI
+run of 248bb71 the sense bench of the fault stopped in all four samples on
+its .ic line of the amplifier's inner node (ngspice: ".ic syntax error" at
+v(xpath.xsense_out_b)), so the fault's row gave no value and the fault
+check failed. The patch now makes
 the same slip in the schematic and in the drawing, where the device's gate
 is wired to the RSEL_B1 line.
 
