@@ -370,3 +370,10 @@ severity, the fix and the run that covers it.
        read-back, restart output, slow read and glitch read-back was right
        at the four corners, with the worst access 3.47 to 3.74 ns.
      - make crossings, restart group (doc/crossings.md, section 3.6).
+   * - V5
+     - The documents gave READY only at the third CLK rise, and Q as moving
+       once per restarted read.
+     - Minor
+     - Second rise when SLEEP falls with CLK high; Q may show the
+       interrupted word first.
+     - logic testbench; access, row restart_output.

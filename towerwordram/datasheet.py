@@ -324,7 +324,7 @@ ELECTRICAL = [
     ("access",     "read_errors",      "Wrong bits, slow reads", "bits", sum, "d"),
     ("access",     "restart_errors",   "Wrong bits, restarted reads and read-backs", "bits", sum, "d"),
     ("access",     "glitch_errors",    "Wrong bits after address glitches", "bits", sum, "d"),
-    ("access",     "q_glitches",       "Extra Q edges after a restart", "", sum, "d"),
+    ("access",     "q_glitches",       "Q edges after a restart beyond the interrupted word, then the new word", "", sum, "d"),
     ("pattern",    "errors",           "Wrong bits, write and read pattern", "bits", sum, "d"),
     ("read_power", "energy_pj",        "Read energy per access, alternating words", "pJ", max, ".2f"),
     ("read_power", "idle_ua",          "Supply current 10 ns after ACT, address held", "uA", max, ".3g"),

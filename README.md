@@ -110,8 +110,9 @@ low while the cells keep their data on VDD. When SLEEP falls, the sequencer
 counts gated CLK edges while HOLD keeps EQ on and the pulse generator in
 reset. The data latches are cleared until READY and the sense amplifiers'
 output latches under HOLD, so Q stays 0 until the first read lands. READY
-rises at the third rising CLK edge, and the falling edge of HOLD starts a
-read of the address at the pins.
+rises at the third rising CLK edge after SLEEP falls, or at the second when
+SLEEP falls while CLK is high, and the falling edge of HOLD starts a read of
+the address at the pins.
 
 ## 4. Results
 
@@ -187,7 +188,7 @@ that prints it unless the table says otherwise.
 | Row | Limit | Figure | Simulated on | Status |
 |---|---|---|---|---|
 | restart_readback | 0 wrong bits | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
-| restart_output | 0 extra output edges | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
+| restart_output | 0 output edges beyond the interrupted word, then the new word | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
 | normal_reads | 0 wrong bits | 0 at every corner (access) | drawn blocks extracted (C), control path schematic | met |
 | glitch_readback | 0 wrong bits | 0 at every corner, nine glitches of 0.2 and 0.4 ns (access) | drawn blocks extracted (C), control path schematic | met |
 | wake_output | 0 extra output edges | 0 at every corner (sleep) | drawn blocks extracted (C), control path schematic | met |

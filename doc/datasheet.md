@@ -123,13 +123,15 @@ edge of a synchronous controller.
 | Read | low | low | New address; its last edge starts the read | don't care | high | The addressed word, t_AA after the last A edge, held until the next read lands |
 | Write | low | high for t_WP | Stable while WE is high | Taken at the falling edge of WE | high | Not specified while WE is high. The falling edge of WE starts a read of the address at the pins |
 | Sleep | high | low | don't care | don't care | low | low |
-| Wake | falls | low | Address of the first read | don't care | Rises at the third rising CLK edge | low until the first read lands |
+| Wake | falls | low | Address of the first read | don't care | Rises at the third rising CLK edge after SLEEP falls, or at the second when SLEEP falls while CLK is high | low until the first read lands |
 
 A read may begin while the previous one is still active. The new address
 edge closes the data latch, turns the word line off and restarts EQ, so an
-address glitch or skew costs time and never data. After ACT ends, the supply
-current falls to leakage within a few nanoseconds (section 8, read current
-plot).
+address glitch or skew costs time and never data. Q can show the
+interrupted read's word, or a write's read-back, before the new word lands,
+and only the word at t_AA after the last address edge is valid. After ACT
+ends, the supply current falls to leakage within a few nanoseconds
+(section 8, read current plot).
 
 A write holds the section word line on through WED, a copy of WE delayed
 past EQ. Each column's data latch closes on the falling edge of WE, and D
@@ -140,9 +142,10 @@ SLEEP must be high while VDD ramps up (Towerwordram power-up, `make powerup`), a
 after ACT has ended with WE low. While SLEEP is high, VDDP is discharged and
 every word line is clamped low. When SLEEP falls, the header turns on in two
 stages, the sequencer counts gated CLK edges while HOLD keeps EQ on, and
-READY rises at the third rising CLK edge. The falling edge of HOLD then
-starts a read of the address at the pins. The data latches are cleared until
-READY, so Q moves only from 0 to the word read.
+READY rises at the third rising CLK edge after SLEEP falls, or at the second
+when SLEEP falls while CLK is high. The falling edge of HOLD then starts a
+read of the address at the pins. The data latches are cleared until READY,
+so Q moves only from 0 to the word read.
 
 ## 5. Timing
 
@@ -181,7 +184,8 @@ timing table. ACT is internal and is shown for reference.
  SLEEP               \_____________________________________________________
                      |<----------------------- t_WAKE ------------------>|
                                                       _____________________
- READY     __________________________________________/ third CLK rise
+ READY     __________________________________________/ third CLK rise, or
+                                 second when SLEEP falls with CLK high
                                                                   _________
  Q         ______________________________________________________X_ word _
 ```
@@ -285,7 +289,7 @@ pin, with CLK running.
 | Wrong bits, slow reads | bits | 0 | 0 | 0 | 0 | - | 0 | 0 | access, extracted row decoder, core and read paths (C), other blocks from schematics |
 | Wrong bits, restarted reads and read-backs | bits | 0 | 0 | 0 | 0 | - | 0 | 0 | access, extracted row decoder, core and read paths (C), other blocks from schematics |
 | Wrong bits after address glitches | bits | 0 | 0 | 0 | 0 | - | 0 | 0 | access, extracted row decoder, core and read paths (C), other blocks from schematics |
-| Extra Q edges after a restart |  | 0 | 0 | 0 | 0 | - | 0 | 0 | access, extracted row decoder, core and read paths (C), other blocks from schematics |
+| Q edges after a restart beyond the interrupted word, then the new word |  | 0 | 0 | 0 | 0 | - | 0 | 0 | access, extracted row decoder, core and read paths (C), other blocks from schematics |
 | Wrong bits, write and read pattern | bits | 0 | 0 | - | 0 | - | 0 | 0 | pattern, extracted row decoder, core and read paths (C), other blocks from schematics |
 | Read energy per access, alternating words | pJ | 8.97 | - | - | 10.91 | - | - | - | read_power, extracted row decoder, core and read paths (C), other blocks from schematics |
 | Supply current 10 ns after ACT, address held | uA | 0.423 | - | - | 0.737 | - | - | - | read_power, extracted row decoder, core and read paths (C), other blocks from schematics |
