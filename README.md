@@ -282,7 +282,10 @@ of an iteration moved by about 14 % between the two runs; 189.3 is the
 best figure. A last CI run, of e5ecc9a (documents, a test and the pending
 list changed since 4459ffe), exited 0 with all four configurations SIGNOFF
 PASS in 32.1 minutes and 216.6 CPU-minutes, 197.8 of them ngspice analysis
-for the same iterations (the pattern at tt 18.0 minutes). The budget stands in `signoff/pending` with its attempts
+for the same iterations (the pattern at tt 18.0 minutes). The CI run of
+43b1b40 (documents and a datasheet label changed since e5ecc9a) exited 0
+with all four configurations SIGNOFF PASS in 31.0 minutes and 211.4
+CPU-minutes for the same iterations. The budget stands in `signoff/pending` with its attempts
 (design notes, sections 18, 22, 25 and 39). signoff runs the access bench
 twice at ss, -40 C, because the corner ss of pulse_ratio and the -40 C of
 access_time are separate points.
